@@ -1,0 +1,26 @@
+# wiscap build, checks and sign-off
+
+PYTHON ?= python3
+WISCAP = $(PYTHON) -m wiscap.cli
+KITS = sky130
+CONFIGS = primitives_sky130
+
+.PHONY: all build extract check signoff test
+
+all: build extract check signoff
+
+build:
+	for kit in $(KITS); do $(WISCAP) build primitives --kit $$kit || exit 1; done
+
+extract:
+	for config in $(CONFIGS); do signoff extract signoff/$$config.toml || exit 1; done
+
+check:
+	for kit in $(KITS); do $(WISCAP) check primitives --kit $$kit || exit 1; done
+
+# Run the configurations one after another, since each spreads over every core
+signoff:
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
+
+test:
+	$(PYTHON) -m pytest tests

@@ -1,0 +1,3 @@
+"""Layout primitives for matched analog devices."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,171 @@
+"""SKY130 kit"""
+
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from wiscap.kits import DeviceSizeError, GeneratorError
+
+LAYERS = {
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "nwell": (64, 20),
+    "dnwell": (64, 18),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+}
+
+PIN_LAYERS = {
+    "li1": (67, 16),
+    "met1": (68, 16),
+    "met2": (69, 16),
+    "met3": (70, 16),
+    "met4": (71, 16),
+}
+
+# Rules that placement needs, in um
+RULES = {
+    "grid": 0.005,
+    "met1.width": 0.14,
+    "met1.space": 0.14,
+    "met2.width": 0.14,
+    "met2.space": 0.14,
+    "li1.width": 0.17,
+    "li1.space": 0.17,
+    "licon.size": 0.17,
+    "licon.space": 0.17,
+    "licon.tap_enclosure": 0.12,
+    "mcon.size": 0.17,
+    "mcon.space": 0.19,
+    "mcon.met1_enclosure": 0.06,
+    "via1.size": 0.15,
+    "via1.space": 0.17,
+    "via1.enclosure": 0.055,
+    "via1.end_enclosure": 0.085,
+    "tap.width": 0.41,
+    "psdm.tap_enclosure": 0.125,
+    "ring.clearance": 0.5,
+}
+
+# Smallest finger width and length of each device, from the kit's Magic defaults
+TRANSISTORS = {
+    "nfet_01v8": {"wmin": 0.42, "lmin": 0.15},
+    "pfet_01v8": {"wmin": 0.42, "lmin": 0.15},
+}
+
+MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
+XSCHEMRC = "sky130A/libs.tech/xschem/xschemrc"
+
+DRAW_SCRIPT = """\
+set parameters [dict merge [sky130::sky130_fd_pr__{model}_defaults] {{{parameters}}}]
+set parameters [sky130::sky130_fd_pr__{model}_check $parameters]
+file delete -force {cell}.mag
+load {cell}
+units internal
+box values 0 0 0 0
+sky130::sky130_fd_pr__{model}_draw $parameters
+gds write {cell}.gds
+quit -noprompt
+"""
+
+
+def snap(value, grid=RULES["grid"]):
+    return round(round(value / grid) * grid, 6)
+
+
+class Sky130:
+    name = "sky130"
+    dbu = 0.001
+    layers = LAYERS
+    pin_layers = PIN_LAYERS
+    rules = RULES
+    transistors = TRANSISTORS
+    xschemrc = XSCHEMRC
+
+    def __init__(self, build_dir):
+        self.device_dir = Path(build_dir) / "devices"
+
+    def check_transistor(self, model, width, length, fingers):
+        if model not in TRANSISTORS:
+            raise DeviceSizeError(f"sky130 has no transistor '{model}' in wiscap: use one of {', '.join(TRANSISTORS)}")
+        limits = TRANSISTORS[model]
+        if fingers < 1 or int(fingers) != fingers:
+            raise DeviceSizeError(f"{model}: nf must be a whole number of at least 1, not {fingers}")
+        finger_width = width / fingers
+        if finger_width < limits["wmin"] - 1e-9:
+            raise DeviceSizeError(
+                f"{model}: finger width W/nf = {finger_width:g} um is below the kit's minimum of {limits['wmin']} um")
+        if length < limits["lmin"] - 1e-9:
+            raise DeviceSizeError(f"{model}: L = {length:g} um is below the kit's minimum of {limits['lmin']} um")
+        if abs(snap(finger_width) - finger_width) > 1e-9 or abs(snap(length) - length) > 1e-9:
+            raise DeviceSizeError(
+                f"{model}: W/nf = {finger_width:g} um and L = {length:g} um must lie on the {RULES['grid']} um grid")
+
+    def transistor(self, layout, model, width, length, fingers):
+        """Return a cell of layout holding the kit's drawing of one multi-finger transistor."""
+        self.check_transistor(model, width, length, fingers)
+        parameters = {
+            "w": f"{snap(width / fingers):.3f}",
+            "l": f"{snap(length):.3f}",
+            "nf": str(int(fingers)),
+            "guard": "0",
+            "topc": "1",
+            "botc": "1",
+        }
+        key = hashlib.sha1(json.dumps([model, parameters], sort_keys=True).encode()).hexdigest()[:12]
+        name = f"{model}_{key}"
+        existing = layout.cell(name)
+        if existing is not None:
+            return existing
+        gds = self.device_dir / f"{name}.gds"
+        if not gds.exists():
+            self._draw(model, parameters, name, gds)
+        source = db.Layout()
+        source.read(str(gds))
+        tops = source.top_cells()
+        if len(tops) != 1:
+            raise GeneratorError(f"{gds}: expected one top cell from Magic, found {len(tops)}")
+        cell = layout.create_cell(name)
+        cell.copy_tree(tops[0])
+        return cell
+
+    def _draw(self, model, parameters, name, gds):
+        magic = shutil.which("magic")
+        if magic is None:
+            raise GeneratorError("magic is not on PATH; it draws every SKY130 device")
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root or not (Path(pdk_root) / MAGICRC).exists():
+            raise GeneratorError(f"PDK_ROOT must point at a folder holding {MAGICRC}")
+        self.device_dir.mkdir(parents=True, exist_ok=True)
+        text = " ".join(f"{key} {value}" for key, value in parameters.items())
+        with tempfile.TemporaryDirectory(dir=self.device_dir) as work:
+            script = Path(work) / "draw.tcl"
+            script.write_text(DRAW_SCRIPT.format(model=model, parameters=text, cell=name))
+            run = subprocess.run(
+                [magic, "-dnull", "-noconsole", "-rcfile", str(Path(pdk_root) / MAGICRC), str(script)],
+                cwd=work, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+            drawn = Path(work) / f"{name}.gds"
+            if run.returncode != 0 or not drawn.exists():
+                tail = "\n".join((run.stdout + run.stderr).splitlines()[-15:])
+                raise GeneratorError(f"Magic did not draw {model} {parameters}:\n{tail}")
+            # Rename into place so that a crash never leaves half a cache entry
+            os.replace(drawn, gds)
