@@ -1,4 +1,4 @@
-"""Differential pair layout cases"""
+"""Primitive layout cases"""
 
 import sys
 from pathlib import Path
@@ -22,7 +22,7 @@ def draw(root, schematic):
 
 def end_strips(root):
     """ABBA, where both end strips, each carrying one finger's current, fall to side A."""
-    _, layout, block = draw(root, HERE / "pair_abba.spice")
+    _, layout, block = draw(root, HERE / "abba" / "diffpair.spice")
     return layout, block.cell
 
 
@@ -65,7 +65,7 @@ def main(root, case):
     layout, cell = CASES[case](root)
     target = root / "build" / "cases" / case / "diffpair.gds"
     write_gds(layout, cell, target)
-    print(f"pair_cases: wrote {target}", file=sys.stderr)
+    print(f"primitive_cases: wrote {target}", file=sys.stderr)
 
 
 if __name__ == "__main__":

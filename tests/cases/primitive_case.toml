@@ -1,10 +1,10 @@
-# Pair cases through extraction and the pair bench; run with signoff sim -D case=NAME -D schematic=PATH
+# Primitive cases for signoff sim; choose them with -D case=NAME -D netlists=FOLDER
 kind = "analog"
 kit = "sky130"
 
 [vars]
 case = "one_sided_strap"
-schematic = "build/sky130/netlist/diffpair.spice"
+netlists = "build/sky130/netlist"
 
 [[corner]]
 name = "tt"
@@ -29,12 +29,17 @@ res = "low"
 cap = "low"
 
 [library]
-cells = ["diffpair"]
+cells = ["diffpair", "mirror"]
 layout = "build/cases/$case/{cell}.gds"
-schematic = "$schematic"
+schematic = "$netlists/{cell}.spice"
 parasitics = "rc"
 
 [[bench]]
 name = "pair_dc"
 deck = "benches/sky130/pair_dc.sp"
 cell = "diffpair"
+
+[[bench]]
+name = "mirror_dc"
+deck = "benches/sky130/mirror_dc.sp"
+cell = "mirror"
