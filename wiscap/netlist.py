@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -87,6 +88,25 @@ class _KitDevices(db.NetlistSpiceReaderDelegate):
 STATEMENTS = (".subckt", ".ends", ".end", ".param", ".include", ".lib", ".option", ".global")
 
 
+def _statements(path, text):
+    """Join continuation lines and drop comments, keeping each statement's first line number."""
+    statements = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if any(not (character.isprintable() or character in "\t\r") for character in line):
+            raise NetlistError(f"{path}:{number}: unprintable characters")
+        line = line.split(" $ ")[0].split("\t$ ")[0].split(";")[0]
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            if not statements:
+                raise NetlistError(f"{path}:{number}: a continuation line with nothing to continue")
+            statements[-1][1].extend([words[0][1:]] + words[1:] if words[0] != "+" else words[1:])
+            continue
+        statements.append((number, words))
+    return statements
+
+
 def _scan(path):
     """Refuse lines that the SPICE reader would skip with no more than a warning."""
     try:
@@ -95,13 +115,9 @@ def _scan(path):
         raise NetlistError(f"{path}: not a text netlist ({error.reason} at byte {error.start})") from None
     defined = set()
     called = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith(("*", "+")):
-            continue
+    statements = _statements(path, text)
+    for number, words in statements:
         first = words[0].lower()
-        if not line.isprintable():
-            raise NetlistError(f"{path}:{number}: unprintable characters")
         if first == ".subckt" and len(words) > 1:
             defined.add(words[1].lower())
         elif first[0] == "x":
@@ -110,10 +126,11 @@ def _scan(path):
                 raise NetlistError(f"{path}:{number}: {words[0]} names no subcircuit")
             called.append((number, model.lower()))
         elif first not in STATEMENTS:
-            raise NetlistError(f"{path}:{number}: cannot read '{line.strip()}'")
+            raise NetlistError(f"{path}:{number}: cannot read '{' '.join(words)}'")
     for number, model in called:
         if model not in defined and not model.startswith(KIT_PREFIXES):
             raise NetlistError(f"{path}:{number}: {model} is neither a kit device nor defined here")
+    return "\n".join(" ".join(words) for _, words in statements) + "\n"
 
 
 def read(path):
@@ -121,13 +138,19 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist; run the schematic through xschem first")
-    _scan(path)
+    clean = _scan(path)
     delegate = _KitDevices()
     netlist = db.Netlist()
     try:
-        netlist.read(str(path), db.NetlistSpiceReader(delegate))
+        # Read the statements as scanned, since KLayout takes no inline $ comments
+        with tempfile.TemporaryDirectory() as folder:
+            copy = Path(folder) / path.name
+            copy.write_text(clean)
+            netlist.read(str(copy), db.NetlistSpiceReader(delegate))
     except RuntimeError as error:
-        raise NetlistError(f"{path}: {error}") from None
+        # Keep the reader's own words, not the stack that KLayout appends
+        reason = str(error).splitlines()[0].split(" in NetlistSpiceReaderDelegate")[0]
+        raise NetlistError(f"{path}: {reason}") from None
     circuits = {}
     for circuit in netlist.each_circuit():
         ports = [pin.name() for pin in circuit.each_pin()]

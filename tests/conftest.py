@@ -1,0 +1,56 @@
+"""Shared test fixtures"""
+
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+PROJECT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+TOOLS = ("magic", "xschem")
+
+
+@dataclass
+class Build:
+    root: Path
+    stderr: str
+
+    def gds(self, cell, kit="sky130"):
+        return self.root / "build" / kit / "gds" / f"{cell}.gds"
+
+
+def require_tools():
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    assert not missing, f"tools not on PATH: {', '.join(missing)}"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+
+
+def copy_designs(root):
+    root.mkdir(parents=True, exist_ok=True)
+    shutil.copytree(PROJECT / "designs", root / "designs")
+    return root
+
+
+def run_cli(*arguments, root):
+    return subprocess.run(
+        [sys.executable, "-m", "wiscap.cli", *arguments, "--root", str(root)],
+        cwd=PROJECT, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
+
+
+def build_primitives(root):
+    require_tools()
+    run = run_cli("build", "primitives", "--kit", "sky130", root=root)
+    assert run.returncode == 0, f"build in {root} failed:\n{run.stderr}"
+    return Build(root, run.stderr)
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    # Build into a copy, since build() writes under ROOT/build and others use the real one
+    root = copy_designs(tmp_path_factory.mktemp("built"))
+    print(f"building primitives into {root}")
+    return build_primitives(root)

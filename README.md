@@ -1,0 +1,72 @@
+# wiscap
+
+wiscap places and wires analog devices for matching on open PDKs. The kit's own generators draw each transistor, and wiscap arranges the fingers of matched devices in common-centroid order, adds dummies, routes every net on equal terms and closes a guard ring around the block. Every device size comes from the xschem schematic, so the layout follows the schematic and never the other way round.
+
+This release draws on SKY130 (1.8 V devices). The differential pair and the current mirror are built, each inside a substrate ring. The rest of the library (n-well and isolation rings, MIM arrays, the layout checks and the SG13G2 backend) and the switched-capacitor converter that proves it are listed as open in `signoff/pending`.
+
+## Getting started
+
+You need the tools that the machine provides: Magic, xschem, ngspice, netgen and KLayout on `PATH`, the kits under `$PDK_ROOT`, and the `signoff` command. Install the package in a virtual environment, then run the two commands.
+
+```
+python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
+export PATH=$PWD/.venv/bin:$PATH
+make         # build, extract, check and sign off every configuration
+make test    # pytest
+```
+
+`make` runs these targets in order.
+
+| Target | Does |
+| --- | --- |
+| `make build` | netlists every schematic with xschem into `build/KIT/netlist/` and draws every cell into `build/KIT/gds/` |
+| `make extract` | `signoff extract` on each configuration, into `build/extracted/` |
+| `make check` | the layout checks on what was built (none are built yet, and the target says so) |
+| `make signoff` | `signoff run` whole on each configuration, one after another |
+
+`.ci/run` installs what it uses, builds everything from source, runs `make test`, signs off every configuration and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. It runs the kit's DRC and LVS, extracts the layout with wiring resistance and capacitance, and runs the benches in `benches/KIT/` on the extracted netlist at every corner of the locked specification in `signoff/NAME.limits.toml`. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the list also names every part of the plan that is not built yet, so no release is cut while it holds a row.
+
+## Cells
+
+The demonstration cells are in `designs/primitives/`. Their schematics are in `designs/primitives/sky130/` and their placement is in `designs/primitives/layout.py`.
+
+| Cell | Contents | Rated current |
+| --- | --- | --- |
+| `diffpair` | nfet_01v8 pair, 8 fingers a side of W = 2 um, L = 0.5 um, units in the order ABBA BAAB, one dummy at each end, substrate ring | 10 uA a side |
+| `mirror` | nfet_01v8 1:2 mirror, 4 and 8 fingers of W = 2 um, L = 1 um, units in the order BAB BAB, one dummy at each end, substrate ring | 10 uA in |
+
+These figures come from `signoff run signoff/primitives_sky130.toml` on 2026-12-21, on the extracted netlist with wiring resistance (`parasitics = "rc"`).
+
+| Row | Limit | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| pair offset (`pair_dc.offset_uv`) | within 50 uV | 1.95 uV | 1.96 uV | 1.94 uV |
+| mirror error (`mirror_dc.ratio_error_pct`) | within 0.2 % | 0.055 % | 0.046 % | 0.065 % |
+| capacitor ratio error | within 0.1 % | not built | not built | not built |
+
+The same run found both cells clean in DRC (KLayout and Magic) and LVS, with areas of 84.7 um² (`diffpair`) and 106.2 um² (`mirror`) and 20.3 fF and 17.7 fF of extracted wiring capacitance. `docs/primitives.md` explains the patterns and why the pair uses eight fingers a side.
+
+## CI time
+
+The last green `.ci/run` on a fresh clone with an empty HOME took the time in this table, on the 8-core development machine. The 2-core measurement that the converter's budget needs is listed in `signoff/pending`.
+
+| Run | Wall time |
+| --- | --- |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, 2026-12-21 | see below |
+
+## Layout of the project
+
+| Path | Contents |
+| --- | --- |
+| `wiscap/kits/` | `kits.get(name)` and the SKY130 backend, which draws devices with Magic's generators and caches them under `build/devices/` |
+| `wiscap/geometry.py` | vias, cut rows and labelled pins |
+| `wiscap/netlist.py` | xschem netlisting and the netlist reader |
+| `wiscap/primitives/` | the common-centroid row, the differential pair, the mirror and the guard ring |
+| `designs/` | schematics and layout scripts of the demonstration cells |
+| `benches/` | ngspice testbenches that signoff runs |
+| `signoff/` | configurations, the locked specification and the pending list |
+| `tests/` | pytest tests, their cases in `tests/cases/` |
+| `docs/` | user guide and the review table |

@@ -1,0 +1,39 @@
+# Primitives
+
+A primitive takes the kit, the schematic devices that it arranges and a few options, and returns a `Block`: a `klayout.db` cell, its pins, the gate areas of each matched group, and the rings that it drew. Sizes always come from the schematic netlist that xschem writes, read by `wiscap.netlist.read_cell`.
+
+## Transistor row
+
+The differential pair and the current mirror are both one row of fingers in a single diffusion, drawn by the kit's generator as one multi-finger device with gate pads above and below every finger. A unit is two fingers around a shared drain strip, with the sources on the outer strips, so neighbouring units of different devices share a source strip. Dummy fingers (`nf=1` devices in the schematic) sit at both ends of the row.
+
+Each strip is joined by a via to a metal-2 bar of its net, with the first group's drain above the shared source bar and the other drains below it. The first gate net is joined on a metal-2 bar over the upper gate pads and a second gate net under the lower ones. Where a gate net is also a drain (the diode-connected reference of a mirror), short connectors at both ends of the row join the two bars. Dummy gates are tied to the ring. Every port is labelled once, at the middle of its bar.
+
+| Requirement | Error when it is not met |
+| --- | --- |
+| every device of the row has the same model, L and finger width | `PatternError` naming the device |
+| matched devices share one source net and have even `nf` | `PatternError` |
+| dummies come in pairs, with `nf=1`, touch the source net, and have their gate on the ring's net | `PatternError` |
+| at most two gate nets | `PatternError` |
+| the finger width holds one bar for each strip net | `PatternError` asking for wider fingers |
+| a finger is at least the kit's minimum width and length | `DeviceSizeError`, raised before the generator runs |
+
+## Unit order
+
+The units are ordered so that the centroids of all groups fall on the centre of the row. A row is a palindrome, so each group needs an even count of units, except that one group may have an odd count when the total is odd. Other counts (a 1:3 mirror, say) raise a `PatternError` that asks for doubled fingers or two rows.
+
+Where every count divides by four, the row is built from two palindromes with the groups taking turns at the front, as in ABBA BAAB. Both end strips of a row carry the current of one finger, where inner source strips carry two, so the fingers next to them see less source resistance. In a single palindrome such as ABBA both ends belong to one side. The extracted pair with two units a side, ordered ABBA, shows an offset of -64 uV at every corner, and the same pair with four units a side, ordered ABBA BAAB, shows 2 uV. Both figures come from the tests in `tests/test_cases.py` and from `signoff run signoff/primitives_sky130.toml` on 2026-12-21. The pair therefore has eight fingers a side.
+
+The mirror's counts of 2 and 4 units do not divide by four, so it is ordered BAB BAB, with the output at both ends. Its extracted ratio error is 0.046 to 0.065 % against a limit of 0.2 %.
+
+## Guard ring
+
+`wiscap.primitives.guardring.draw` draws a closed substrate ring (p+ tap, local interconnect and metal 1, each 0.41 um wide) around a hole, with contact rows along each side that stop short of the corners. The ring is the body connection of every device in the row, and its net is the devices' body net from the schematic. The n-well and isolation kinds are not built yet.
+
+## Testbenches
+
+| Bench | Prints | Conditions |
+| --- | --- | --- |
+| `benches/sky130/pair_dc.sp` | `offset_uv`, the differential input at which both drain currents are equal | 20 uA tail, both drains held at 0.6 VDD, common mode 0.5 VDD |
+| `benches/sky130/mirror_dc.sp` | `ratio_error_pct`, the output current against twice the input current | 10 uA into IN, OUT held at the voltage of IN |
+
+A positive offset means that the INP side needs the higher gate voltage. On the schematic a pair with its INP device 0.1 % wider gives -53.6 uV and one with the INN device wider gives +53.6 uV, which is the expected shift of 0.1 % over a gm/ID of about 19 per volt. These runs are part of `tests/test_cases.py`.
