@@ -51,11 +51,13 @@ The same run found both cells clean in DRC (KLayout and Magic) and LVS, with are
 
 ## CI time
 
-The last green `.ci/run` on a fresh clone with an empty HOME took the time in this table, on the 8-core development machine. The 2-core measurement that the converter's budget needs is listed in `signoff/pending`.
+These times were measured on 2026-12-21 on the 8-core development machine. The 2-core measurement that the converter's budget needs is listed in `signoff/pending`.
 
-| Run | Wall time |
-| --- | --- |
-| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, 2026-12-21 | see below |
+| Run | Wall time | Core time (user plus system) |
+| --- | --- | --- |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone | 56 s | 1.6 core-minutes |
+| `wiscap build primitives --kit sky130` with an empty device cache (both cells) | 1.4 s | 1.4 s |
+| the same with a warm device cache | 0.4 s | 0.3 s |
 
 ## Layout of the project
 
