@@ -124,31 +124,26 @@ def test_odd_counts_refused(counts):
     assert "double the fingers" in message and "two rows" in message
 
 
-def test_diffpair_order_in_gds(built):
-    print("reading the finger order of diffpair.gds")
-    fingers = fingers_from_gds(built.gds("diffpair"))
-    circuit = netlist.read_cell(built.root / "build/sky130/netlist/diffpair.spice", "diffpair")
-    pair = [Group(name, circuit.device(device), circuit.device(device).fingers // 2)
-            for name, device in (("A", "XMA"), ("B", "XMB"))]
-    order = "".join(centroid_order(pair))
-    assert order == "ABBABAAB"
-
-    found = classify(fingers, {"A": ("INP", "DP"), "B": ("INN", "DN")}, source="TAIL", ring="VSS")
-    assert found == DUMMY + "".join(unit * 2 for unit in order) + DUMMY
-    check_centroids(fingers, found)
+ROWS = {
+    "diffpair": {"devices": (("A", "XMA"), ("B", "XMB")), "order": "ABBABAAB",
+                 "nets": {"A": ("INP", "DP"), "B": ("INN", "DN")}, "source": "TAIL"},
+    "mirror": {"devices": (("A", "XMR"), ("B", "XMO")), "order": "BABBAB",
+               "nets": {"A": ("IN", "IN"), "B": ("IN", "OUT")}, "source": "VSS"},
+}
 
 
-def test_mirror_order_in_gds(built):
-    print("reading the finger order of mirror.gds")
-    fingers = fingers_from_gds(built.gds("mirror"))
-    circuit = netlist.read_cell(built.root / "build/sky130/netlist/mirror.spice", "mirror")
-    mirror = [Group(name, circuit.device(device), circuit.device(device).fingers // 2)
-              for name, device in (("A", "XMR"), ("B", "XMO"))]
-    assert [group.units for group in mirror] == [2, 4]
-    order = "".join(centroid_order(mirror))
-    assert order == "BABBAB"
+@pytest.mark.parametrize("cell", sorted(ROWS))
+def test_finger_order_in_gds(built, cell):
+    print(f"reading the finger order of {cell}.gds")
+    row = ROWS[cell]
+    fingers = fingers_from_gds(built.gds(cell))
+    circuit = netlist.read_cell(built.root / "build/sky130/netlist" / f"{cell}.spice", cell)
+    groups_of_cell = [Group(name, circuit.device(device), circuit.device(device).fingers // 2)
+                      for name, device in row["devices"]]
+    order = "".join(centroid_order(groups_of_cell))
+    assert order == row["order"]
 
-    found = classify(fingers, {"A": ("IN", "IN"), "B": ("IN", "OUT")}, source="VSS", ring="VSS")
+    found = classify(fingers, row["nets"], source=row["source"], ring="VSS")
     assert found == DUMMY + "".join(unit * 2 for unit in order) + DUMMY
     check_centroids(fingers, found)
 
