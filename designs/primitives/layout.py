@@ -1,16 +1,23 @@
 """Primitive demonstration cells"""
 
+from wiscap.primitives import guardring
 from wiscap.primitives.diffpair import DiffPair
 from wiscap.primitives.mirror import Mirror
 
-CELLS = ("diffpair", "mirror")
+CELLS = ("diffpair", "mirror", "ring_nwell", "ring_dnw")
 
 
 def draw(kit, cell, circuit, layout):
-    if cell == "diffpair":
-        block = DiffPair(kit, circuit, cell, pair=("XMA", "XMB"), dummies=("XD1", "XD2"))
-    elif cell == "mirror":
-        block = Mirror(kit, circuit, cell, reference="XMR", outputs=("XMO",), dummies=("XD1", "XD2"))
+    if cell in ("diffpair", "ring_dnw"):
+        block = DiffPair(kit, circuit, cell, pair=("XMA", "XMB"), dummies=("XD1", "XD2")).build(layout)
+    elif cell in ("mirror", "ring_nwell"):
+        block = Mirror(kit, circuit, cell, reference="XMR", outputs=("XMO",), dummies=("XD1", "XD2")).build(layout)
     else:
         raise KeyError(cell)
-    return block.build(layout)
+
+    # Isolate the pair's own p-well in deep n-well, and tap the substrate outside every well
+    if cell == "ring_dnw":
+        guardring.surround(block, kit, "isolation", "VDD")
+    if cell in ("ring_nwell", "ring_dnw"):
+        guardring.surround(block, kit, "substrate", "VSS")
+    return block

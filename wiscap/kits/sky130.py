@@ -62,7 +62,10 @@ RULES = {
     "via1.enclosure": 0.055,
     "via1.end_enclosure": 0.085,
     "tap.width": 0.41,
-    "psdm.tap_enclosure": 0.125,
+    "implant.tap_enclosure": 0.125,
+    "nwell.tap_enclosure": 0.18,
+    "nwell.dnwell_inside": 1.03,
+    "nwell.dnwell_outside": 0.4,
     "ring.clearance": 0.5,
 }
 

@@ -15,6 +15,7 @@ class Ring:
     net: str
     outer: db.Box
     inner: db.Box
+    tap: db.Box = None
 
 
 @dataclass

@@ -2,10 +2,10 @@
 
 import klayout.db as db
 
-from wiscap.geometry import cut_row, rect, um
+from wiscap.geometry import cut_row, pin, rect, um
 from wiscap.primitives import Ring
 
-KINDS = ("substrate",)
+KINDS = ("substrate", "nwell", "isolation")
 
 
 def sides(inner, width):
@@ -19,13 +19,11 @@ def sides(inner, width):
     ]
 
 
-def draw(cell, kit, inner, net, kind="substrate"):
-    """Draw a closed tap ring whose hole is inner, and return it."""
-    if kind not in KINDS:
-        raise ValueError(f"unknown guard ring kind '{kind}': {kit.name} rings are {', '.join(KINDS)}")
+def _tap_ring(cell, kit, inner, implant_layer):
+    """Tap, contacts, li1 and met1 of one closed ring around inner, under its implant."""
     rules = kit.rules
     width = um(rules["tap.width"])
-    implant = um(rules["psdm.tap_enclosure"])
+    implant = um(rules["implant.tap_enclosure"])
 
     # Draw tap, li1 and met1 on the same four sides
     boxes = sides(inner, width)
@@ -33,7 +31,7 @@ def draw(cell, kit, inner, net, kind="substrate"):
         for name in ("tap", "li1", "met1"):
             rect(cell, kit, name, box)
     for box in sides(inner.enlarged(-implant, -implant), width + 2 * implant):
-        rect(cell, kit, "psdm", box)
+        rect(cell, kit, implant_layer, box)
 
     # Keep cuts out of the corner squares, where two rows would meet too closely
     for box in boxes:
@@ -43,4 +41,48 @@ def draw(cell, kit, inner, net, kind="substrate"):
             along = box
         cut_row(cell, kit, "licon", along, rules["licon.size"], rules["licon.space"], rules["licon.space"])
         cut_row(cell, kit, "mcon", along, rules["mcon.size"], rules["mcon.space"], rules["mcon.space"])
-    return Ring(kind, net, inner.enlarged(width, width), inner)
+    return inner.enlarged(width, width)
+
+
+def draw(cell, kit, inner, net, kind="substrate"):
+    """Draw a closed ring of the given kind whose hole is inner, and return it."""
+    if kind not in KINDS:
+        raise ValueError(f"unknown guard ring kind '{kind}': {kit.name} rings are {', '.join(KINDS)}")
+    rules = kit.rules
+    if kind == "substrate":
+        return Ring(kind, net, _tap_ring(cell, kit, inner, "psdm"), inner, inner)
+    if kind == "nwell":
+        outer = _tap_ring(cell, kit, inner, "nsdm")
+        enclosure = um(rules["nwell.tap_enclosure"])
+        rect(cell, kit, "nwell", outer.enlarged(enclosure, enclosure))
+        return Ring(kind, net, outer, inner, inner)
+
+    # Close the deep n-well under an n-well loop that overlaps its edge on both sides
+    inside = um(rules["nwell.dnwell_inside"])
+    outside = um(rules["nwell.dnwell_outside"])
+    loop = inside + outside
+    outer = inner.enlarged(loop, loop)
+    for box in sides(inner, loop):
+        rect(cell, kit, "nwell", box)
+    rect(cell, kit, "dnwell", inner.enlarged(inside, inside))
+    margin = (loop - um(rules["tap.width"])) // 2
+    _tap_ring(cell, kit, inner.enlarged(margin, margin), "nsdm")
+    return Ring(kind, net, outer, inner, inner.enlarged(margin, margin))
+
+
+def surround(block, kit, kind, net, clearance=None):
+    """Close one more ring around everything in a block, and label its net if it has no pin yet."""
+    rules = kit.rules
+    gap = um(rules["ring.clearance"] if clearance is None else clearance)
+    cell = block.cell
+    ring = draw(cell, kit, cell.bbox().enlarged(gap, gap), net, kind)
+    block.rings.append(ring)
+    if net not in block.pins:
+        tap = ring.tap
+        side = db.Box(tap.left, tap.bottom - um(rules["tap.width"]), tap.right, tap.bottom)
+        width = um(rules["via1.size"] + 2 * rules["via1.enclosure"])
+        centre = side.center()
+        box = db.Box(centre.x - width // 2, side.bottom, centre.x + width - width // 2, side.top)
+        block.pins[net] = ("met1", box)
+        pin(cell, kit, net, "met1", box)
+    return ring

@@ -88,7 +88,7 @@ def _geometry(layout, kit, device_cell, fingers):
 
 
 class Row:
-    """One row of fingers in shared diffusion with a substrate ring around it."""
+    """One row of fingers in shared diffusion with a body-tap ring around it."""
 
     def __init__(self, kit, name, groups, dummies, ring_net):
         self.kit = kit
@@ -249,7 +249,8 @@ class Row:
         for box in list(bars.values()) + list(gate_bars.values()):
             inside += box
         clearance = um(rules["ring.clearance"])
-        ring = guardring.draw(cell, kit, inside.enlarged(clearance, clearance), self.ring_net)
+        kind = "nwell" if device.model.startswith("pfet") else "substrate"
+        ring = guardring.draw(cell, kit, inside.enlarged(clearance, clearance), self.ring_net, kind)
 
         # Tie dummy gates to the ring from their top pads
         for finger, pad in zip(fingers, top_pads):

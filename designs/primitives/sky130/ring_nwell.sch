@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 -200 0 0 {name=p1 lab=IN}
+C {iopin.sym} -160 -200 0 0 {name=p2 lab=OUT}
+C {iopin.sym} -200 -160 0 0 {name=p3 lab=VDD}
+C {iopin.sym} -160 -160 0 0 {name=p4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=D1 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=p5 lab=VDD}
+C {lab_pin.sym} 20 30 0 1 {name=p6 lab=VDD}
+C {lab_pin.sym} 20 -30 0 1 {name=p7 lab=VDD}
+C {lab_pin.sym} 20 0 0 1 {name=p8 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=MR L=1 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 0 0 0 {name=p9 lab=IN}
+C {lab_pin.sym} 260 30 0 1 {name=p10 lab=IN}
+C {lab_pin.sym} 260 -30 0 1 {name=p11 lab=VDD}
+C {lab_pin.sym} 260 0 0 1 {name=p12 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=MO L=1 W=16 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 0 0 0 {name=p13 lab=IN}
+C {lab_pin.sym} 500 30 0 1 {name=p14 lab=OUT}
+C {lab_pin.sym} 500 -30 0 1 {name=p15 lab=VDD}
+C {lab_pin.sym} 500 0 0 1 {name=p16 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=D2 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 0 0 0 {name=p17 lab=VDD}
+C {lab_pin.sym} 740 30 0 1 {name=p18 lab=VDD}
+C {lab_pin.sym} 740 -30 0 1 {name=p19 lab=VDD}
+C {lab_pin.sym} 740 0 0 1 {name=p20 lab=VDD}
