@@ -1,7 +1,8 @@
 # wiscap build, checks and sign-off
 
 PYTHON ?= python3
-WISCAP = $(PYTHON) -m wiscap.cli
+# Import the package from this folder, so that a patched copy runs its own code
+WISCAP = PYTHONPATH=$(CURDIR) $(PYTHON) -m wiscap.cli
 KITS = sky130
 CONFIGS = primitives_sky130
 

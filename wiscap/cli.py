@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from wiscap import kits, netlist
+from wiscap.checks import guardring
 
 
 def progress(message):
@@ -58,8 +59,10 @@ def build(root, design, kit_name):
 
 def check(root, design, kit_name):
     kits.get(kit_name, root / "build")
-    load_design(root, design)
-    progress(f"{design} on {kit_name}: no layout checks are built yet, so nothing was checked")
+    cells = load_design(root, design).CELLS
+    if not guardring.check_design(root, design, kit_name, cells):
+        raise RuntimeError(f"{design} on {kit_name}: the guard-ring check failed")
+    progress(f"{design} on {kit_name}: every guard ring passed")
 
 
 def main(argv=None):

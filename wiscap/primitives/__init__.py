@@ -15,7 +15,7 @@ class Ring:
     net: str
     outer: db.Box
     inner: db.Box
-    tap: db.Box = None
+    tap_hole: db.Box = None
 
 
 @dataclass

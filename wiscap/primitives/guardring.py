@@ -78,7 +78,7 @@ def surround(block, kit, kind, net, clearance=None):
     ring = draw(cell, kit, cell.bbox().enlarged(gap, gap), net, kind)
     block.rings.append(ring)
     if net not in block.pins:
-        tap = ring.tap
+        tap = ring.tap_hole
         side = db.Box(tap.left, tap.bottom - um(rules["tap.width"]), tap.right, tap.bottom)
         width = um(rules["via1.size"] + 2 * rules["via1.enclosure"])
         centre = side.center()

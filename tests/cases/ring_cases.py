@@ -1,0 +1,184 @@
+"""Guard-ring check layouts"""
+
+import klayout.db as db
+
+from wiscap import kits
+from wiscap.checks.guardring import RingIntent
+from wiscap.geometry import layer, rect, um
+from wiscap.primitives import guardring
+
+KIT = kits.get("sky130")
+CELL = "ring_case"
+DESIGN = "rings"
+
+TAP = um(KIT.rules["tap.width"])
+IMPLANT = um(0.125)
+CLEARANCE = um(0.5)
+WELL_INSIDE = um(1.03)
+WELL_OUTSIDE = um(0.4)
+NWELL_ENCLOSURE = um(0.18)
+CUT = um(0.17)
+CUT_SPACES = {"licon": um(0.17), "mcon": um(0.19)}
+
+DNW_RINGS = (
+    ("pwell_tap", "substrate", "VPW", "gates"),
+    ("isolation", "isolation", "VDD", "ring:pwell_tap"),
+    ("substrate", "substrate", "VSS", "ring:isolation"),
+)
+PAIR_RINGS = (
+    ("inner", "substrate", "VPW", "gates"),
+    ("outer", "substrate", "VSS", "ring:inner"),
+)
+
+
+def new_cell(name=CELL):
+    layout = db.Layout()
+    layout.dbu = KIT.dbu
+    cell = layout.create_cell(name)
+
+    # Tie the layout to its cell, since a klayout cell does not keep its layout alive
+    cell.owner = layout
+    return cell
+
+
+def block(cell, x=0, y=0):
+    """Four gates, poly fingers across one diffusion; returns the box that they take."""
+    rect(cell, KIT, "diff", db.Box(x, y, x + um(4), y + um(2)))
+    for index in range(4):
+        left = x + um(0.5) + index * um(1)
+        rect(cell, KIT, "poly", db.Box(left, y - um(0.3), left + um(0.15), y + um(2.3)))
+    return db.Box(x, y - um(0.3), x + um(4), y + um(2.3))
+
+
+def sides(inner, width):
+    outer = inner.enlarged(width, width)
+    return {
+        "left": db.Box(outer.left, outer.bottom, inner.left, outer.top),
+        "right": db.Box(inner.right, outer.bottom, outer.right, outer.top),
+        "bottom": db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+        "top": db.Box(inner.left, inner.top, inner.right, outer.top),
+    }
+
+
+def substrate(cell, inner, net="VSS"):
+    return guardring.draw(cell, KIT, inner, net, kind="substrate")
+
+
+def cut_rows(cell, inner):
+    """One row of licon and one of mcon along the middle of each side, clear of the corners."""
+    for side, box in sides(inner, TAP).items():
+        vertical = side in ("left", "right")
+        low, high = (inner.bottom, inner.top) if vertical else (inner.left, inner.right)
+        middle = box.center().x if vertical else box.center().y
+        for name, space in CUT_SPACES.items():
+            position = low + space
+            while position + CUT <= high - space:
+                if vertical:
+                    square = db.Box(middle - CUT // 2, position, middle - CUT // 2 + CUT, position + CUT)
+                else:
+                    square = db.Box(position, middle - CUT // 2, position + CUT, middle - CUT // 2 + CUT)
+                rect(cell, KIT, name, square)
+                position += CUT + space
+
+
+def tap_ring(cell, inner, implant):
+    """A tap ring of plain boxes with its implant and cut rows; returns its outer box."""
+    for box in sides(inner, TAP).values():
+        for name in ("tap", "li1", "met1"):
+            rect(cell, KIT, name, box)
+    for box in sides(inner.enlarged(-IMPLANT, -IMPLANT), TAP + 2 * IMPLANT).values():
+        rect(cell, KIT, implant, box)
+    cut_rows(cell, inner)
+    return inner.enlarged(TAP, TAP)
+
+
+def isolation(cell, hole, deep=True):
+    """Deep n-well under an n-well loop around hole with the n+ tap ring on it; returns the loop's outer box."""
+    loop = WELL_INSIDE + WELL_OUTSIDE
+    for box in sides(hole, loop).values():
+        rect(cell, KIT, "nwell", box)
+    if deep:
+        rect(cell, KIT, "dnwell", hole.enlarged(WELL_INSIDE, WELL_INSIDE))
+    margin = (loop - TAP) // 2
+    tap_ring(cell, hole.enlarged(margin, margin), "nsdm")
+    return hole.enlarged(loop, loop)
+
+
+def nwell_ring(cell, inner):
+    """An n+ tap ring of plain boxes inside one n-well box that also covers its hole; returns the tap's outer box."""
+    outer = tap_ring(cell, inner, "nsdm")
+    rect(cell, KIT, "nwell", outer.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE))
+    return outer
+
+
+def nested_dnw(deep=True):
+    """The rings of ring_dnw; returns the cell and the hole of the n-well loop."""
+    cell = new_cell()
+    pwell = substrate(cell, block(cell).enlarged(CLEARANCE, CLEARANCE), "VPW")
+    hole = pwell.outer.enlarged(CLEARANCE, CLEARANCE)
+    outer = isolation(cell, hole, deep)
+    substrate(cell, outer.enlarged(CLEARANCE, CLEARANCE))
+    return cell, hole
+
+
+def nested_pair():
+    """Two p+ rings around the gates, the second around the first; returns the cell and both rings."""
+    cell = new_cell()
+    inner = substrate(cell, block(cell).enlarged(CLEARANCE, CLEARANCE), "VPW")
+    outer = substrate(cell, inner.outer.enlarged(CLEARANCE, CLEARANCE))
+    return cell, inner, outer
+
+
+def slit(outer, inner, width, side="right"):
+    """A box of the given width straight across one side of the band between outer and inner."""
+    if side in ("left", "right"):
+        middle = inner.center().y
+        low, high = (outer.left, inner.left) if side == "left" else (inner.right, outer.right)
+        return db.Box(low, middle - width // 2, high, middle + width - width // 2)
+    middle = inner.center().x
+    low, high = (outer.bottom, inner.bottom) if side == "bottom" else (inner.top, outer.top)
+    return db.Box(middle - width // 2, low, middle + width - width // 2, high)
+
+
+def cut(cell, names, box):
+    """Remove box from the named layers."""
+    for name in names:
+        shapes = cell.shapes(layer(cell.layout(), KIT, name))
+        left = db.Region(shapes) - db.Region(box)
+        shapes.clear()
+        shapes.insert(left)
+
+
+def redraw(cell, name, *boxes):
+    """Replace everything on one layer by boxes."""
+    shapes = cell.shapes(layer(cell.layout(), KIT, name))
+    shapes.clear()
+    for box in boxes:
+        shapes.insert(box)
+
+
+def rings(*entries, cell=CELL):
+    return [RingIntent(cell, *entry) for entry in entries]
+
+
+def intent_text(*entries, cell=CELL):
+    tables = []
+    for name, kind, net, protects in entries:
+        tables.append(f'[[ring]]\ncell = "{cell}"\nname = "{name}"\nkind = "{kind}"\nnet = "{net}"\n'
+                      f'protects = "{protects}"\n')
+    return "\n".join(tables)
+
+
+def write_gds(cell, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    cell.layout().write(str(path))
+    return path
+
+
+def write_design(root, cell, text, design=DESIGN, kit="sky130"):
+    """A design folder holding a layout script that lists the cell and an intent file, and the cell's GDS."""
+    folder = root / "designs" / design
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "layout.py").write_text(f'"""Guard-ring case"""\n\nCELLS = ("{cell.name}",)\n')
+    (folder / "intent.toml").write_text(text)
+    return write_gds(cell, root / "build" / kit / "gds" / f"{cell.name}.gds")

@@ -1,0 +1,493 @@
+"""Guard-ring check"""
+
+import itertools
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from wiscap import kits
+
+KINDS = ("substrate", "nwell", "isolation")
+KEYS = ("cell", "name", "kind", "net", "protects")
+IMPLANTS = {"substrate": "psdm", "nwell": "nsdm", "isolation": "nsdm"}
+TAPS = {"psdm": "p+ tap", "nsdm": "n+ tap"}
+WELLS = {"substrate": (), "nwell": ("nwell",), "isolation": ("nwell", "dnwell")}
+METALS = ("li1", "met1")
+CUTS = ("licon", "mcon")
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+# Try every way of giving loops to rings, but only up to this many; a cell holds a handful of rings
+MOST_ASSIGNMENTS = 100_000
+
+AMBIGUOUS = object()
+
+
+class IntentError(ValueError):
+    pass
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class RingIntent:
+    cell: str
+    name: str
+    kind: str
+    net: str
+    protects: str
+
+    @property
+    def label(self):
+        return f"ring {self.name} of {self.cell}"
+
+    @property
+    def inner(self):
+        """Name of the ring that this one protects, or None when it protects gates."""
+        if self.protects.startswith("ring:"):
+            return self.protects[len("ring:"):]
+        return None
+
+
+@dataclass
+class Result:
+    ring: RingIntent
+    reasons: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.reasons
+
+    @property
+    def message(self):
+        if self.passed:
+            return f"{self.ring.label} passed"
+        return f"{self.ring.label}: {'; '.join(self.reasons)}"
+
+    @property
+    def line(self):
+        head = f"{self.ring.label} ({self.ring.kind}, {self.ring.net})"
+        if self.passed:
+            return f"PASS {head}"
+        return f"FAIL {head}: {'; '.join(self.reasons)}"
+
+
+def report(text):
+    print(f"guardring: {text}", file=sys.stderr, flush=True)
+
+
+def read_intent(path):
+    """The [[ring]] entries of an intent file, checked for form and for what they protect."""
+    path = Path(path)
+    if not path.is_file():
+        raise IntentError(f"{path}: no intent file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise IntentError(f"{path}: not valid TOML: {error}") from None
+    entries = data.get("ring")
+    if not isinstance(entries, list) or not entries:
+        raise IntentError(f"{path}: declares no [[ring]]")
+
+    # Check each entry
+    rings = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}: [[ring]] number {number}"
+        if not isinstance(entry, dict):
+            raise IntentError(f"{where} is not a table")
+        missing = [key for key in KEYS if key not in entry]
+        if missing:
+            raise IntentError(f"{where} has no {', '.join(missing)}")
+        unknown = sorted(set(entry) - set(KEYS))
+        if unknown:
+            raise IntentError(f"{where} has unknown keys {', '.join(unknown)} (keys are {', '.join(KEYS)})")
+        wrong = [key for key in KEYS if not isinstance(entry[key], str) or not entry[key].strip()]
+        if wrong:
+            raise IntentError(f"{where}: {', '.join(wrong)} must be a word in quotes")
+        rings.append(RingIntent(**{key: entry[key] for key in KEYS}))
+    validate(rings, path)
+    return rings
+
+
+def validate(rings, source):
+    declared = {}
+    for ring in rings:
+        where = f"{source}: {ring.label}"
+        if ring.kind not in KINDS:
+            raise IntentError(f"{where} has unknown kind '{ring.kind}' (kinds are {', '.join(KINDS)})")
+        if ring.protects != "gates" and not ring.inner:
+            raise IntentError(f"{where} protects '{ring.protects}', which is neither 'gates' nor 'ring:NAME'")
+        if (ring.cell, ring.name) in declared:
+            raise IntentError(f"{where} is declared twice")
+        declared[(ring.cell, ring.name)] = ring
+
+    # Follow each chain to the gates
+    for ring in rings:
+        chain = [ring.name]
+        inner = ring.inner
+        while inner is not None:
+            if (ring.cell, inner) not in declared:
+                raise IntentError(f"{source}: {ring.label} protects ring:{inner}, which {ring.cell} does not declare")
+            if inner in chain:
+                circle = " -> ".join(f"ring:{name}" for name in chain + [inner])
+                raise IntentError(f"{source}: rings of {ring.cell} protect each other in a circle: {circle}")
+            chain.append(inner)
+            inner = declared[(ring.cell, inner)].inner
+
+
+def needed_layers(rings):
+    names = {"poly", "diff", "tap", *METALS, *CUTS}
+    for ring in rings:
+        names.add(IMPLANTS[ring.kind])
+        names.update(WELLS[ring.kind])
+    return sorted(names)
+
+
+def load(kit, gds_path, cell, names):
+    """Merged shapes of the named layers of one top cell, flattened; no other layer is read."""
+    # Reject what is not GDS
+    path = Path(gds_path)
+    if not path.is_file():
+        raise LayoutError(f"{path} is missing")
+    with path.open("rb") as stream:
+        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
+            raise LayoutError(f"{path} is not a GDS file")
+    unknown = [name for name in names if name not in kit.layers]
+    if unknown:
+        raise LayoutError(f"kit {kit.name} has no layer {', '.join(unknown)}")
+
+    # Map only the needed layers, so that marker and text layers never load
+    layer_map = db.LayerMap()
+    for index, name in enumerate(names):
+        info = db.LayerInfo(*kit.layers[name])
+        layer_map.map(info, index, info)
+    options = db.LoadLayoutOptions()
+    options.set_layer_map(layer_map, False)
+    layout = db.Layout()
+    try:
+        layout.read(str(path), options)
+    except RuntimeError as error:
+        raise LayoutError(f"{path} cannot be read as GDS: {error}") from None
+
+    # Flatten the top cell
+    tops = [top.name for top in layout.top_cells()]
+    if cell not in tops:
+        raise LayoutError(f"{path} has no top cell {cell} (its top cells: {', '.join(tops) or 'none'})")
+    top = layout.cell(cell)
+    regions = {}
+    for name in names:
+        index = layout.find_layer(db.LayerInfo(*kit.layers[name]))
+        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+        regions[name] = region.merged(True, 0)
+    return regions
+
+
+def pieces(region):
+    """Connected pieces of a region; shapes that meet only at a corner stay apart."""
+    return list(region.merged(True, 0).each())
+
+
+def filled(polygon):
+    return db.Region(db.Polygon(list(polygon.each_point_hull())))
+
+
+def holes(polygons):
+    inside = db.Region()
+    for polygon in polygons:
+        if polygon.holes():
+            inside += filled(polygon) - db.Region(polygon)
+    return inside.merged(True, 0)
+
+
+def check(kit, gds_path, rings):
+    """Check the rings of one cell against its GDS, and return one Result a ring in the order given."""
+    rings = list(rings)
+    if not rings:
+        raise IntentError(f"{gds_path}: no rings to check")
+    cells = sorted({ring.cell for ring in rings})
+    if len(cells) != 1:
+        raise IntentError(f"{gds_path}: rings of several cells given at once: {', '.join(cells)}")
+    validate(rings, "rings to check")
+    try:
+        regions = load(kit, gds_path, cells[0], needed_layers(rings))
+    except LayoutError as error:
+        return [Result(ring, [str(error)]) for ring in rings]
+    return CellCheck(kit, rings, regions).results()
+
+
+class CellCheck:
+    """The rings of one cell, each given the tap loop that fits its place in the declared nesting."""
+
+    def __init__(self, kit, rings, regions):
+        self.kit = kit
+        self.order = rings
+        self.rings = {ring.name: ring for ring in rings}
+        self.regions = regions
+        self.gates = (regions["poly"] & regions["diff"]).merged(True, 0)
+        self.loops = {implant: pieces(regions["tap"] & regions[implant])
+                      for implant in {IMPLANTS[ring.kind] for ring in rings}}
+        self.footprints = {}
+
+    def layer_text(self, name):
+        number, datatype = self.kit.layers[name]
+        return f"{name} ({number}/{datatype})"
+
+    def absent(self, name):
+        if self.regions[name].is_empty():
+            return f": the cell has no {self.layer_text(name)}"
+        return ""
+
+    def loop(self, option):
+        implant, index = option
+        return self.loops[implant][index]
+
+    def candidates(self, ring):
+        implant = IMPLANTS[ring.kind]
+        gates = self.gates.bbox()
+        return [(implant, index) for index, loop in enumerate(self.loops[implant]) if gates.inside(loop.bbox())]
+
+    def footprint(self, ring, option):
+        """Everything of a ring that an outer ring must enclose: its tap loop, and its wells when it has them."""
+        key = (ring.kind, option)
+        if key not in self.footprints:
+            loop = self.loop(option)
+            area = filled(loop)
+            if ring.kind != "substrate":
+                for well in pieces(self.regions["nwell"].interacting(db.Region(loop))):
+                    area += filled(well)
+            if ring.kind == "isolation":
+                area += self.regions["dnwell"].interacting(area)
+            self.footprints[key] = area.merged(True, 0)
+        return self.footprints[key]
+
+    def nearest(self, ring, assignment):
+        """The closest ring inside this one that holds a loop, or None."""
+        name = ring.inner
+        while name is not None:
+            if assignment.get(name) not in (None, AMBIGUOUS):
+                return self.rings[name]
+            name = self.rings[name].inner
+        return None
+
+    def nests(self, assignment):
+        taken = [option for option in assignment.values() if option is not None]
+        if len(taken) != len(set(taken)):
+            return False
+        for name, option in assignment.items():
+            if option is None:
+                continue
+            inner = self.nearest(self.rings[name], assignment)
+            if inner is not None:
+                if not self.footprint(inner, assignment[inner.name]).bbox().inside(self.loop(option).bbox()):
+                    return False
+        return True
+
+    def assign(self):
+        """Loop of each ring, None where it has none, AMBIGUOUS where the loops fit more than one way."""
+        names = [ring.name for ring in self.order]
+        options = [self.candidates(ring) + [None] for ring in self.order]
+        if math.prod(len(choices) for choices in options) > MOST_ASSIGNMENTS:
+            return None
+
+        # Keep the assignments that place the most rings, the innermost loops for each set of placed rings
+        most, groups = 0, {}
+        for combination in itertools.product(*options):
+            assignment = dict(zip(names, combination))
+            if not self.nests(assignment):
+                continue
+            placed = frozenset(name for name, option in assignment.items() if option is not None)
+            if len(placed) < most:
+                continue
+            if len(placed) > most:
+                most, groups = len(placed), {}
+            area = sum(self.loop(option).bbox().area() for option in combination if option is not None)
+            held = groups.get(placed)
+            if held is None or area < held[0]:
+                groups[placed] = (area, [assignment])
+            elif area == held[0]:
+                held[1].append(assignment)
+
+        # Rings that differ between the kept assignments cannot be told apart
+        kept = [assignment for _, assignments in groups.values() for assignment in assignments]
+        result = {}
+        for name in names:
+            values = {assignment[name] for assignment in kept}
+            result[name] = values.pop() if len(values) == 1 else AMBIGUOUS
+        return result
+
+    def results(self):
+        if self.gates.is_empty():
+            reason = (f"has nothing to enclose: the cell has no gates "
+                      f"({self.layer_text('poly')} over {self.layer_text('diff')})")
+            return [Result(ring, [reason]) for ring in self.order]
+        assignment = self.assign()
+        if assignment is None:
+            reason = f"cannot be told apart from the other rings: more than {MOST_ASSIGNMENTS} ways to nest the loops"
+            return [Result(ring, [reason]) for ring in self.order]
+        return [Result(ring, self.inspect(ring, assignment)) for ring in self.order]
+
+    def inspect(self, ring, assignment):
+        option = assignment[ring.name]
+        if option is AMBIGUOUS:
+            others = [name for name, value in assignment.items() if value is AMBIGUOUS and name != ring.name]
+            blame = f", or ring {' or '.join(others)} is" if others else ""
+            return [f"is open, missing or out of place{blame}: "
+                    f"the tap loops around the gates do not nest as declared"]
+
+        # Find what the ring protects
+        inner = self.nearest(ring, assignment)
+        if inner is not None:
+            protected, what = self.footprint(inner, assignment[inner.name]), f"ring {inner.name}"
+        else:
+            protected, what = self.gates, "its gates" if ring.inner is None else "the gates"
+        if option is None:
+            return [self.unplaced(ring, what, assignment)]
+
+        # Check the tap loop
+        tap = TAPS[IMPLANTS[ring.kind]]
+        loop = self.loop(option)
+        band = db.Region(loop)
+        hole = holes([loop])
+        reasons = []
+        if not loop.holes():
+            reasons.append(f"{tap} is open")
+        else:
+            if not (protected - hole).is_empty():
+                reasons.append(f"does not enclose {what}")
+            reasons += self.contacts(band, hole)
+        if ring.kind == "nwell":
+            reasons += self.nwell(band)
+        elif ring.kind == "isolation":
+            reasons += self.isolation(band, protected, what)
+        return reasons
+
+    def unplaced(self, ring, what, assignment):
+        implant = IMPLANTS[ring.kind]
+        tap = TAPS[implant]
+        loops = self.loops[implant]
+        if not loops:
+            return f"has no {tap}: the cell has no {self.layer_text('tap')} under {self.layer_text(implant)}"
+        candidates = self.candidates(ring)
+        if not candidates:
+            gates = "its gates" if ring.inner is None else "the gates"
+            total = self.gates.count()
+            inside = max(self.gates.inside(holes([loop])).count() for loop in loops)
+            if inside:
+                return f"does not enclose {gates}: {total - inside} of {total} gates lie outside every {tap} loop"
+            if any(loop.holes() for loop in loops):
+                return f"does not enclose {gates}: none lies inside a {tap} loop"
+            return f"{tap} is open or does not enclose {gates}: no piece of it reaches all round"
+        owners = [name for name, option in assignment.items() if option in candidates]
+        if owners:
+            return f"{tap} is open or missing: the {tap} loops around {what} belong to ring {' and '.join(owners)}"
+        return f"does not enclose {what}: no {tap} loop lies around it"
+
+    def contacts(self, band, hole):
+        """Metals closed over the whole ring and cuts on each of its four sides."""
+        # Close each metal
+        reasons = []
+        for name in METALS:
+            metal = self.regions[name] & band
+            if not (hole - holes(pieces(metal))).is_empty():
+                reasons.append(f"{name} is open{self.absent(name)}")
+
+        # Count cuts per side
+        inner, outer = hole.bbox(), band.bbox()
+        sides = {
+            "left": db.Box(outer.left, outer.bottom, inner.left, outer.top),
+            "right": db.Box(inner.right, outer.bottom, outer.right, outer.top),
+            "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+        }
+        for name in CUTS:
+            cuts = self.regions[name].inside(band)
+            bare = [side for side, box in sides.items() if (cuts & db.Region(box)).is_empty()]
+            if len(bare) == len(sides):
+                reasons.append(f"{name} is open on every side{self.absent(name)}")
+            elif bare:
+                reasons.append(f"{name} is open on the {' and '.join(bare)} side{'s' if len(bare) > 1 else ''}")
+        return reasons
+
+    def nwell(self, band):
+        well = self.regions["nwell"]
+        if (well & band).is_empty():
+            return [f"has no n-well under its n+ tap{self.absent('nwell')}"]
+        if not (band - well).is_empty():
+            return ["n+ tap reaches outside its n-well"]
+        return []
+
+    def isolation(self, band, protected, what):
+        """An n-well loop under the n+ tap, and deep n-well under its hole with its edge under the loop."""
+        # Find the n-well loop
+        wells = pieces(self.regions["nwell"].interacting(band))
+        loops = [well for well in wells if well.holes() and (protected - holes([well])).is_empty()]
+        if not loops:
+            if not wells:
+                reason = f"n-well ring is open: no n-well lies under its n+ tap{self.absent('nwell')}"
+            elif any(well.holes() for well in wells):
+                reason = f"n-well ring does not enclose {what}"
+            else:
+                reason = "n-well ring is open"
+            reasons = [reason]
+            if wells and not (band - self.regions["nwell"]).is_empty():
+                reasons.append("n+ tap reaches outside its n-well ring")
+            return reasons
+
+        loop = loops[0]
+        hull = filled(loop)
+        hole = holes([loop])
+        reasons = []
+        if not (band - db.Region(loop)).is_empty():
+            reasons.append("n+ tap reaches outside its n-well ring")
+
+        # Grow by one database unit, so that an edge on the loop's edge is not taken as under it
+        deep = self.regions["dnwell"].interacting(hull)
+        if (deep & hole).is_empty():
+            reasons.append(f"has no deep n-well under its hole{self.absent('dnwell')}")
+        elif not (hole - deep).is_empty():
+            reasons.append("has no deep n-well under part of its hole")
+        elif not (hole.sized(1) - deep).is_empty():
+            reasons.append("deep n-well ends on the inner edge of its n-well ring, not under it")
+        if not (deep - hull).is_empty():
+            reasons.append("deep n-well reaches out past its n-well ring")
+        elif not (deep.sized(1) - hull).is_empty():
+            reasons.append("deep n-well ends on the outer edge of its n-well ring, not under it")
+        return reasons
+
+
+def check_design(root, design, kit_name, cells=None):
+    """Check every ring in designs/DESIGN/intent.toml against the built GDS; True only when all pass."""
+    root = Path(root)
+    intent = root / "designs" / design / "intent.toml"
+    try:
+        kit = kits.get(kit_name, root / "build")
+        rings = read_intent(intent)
+    except (kits.UnknownKit, IntentError) as error:
+        report(f"FAIL {error}")
+        return False
+
+    # Group rings by cell
+    by_cell = {}
+    for ring in rings:
+        by_cell.setdefault(ring.cell, []).append(ring)
+    passed = True
+    for cell in cells or ():
+        if cell not in by_cell:
+            report(f"FAIL {intent}: declares no [[ring]] for cell {cell}")
+            passed = False
+
+    # Check each cell
+    results = []
+    for cell, cell_rings in by_cell.items():
+        gds = root / "build" / kit_name / "gds" / f"{cell}.gds"
+        for result in check(kit, gds, cell_rings):
+            report(result.line)
+            results.append(result)
+    passes = sum(result.passed for result in results)
+    report(f"{passes} of {len(results)} rings passed")
+    return passed and bool(results) and passes == len(results)

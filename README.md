@@ -2,7 +2,7 @@
 
 wiscap places and wires analog devices for matching on open PDKs. The kit's own generators draw each transistor, and wiscap arranges the fingers of matched devices in common-centroid order, adds dummies, routes every net on equal terms and closes a guard ring around the block. Every device size comes from the xschem schematic, so the layout follows the schematic and never the other way round.
 
-This release draws on SKY130 (1.8 V devices). The differential pair and the current mirror are built, each inside a substrate ring. The rest of the library (n-well and isolation rings, MIM arrays, the layout checks and the SG13G2 backend) and the switched-capacitor converter that proves it are listed as open in `signoff/pending`.
+This release draws on SKY130 (1.8 V devices). The differential pair and the current mirror are built, with substrate, n-well and deep n-well isolation rings, and the guard-ring check proves every ring closed from the layout. The rest of the library (MIM arrays, the centroid and wiring-balance checks and the SG13G2 backend) and the switched-capacitor converter that proves it are listed as open in `signoff/pending`.
 
 ## Getting started
 
@@ -21,7 +21,7 @@ make test    # pytest
 | --- | --- |
 | `make build` | netlists every schematic with xschem into `build/KIT/netlist/` and draws every cell into `build/KIT/gds/` |
 | `make extract` | `signoff extract` on each configuration, into `build/extracted/` |
-| `make check` | the layout checks on what was built (none are built yet, and the target says so) |
+| `make check` | the guard-ring check on every cell that `designs/DESIGN/intent.toml` lists |
 | `make signoff` | `signoff run` whole on each configuration, one after another |
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test`, signs off every configuration and prints `signoff/pending`.
@@ -38,6 +38,8 @@ The demonstration cells are in `designs/primitives/`. Their schematics are in `d
 | --- | --- | --- |
 | `diffpair` | nfet_01v8 pair, 8 fingers a side of W = 2 um, L = 0.5 um, units in the order ABBA BAAB, one dummy at each end, substrate ring | 10 uA a side |
 | `mirror` | nfet_01v8 1:2 mirror, 4 and 8 fingers of W = 2 um, L = 1 um, units in the order BAB BAB, one dummy at each end, substrate ring | 10 uA in |
+| `ring_nwell` | pfet_01v8 1:2 mirror of the same pattern inside an n-well ring on `VDD`, with a substrate ring on `VSS` outside | not rated |
+| `ring_dnw` | the nfet pair of `diffpair` in its own p-well `VPW`, isolated by deep n-well closed by an n-well ring on `VDD`, with a substrate ring on `VSS` outside | not rated |
 
 These figures come from `signoff run signoff/primitives_sky130.toml` on 2026-12-21, on the extracted netlist with wiring resistance (`parasitics = "rc"`).
 
@@ -47,7 +49,16 @@ These figures come from `signoff run signoff/primitives_sky130.toml` on 2026-12-
 | mirror error (`mirror_dc.ratio_error_pct`) | within 0.2 % | 0.055 % | 0.046 % | 0.065 % |
 | capacitor ratio error | within 0.1 % | not built | not built | not built |
 
-The same run found both cells clean in DRC (KLayout and Magic) and LVS, with areas of 84.7 um² (`diffpair`) and 106.2 um² (`mirror`) and 20.3 fF and 17.7 fF of extracted wiring capacitance. `docs/primitives.md` explains the patterns and why the pair uses eight fingers a side.
+The same run found all four cells clean in DRC (KLayout and Magic), LVS and extraction. The ring cells have no rows of their own in the specification.
+
+| Cell | Area | Extracted wiring capacitance |
+| --- | --- | --- |
+| `diffpair` | 84.7 um² | 20.3 fF |
+| `mirror` | 106.2 um² | 17.7 fF |
+| `ring_nwell` | 170.1 um² | 35.5 fF |
+| `ring_dnw` | 249.5 um² | 65.1 fF |
+
+`docs/primitives.md` explains the patterns, why the pair uses eight fingers a side, and the rings.
 
 ## CI time
 

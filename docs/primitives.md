@@ -25,9 +25,21 @@ Where every count divides by four, the row is built from two palindromes with th
 
 The mirror's counts of 2 and 4 units do not divide by four, so it is ordered BAB BAB, with the output at both ends. Its extracted ratio error is 0.046 to 0.065 % against a limit of 0.2 %.
 
-## Guard ring
+## Guard rings
 
-`wiscap.primitives.guardring.draw` draws a closed substrate ring (p+ tap, local interconnect and metal 1, each 0.41 um wide) around a hole, with contact rows along each side that stop short of the corners. The ring is the body connection of every device in the row, and its net is the devices' body net from the schematic. The n-well and isolation kinds are not built yet.
+`wiscap.primitives.guardring.draw` draws a closed ring around a hole, and `guardring.surround` closes one more ring around everything that a block holds so far and labels its net if the block has no pin on it yet. Every ring has tap, local interconnect and metal 1 on the same four sides, each 0.41 um wide, with contact rows that stop short of the corners. Widths, enclosures and spacings come from the kit's rules table.
+
+| Kind | Drawn | Net |
+| --- | --- | --- |
+| `substrate` | p+ tap ring | the substrate, or an isolated p-well |
+| `nwell` | n+ tap ring, with n-well over the whole ring and everything inside it | the n-well's supply |
+| `isolation` | deep n-well under the block, closed by an n-well loop that reaches 1.03 um inside the deep n-well's edge and 0.4 um outside it, with an n+ tap ring along the loop | the n-well's supply |
+
+A transistor row draws its own body ring: a substrate ring around NMOS fingers and an n-well ring around PMOS fingers. The ring carries the devices' body net from the schematic, and the dummy gates are tied to it.
+
+An isolated NMOS block is built in three rings. The row's own p+ ring taps the isolated p-well, which is a net of its own in the schematic (`VPW` in `ring_dnw`). The isolation ring around it holds the deep n-well, and a substrate ring outside taps the substrate. Magic extracts no well diode, so the schematic holds none. With the deep n-well taken out of `ring_dnw`, signoff's LVS reports that `VPW` and `VSS` are shorted.
+
+The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads the built GDS and `designs/DESIGN/intent.toml`, which names each ring of each cell, its kind, its net and what it protects (`gates`, or another ring as `ring:NAME`). It finds every ring from the layout's own shapes and reports a ring that lacks a layer, is open anywhere, or does not enclose what it protects.
 
 ## Testbenches
 
