@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by schematics.py} -200 -280 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=INP}
 C {ipin.sym} -160 -200 0 0 {name=p2 lab=INN}
 C {iopin.sym} -200 -160 0 0 {name=p3 lab=DP}
