@@ -16,8 +16,9 @@ build:
 extract:
 	for config in $(CONFIGS); do signoff extract signoff/$$config.toml || exit 1; done
 
+# ONLY=guardring (or centroid, balance) runs one check alone
 check:
-	for kit in $(KITS); do $(WISCAP) check primitives --kit $$kit || exit 1; done
+	for kit in $(KITS); do $(WISCAP) check primitives --kit $$kit $(if $(ONLY),--only $(ONLY)) || exit 1; done
 
 # Run the configurations one after another, since each spreads over every core
 signoff:

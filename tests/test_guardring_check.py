@@ -474,7 +474,7 @@ def test_command_line_exit_codes(tmp_path):
     cell, ring = substrate_case()
     cases.write_design(tmp_path, cell, cases.intent_text(("substrate", "substrate", "VSS", "gates")))
     print("running wiscap check on a closed ring")
-    run = run_cli("check", cases.DESIGN, "--kit", "sky130", root=tmp_path)
+    run = run_cli("check", cases.DESIGN, "--kit", "sky130", "--only", "guardring", root=tmp_path)
     print(run.stderr)
     assert run.returncode == 0
     assert "guardring: PASS ring substrate of ring_case (substrate, VSS)" in run.stderr
@@ -482,7 +482,7 @@ def test_command_line_exit_codes(tmp_path):
     print("running wiscap check on the same ring with a gap")
     cases.cut(cell, LAYERS, cases.slit(ring.outer, ring.inner, um(0.005), "top"))
     cases.write_gds(cell, tmp_path / "build" / "sky130" / "gds" / f"{cases.CELL}.gds")
-    run = run_cli("check", cases.DESIGN, "--kit", "sky130", root=tmp_path)
+    run = run_cli("check", cases.DESIGN, "--kit", "sky130", "--only", "guardring", root=tmp_path)
     print(run.stderr)
     assert run.returncode == 1
     assert "guardring: FAIL ring substrate of ring_case (substrate, VSS): p+ tap is open" in run.stderr
@@ -490,7 +490,7 @@ def test_command_line_exit_codes(tmp_path):
 
     print("running wiscap check with no intent file")
     (tmp_path / "designs" / cases.DESIGN / "intent.toml").unlink()
-    run = run_cli("check", cases.DESIGN, "--kit", "sky130", root=tmp_path)
+    run = run_cli("check", cases.DESIGN, "--kit", "sky130", "--only", "guardring", root=tmp_path)
     print(run.stderr)
     assert run.returncode == 1
     assert "no intent file" in run.stderr

@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from wiscap import kits, netlist
+from wiscap.checks import centroid
 from wiscap.netlist import Circuit, Device
 from wiscap.primitives import PatternError
 from wiscap.primitives.diffpair import DiffPair
@@ -23,71 +24,30 @@ def centroids(order):
 
 
 def fingers_from_gds(path):
-    """Trace each gate of a built cell to its nets, left to right, with gate x in dbu."""
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    top.flatten(-1, True)
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def polygons(name, number, datatype):
-        return extractor.make_polygon_layer(layout.layer(number, datatype), name)
-
-    # Collect layers from diffusion up to met2 and their labels
-    diff = polygons("diff", 65, 20)
-    poly = polygons("poly", 66, 20)
-    tap = polygons("tap", 65, 44)
-    stack = [polygons(name, number, datatype)
-             for name, number, datatype in (("licon", 66, 44), ("li1", 67, 20), ("mcon", 67, 44),
-                                            ("met1", 68, 20), ("via1", 68, 44), ("met2", 69, 20))]
-    licon, li1, mcon, met1, via1, met2 = stack
-    labels = {"met1": extractor.make_text_layer(layout.layer(68, 16), "met1_label"),
-              "met2": extractor.make_text_layer(layout.layer(69, 16), "met2_label")}
-
-    # Extract one device per gate
-    gate = poly & diff
-    source_drain = diff - poly
-    extractor.register(gate, "gate")
-    extractor.register(source_drain, "source_drain")
-    extractor.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"),
-                              {"SD": source_drain, "G": gate, "P": poly})
-
-    # Connect and name the nets
-    for layer in (source_drain, poly, tap, *stack):
-        extractor.connect(layer)
-    for lower, upper in ((source_drain, licon), (poly, licon), (tap, licon), (licon, li1), (li1, mcon),
-                         (mcon, met1), (met1, via1), (via1, met2), (met1, labels["met1"]),
-                         (met2, labels["met2"])):
-        extractor.connect(lower, upper)
-    extractor.extract_netlist()
-
-    fingers = []
-    for circuit in extractor.netlist().each_circuit():
-        for device in circuit.each_device():
-            nets = {terminal: device.net_for_terminal(terminal).expanded_name() for terminal in ("S", "G", "D")}
-            fingers.append((round(device.trans.disp.x / layout.dbu), nets))
-    assert fingers, f"{path}: no gates found"
-    return sorted(fingers, key=lambda finger: finger[0])
+    """Gates of a built cell traced to their nets by the centroid check, left to right."""
+    gates = centroid.Trace(kits.get("sky130"), path, path.stem).gates()
+    assert gates, f"{path}: no gates found"
+    return sorted(gates, key=lambda gate: gate.centre[0])
 
 
 def classify(fingers, sides, source, ring):
     """Name each finger by the side whose gate and drain nets it touches."""
     names = []
-    for _, nets in fingers:
-        strips = {nets["S"], nets["D"]}
-        if nets["G"] == ring and source in strips:
+    for finger in fingers:
+        strips = set(finger.strips)
+        if finger.gate == ring and source in strips:
             names.append(DUMMY)
             continue
-        match = [name for name, (gate, drain) in sides.items() if nets["G"] == gate and strips == {source, drain}]
+        match = [name for name, (gate, drain) in sides.items() if finger.gate == gate and strips == {source, drain}]
         names.append(match[0] if len(match) == 1 else "?")
     return "".join(names)
 
 
 def check_centroids(fingers, found):
     position = {}
-    for (x, _), name in zip(fingers, found):
-        position.setdefault(name, []).append(x)
-    middle = {name: sum(xs) / len(xs) for name, xs in position.items()}
+    for finger, name in zip(fingers, found):
+        position.setdefault(name, []).append(finger.centre[0])
+    middle = {name: float(sum(xs) / len(xs)) for name, xs in position.items()}
     print(f"gate centroids in nm: {middle}")
     assert abs(middle["A"] - middle["B"]) <= 5
     assert abs(middle["A"] - middle[DUMMY]) <= 5

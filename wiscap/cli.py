@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from wiscap import kits, netlist
-from wiscap.checks import guardring
+from wiscap.checks import balance, centroid, guardring
 
 
 def progress(message):
@@ -57,12 +57,17 @@ def build(root, design, kit_name):
         progress(f"wrote {target.relative_to(root)}")
 
 
-def check(root, design, kit_name):
+CHECKS = {"guardring": guardring, "centroid": centroid, "balance": balance}
+
+
+def check(root, design, kit_name, only=None):
     kits.get(kit_name, root / "build")
     cells = load_design(root, design).CELLS
-    if not guardring.check_design(root, design, kit_name, cells):
-        raise RuntimeError(f"{design} on {kit_name}: the guard-ring check failed")
-    progress(f"{design} on {kit_name}: every guard ring passed")
+    names = list(CHECKS) if only is None else [only]
+    failed = [name for name in names if not CHECKS[name].check_design(root, design, kit_name, cells)]
+    if failed:
+        raise RuntimeError(f"{design} on {kit_name}: failed {', '.join(failed)}")
+    progress(f"{design} on {kit_name}: passed {', '.join(names)}")
 
 
 def main(argv=None):
@@ -74,13 +79,15 @@ def main(argv=None):
         command.add_argument("design")
         command.add_argument("--kit", required=True)
         command.add_argument("--root", default=".", help="project folder (default: here)")
+        if name == "check":
+            command.add_argument("--only", choices=sorted(CHECKS), help="run this check alone")
     arguments = parser.parse_args(argv)
     root = Path(arguments.root).resolve()
     try:
         if arguments.command == "build":
             build(root, arguments.design, arguments.kit)
         else:
-            check(root, arguments.design, arguments.kit)
+            check(root, arguments.design, arguments.kit, arguments.only)
     except (kits.UnknownKit, ValueError, RuntimeError, FileNotFoundError) as error:
         print(f"wiscap: error: {error}", file=sys.stderr)
         return 1

@@ -26,6 +26,8 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "nwell": (64, 20),
     "dnwell": (64, 18),
@@ -40,6 +42,7 @@ PIN_LAYERS = {
     "met2": (69, 16),
     "met3": (70, 16),
     "met4": (71, 16),
+    "met5": (72, 16),
 }
 
 # Rules that placement needs, in um

@@ -1,0 +1,82 @@
+"""Parallel-plate layout for the balance check"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from wiscap import kits
+from wiscap.cli import write_gds
+from wiscap.geometry import centred_box, pin, rect, um
+
+CELL = "plate"
+SIDE_UM = 20.0
+LABEL_UM = 2.0
+FOLDER = "build/balance_plate"
+
+SCHEMATIC = f""".subckt {CELL} A B
+.ends
+"""
+
+# Corners as in signoff/primitives_sky130.limits.toml
+CONFIG = f"""kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.62
+temp = 125
+
+[[corner]]
+name = "ff"
+process = "ff"
+vdd = 1.98
+temp = -40
+
+[library]
+cells = ["{CELL}"]
+layout = "{FOLDER}/{{cell}}.gds"
+schematic = "{FOLDER}/{{cell}}.spice"
+parasitics = "c"
+"""
+
+
+def draw(kit):
+    """A met2 plate labelled A over a met1 plate of the same size labelled B."""
+    layout = db.Layout()
+    layout.dbu = kit.dbu
+    cell = layout.create_cell(CELL)
+    cell.owner = layout
+    plate = db.Box(0, 0, um(SIDE_UM), um(SIDE_UM))
+    rect(cell, kit, "met1", plate)
+    rect(cell, kit, "met2", plate)
+    centre = plate.center()
+    label = centred_box(centre.x, centre.y, um(LABEL_UM), um(LABEL_UM))
+    pin(cell, kit, "A", "met2", label)
+    pin(cell, kit, "B", "met1", label)
+    return layout, cell
+
+
+def main(root):
+    """Write the layout, the schematic and a throwaway signoff configuration, and return the configuration."""
+    folder = root / FOLDER
+    folder.mkdir(parents=True, exist_ok=True)
+    layout, cell = draw(kits.get("sky130", root / "build"))
+    write_gds(layout, cell, folder / f"{CELL}.gds")
+    (folder / f"{CELL}.spice").write_text(SCHEMATIC)
+    config = folder / f"{CELL}.toml"
+    config.write_text(CONFIG)
+    print(f"balance_plate: wrote {folder}/{CELL}.gds, {CELL}.spice and {CELL}.toml; "
+          f"run signoff extract {FOLDER}/{CELL}.toml {CELL} from {root}", file=sys.stderr)
+    return config
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1] if len(sys.argv) > 1 else ".").resolve())

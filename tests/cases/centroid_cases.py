@@ -1,0 +1,186 @@
+"""Common-centroid check layouts"""
+
+import klayout.db as db
+
+from wiscap import kits
+from wiscap.checks.centroid import MatchSet
+from wiscap.geometry import centred_box, um
+
+KIT = kits.get("sky130")
+CELL = "centroid_case"
+DESIGN = "centroids"
+
+LAYERS = KIT.layers
+PINS = KIT.pin_layers
+
+PITCH = um(3)
+STRIP = um(0.5)
+CUT = um(0.17)
+PLATE = um(5)
+PLATE_PITCH = um(7)
+VIA = um(0.2)
+
+PAIR = {"A": {"gate": "INP", "drain": "DP"}, "B": {"gate": "INN", "drain": "DN"}}
+TRIPLE = {"A": {"gate": "INA", "drain": "DA"}, "B": {"gate": "INB", "drain": "DB"},
+          "C": {"gate": "INC", "drain": "DC"}}
+MIRROR = {"A": {"gate": "IN", "drain": "IN"}, "B": {"gate": "IN", "drain": "OUT"}}
+CAPS = {"A": {"top": "TA"}, "B": {"top": "TB"}, "C": {"top": "TC"}}
+
+# Two rows of a 2-2-4 array, C at the ends and A and B crossed in the middle
+ARRAY = ("CABC", "CBAC")
+
+
+def nm(value):
+    return um(value / 1000)
+
+
+def new_cell(name=CELL):
+    layout = db.Layout()
+    layout.dbu = KIT.dbu
+    cell = layout.create_cell(name)
+
+    # Tie the layout to its cell, since a klayout cell does not keep its layout alive
+    cell.owner = layout
+    return cell
+
+
+def box(cell, name, shape):
+    cell.shapes(cell.layout().layer(*LAYERS[name])).insert(shape)
+
+
+def label(cell, metal, net, point, pins=None):
+    number = (pins or PINS)[metal]
+    cell.shapes(cell.layout().layer(*number)).insert(db.Text(net, db.Trans(point.x, point.y)))
+
+
+def contact(cell, x, y, lower, cut, upper, size=CUT):
+    box(cell, cut, centred_box(x, y, size, size))
+    pad = centred_box(x, y, size + um(0.12), size + um(0.12))
+    for name in (lower, upper):
+        if name:
+            box(cell, name, pad)
+    return pad
+
+
+def transistor(cell, x, y, gate, drain, source="TAIL", width=um(2), length=um(0.5), pins=None):
+    """One gate of the given W (along y) and L (along x) centred on (x, y), with labelled gate and strips."""
+    # Draw diffusion and poly
+    box(cell, "diff", centred_box(x, y, length + 2 * STRIP, width))
+    top = y + width // 2
+    box(cell, "poly", db.Box(x - length // 2, y - width // 2 - um(0.3), x + length // 2, top + um(0.8)))
+
+    # Take the gate up through li1 to a met1 label
+    pad_y = top + um(0.5)
+    contact(cell, x, pad_y, "poly", "licon", "li1")
+    contact(cell, x, pad_y, "li1", "mcon", "met1")
+    label(cell, "met1", gate, db.Point(x, pad_y), pins)
+
+    # Label each strip on li1
+    for side, net in ((-1, source), (1, drain)):
+        strip_x = x + side * (length // 2 + STRIP // 2)
+        contact(cell, strip_x, y, "diff", "licon", "li1")
+        label(cell, "li1", net, db.Point(strip_x, y), pins)
+
+
+def row(order, groups=PAIR, shifts=None, sizes=None, skip=(), cell=None, pins=None):
+    """Gates in a row, one a letter of order, each moved by shifts[index] = (dx, dy) and sized by sizes[index]."""
+    cell = cell or new_cell()
+    shifts, sizes = shifts or {}, sizes or {}
+    for index, name in enumerate(order):
+        if index in skip:
+            continue
+        dx, dy = shifts.get(index, (0, 0))
+        width, length = sizes.get(index, (um(2), um(0.5)))
+        nets = groups[name]
+        transistor(cell, index * PITCH + dx, dy, nets["gate"], nets["drain"], width=width, length=length, pins=pins)
+    return cell
+
+
+def plate(cell, x, y, net, metal="met4", cut=True, pins=None):
+    """One MIM top plate centred on (x, y), reached by via3 from a met4 pad and labelled on met4 or met5."""
+    box(cell, "capm", centred_box(x, y, PLATE, PLATE))
+    box(cell, "met4", centred_box(x, y, PLATE - um(0.4), PLATE - um(0.4)))
+    if cut:
+        for dx in (-um(1), um(1)):
+            for dy in (-um(1), um(1)):
+                box(cell, "via3", centred_box(x + dx, y + dy, VIA, VIA))
+    if metal == "met5":
+        box(cell, "via4", centred_box(x, y, um(0.8), um(0.8)))
+        box(cell, "met5", centred_box(x, y, um(1.6), um(1.6)))
+    label(cell, metal, net, db.Point(x, y), pins)
+
+
+def array(rows=ARRAY, shifts=None, uncut=(), pins=None):
+    """MIM plates over one labelled bottom plate; shifts moves every plate of a group, uncut leaves plates unreached."""
+    cell = new_cell()
+    shifts = shifts or {}
+    for line, letters in enumerate(rows):
+        for column, name in enumerate(letters):
+            dx, dy = shifts.get(name, (0, 0))
+            metal = "met5" if name == "C" else "met4"
+            plate(cell, column * PLATE_PITCH + dx, line * PLATE_PITCH + dy, CAPS[name]["top"], metal,
+                  cut=(line, column) not in uncut, pins=pins)
+
+    # Reach the bottom plate through via3 beside the array, on the same met3 that lies under every top plate
+    extent = cell.bbox().enlarged(um(1), um(1))
+    box(cell, "met3", extent)
+    corner = db.Point(extent.right - um(0.5), extent.bottom + um(0.5))
+    box(cell, "via3", centred_box(corner.x, corner.y, VIA, VIA))
+    box(cell, "met4", centred_box(corner.x, corner.y, um(0.6), um(0.6)))
+    label(cell, "met4", "BOT", corner)
+    label(cell, "met3", "BOT", db.Point(extent.left + um(0.5), extent.bottom + um(0.5)))
+    return cell
+
+
+def remove(cell, name):
+    cell.shapes(cell.layout().layer(*LAYERS[name])).clear()
+
+
+def cut(cell, name, shape):
+    """Remove a box from one layer."""
+    shapes = cell.shapes(cell.layout().layer(*LAYERS[name]))
+    left = db.Region(shapes) - db.Region(shape)
+    shapes.clear()
+    shapes.insert(left)
+
+
+def match(groups, kind="gates", units=None, name="set", cell=CELL):
+    return MatchSet(cell, name, kind, dict(groups), units)
+
+
+def toml_value(value):
+    if isinstance(value, dict):
+        return "{ " + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + " }"
+    if isinstance(value, str):
+        return f'"{value}"'
+    return str(value)
+
+
+def intent_text(*sets):
+    tables = []
+    for entry in sets:
+        lines = [f"{key} = {toml_value(value)}" for key, value in entry.items()]
+        tables.append("[[match]]\n" + "\n".join(lines) + "\n")
+    return "\n".join(tables)
+
+
+def entry(groups, kind="gates", units=None, name="set", cell=CELL):
+    table = {"cell": cell, "name": name, "kind": kind, "groups": groups}
+    if units is not None:
+        table["units"] = units
+    return table
+
+
+def write_gds(cell, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    cell.layout().write(str(path))
+    return path
+
+
+def write_design(root, cell, text, design=DESIGN, kit="sky130"):
+    """A design folder holding a layout script that lists the cell and an intent file, and the cell's GDS."""
+    folder = root / "designs" / design
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "layout.py").write_text(f'"""Centroid case"""\n\nCELLS = ("{cell.name}",)\n')
+    (folder / "intent.toml").write_text(text)
+    return write_gds(cell, root / "build" / kit / "gds" / f"{cell.name}.gds")

@@ -1,0 +1,401 @@
+"""Wiring-balance check"""
+
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from decimal import Decimal
+from pathlib import Path
+
+from wiscap import kits
+
+KEYS = ("cell", "name", "partners", "limit_ff")
+FEMTO = Decimal("1e-15")
+SCALES = {
+    "t": Decimal("1e12"), "g": Decimal("1e9"), "meg": Decimal("1e6"), "k": Decimal("1e3"),
+    "m": Decimal("1e-3"), "u": Decimal("1e-6"), "n": Decimal("1e-9"), "p": Decimal("1e-12"),
+    "f": Decimal("1e-15"), "a": Decimal("1e-18"),
+}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
+
+# Nodes that each element names before its value or model; an X line names all but its last word
+NODES = {"c": 2, "r": 2, "d": 2, "m": 4}
+
+
+class IntentError(ValueError):
+    pass
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class BalanceSet:
+    cell: str
+    name: str
+    partners: tuple
+    limit_ff: float
+
+    @property
+    def label(self):
+        return f"set {self.name} of {self.cell}"
+
+    @property
+    def limit(self):
+        return Decimal(str(self.limit_ff))
+
+
+@dataclass
+class Pair:
+    first: str
+    second: str
+    net: str = None
+    mirrored: str = None
+    first_value: Decimal = Decimal(0)
+    second_value: Decimal = Decimal(0)
+
+    @property
+    def label(self):
+        return f"{self.first}/{self.second}"
+
+    @property
+    def difference(self):
+        return abs(self.first_value - self.second_value)
+
+    @property
+    def other(self):
+        return self.net if self.mirrored == self.net else f"{self.net}/{self.mirrored}"
+
+    @property
+    def worst(self):
+        if self.net is None:
+            return f"0 fF, {self.label} couples to no other net"
+        return f"{figure(self.difference)} fF, {self.label} to {self.other}"
+
+    def over(self, limit):
+        return (f"{self.label} to {self.other}: C({self.first}, {self.net}) = {figure(self.first_value)} fF "
+                f"but C({self.second}, {self.mirrored}) = {figure(self.second_value)} fF, "
+                f"{figure(self.difference)} fF apart against a limit of {figure(limit)} fF")
+
+
+@dataclass
+class Result:
+    balance: BalanceSet
+    reasons: list = field(default_factory=list)
+    pairs: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.reasons
+
+    @property
+    def worst(self):
+        if not self.pairs:
+            return None
+        return max(self.pairs, key=lambda pair: pair.difference)
+
+    @property
+    def message(self):
+        if self.passed:
+            return f"{self.balance.label} passed"
+        return f"{self.balance.label}: {'; '.join(self.reasons)}"
+
+    @property
+    def line(self):
+        if self.passed:
+            return f"PASS {self.balance.label} (worst {self.worst.worst})"
+        return f"FAIL {self.balance.label}: {'; '.join(self.reasons)}"
+
+
+def report(text):
+    print(f"balance: {text}", file=sys.stderr, flush=True)
+
+
+def figure(femtofarads):
+    """A Decimal in fF as plain digits, to a thousandth of an aF."""
+    text = format(femtofarads.quantize(Decimal("1e-6")).normalize(), "f")
+    return "0" if text in ("-0", "0") else text
+
+
+def read_intent(path):
+    """The [[balance]] entries of an intent file, checked for form."""
+    path = Path(path)
+    if not path.is_file():
+        raise IntentError(f"{path}: no intent file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise IntentError(f"{path}: not valid TOML: {error}") from None
+    entries = data.get("balance")
+    if not isinstance(entries, list) or not entries:
+        raise IntentError(f"{path}: declares no [[balance]]")
+
+    # Check each entry
+    sets = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}: [[balance]] number {number}"
+        if not isinstance(entry, dict):
+            raise IntentError(f"{where} is not a table")
+        missing = [key for key in KEYS if key not in entry]
+        if missing:
+            raise IntentError(f"{where} has no {', '.join(missing)}")
+        unknown = sorted(set(entry) - set(KEYS))
+        if unknown:
+            raise IntentError(f"{where} has unknown keys {', '.join(unknown)} (keys are {', '.join(KEYS)})")
+        wrong = [key for key in ("cell", "name") if not isinstance(entry[key], str) or not entry[key].strip()]
+        if wrong:
+            raise IntentError(f"{where}: {', '.join(wrong)} must be a word in quotes")
+        partners = entry["partners"]
+        if not isinstance(partners, list) or not all(isinstance(pair, list) for pair in partners):
+            raise IntentError(f"{where}: partners must be a list of pairs of nets, as [[\"DP\", \"DN\"]]")
+        sets.append(BalanceSet(entry["cell"], entry["name"], tuple(tuple(pair) for pair in partners),
+                               entry["limit_ff"]))
+    validate(sets, path)
+    return sets
+
+
+def validate(sets, source):
+    declared = set()
+    for balance in sets:
+        where = f"{source}: {balance.label}"
+        if (balance.cell, balance.name) in declared:
+            raise IntentError(f"{where} is declared twice")
+        declared.add((balance.cell, balance.name))
+
+        # Check the limit
+        limit = balance.limit_ff
+        if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
+            raise IntentError(f"{where}: limit_ff must be a number of fF, not {limit!r}")
+        if limit < 0:
+            raise IntentError(f"{where}: limit_ff is {limit}, and a limit on a difference cannot be negative")
+
+        # Check the pairs
+        if not balance.partners:
+            raise IntentError(f"{where} names no partners")
+        seen = set()
+        for pair in balance.partners:
+            if len(pair) != 2 or not all(isinstance(net, str) and net.strip() for net in pair):
+                raise IntentError(f"{where}: partner {list(pair)} is not a pair of net names")
+            if pair[0] == pair[1]:
+                raise IntentError(f"{where}: {pair[0]} is paired with itself")
+            for net in pair:
+                if net in seen:
+                    raise IntentError(f"{where}: {net} stands in more than one pair")
+                seen.add(net)
+
+
+@dataclass
+class Netlist:
+    cell: str
+    ports: list
+    nets: set
+    couplings: dict
+
+    def capacitance(self, first, second):
+        return self.couplings.get(first, {}).get(second, Decimal(0))
+
+    def neighbours(self, net):
+        return set(self.couplings.get(net, {}))
+
+
+def net_of(node):
+    """The net that a piece of wire belongs to: NET__label2xn1 is a piece of NET."""
+    return node.split("__", 1)[0] or node
+
+
+def value(word):
+    """A SPICE number in farads or ohms, as a Decimal; None when it is not one."""
+    match = NUMBER.fullmatch(word)
+    if not match:
+        return None
+    number = Decimal(match.group(1))
+    if match.group(2):
+        number *= SCALES[match.group(2).lower()]
+    return number
+
+
+def statements(path, text):
+    """Lines of a netlist with continuations joined, each with the number of its first line."""
+    joined = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            if not joined:
+                raise NetlistError(f"{path} line {number} continues nothing: {stripped[:80]}")
+            joined[-1] = (joined[-1][0], f"{joined[-1][1]} {stripped[1:].strip()}")
+        elif stripped and not stripped.startswith("*"):
+            joined.append((number, stripped))
+    return joined
+
+
+def read_netlist(path, cell):
+    """Couplings between whole nets of one flat cell, in farads, summed over every piece of wire."""
+    # Read the file
+    path = Path(path)
+    if not path.exists():
+        raise NetlistError(f"{path} is missing: run `make extract` (after `make build`) to write it")
+    if not path.is_file():
+        raise NetlistError(f"{path} is not a file")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise NetlistError(f"{path} is not a text netlist") from None
+
+    # Walk the one subcircuit
+    ports, nets, couplings = None, set(), {}
+    closed = False
+    for number, line in statements(path, text):
+        where = f"{path} line {number}"
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            if len(words) < 2 or words[1] != cell or ports is not None:
+                raise NetlistError(f"{where}: {line[:80]} is not the one flat .subckt {cell}")
+            ports = words[2:]
+            nets.update(net_of(word) for word in ports)
+            continue
+        if key == ".ends":
+            if ports is None or closed or words[1:] not in ([], [cell]):
+                raise NetlistError(f"{where}: {line[:80]} closes no .subckt {cell}")
+            closed = True
+            continue
+        if key == ".end":
+            break
+        if ports is None or closed:
+            raise NetlistError(f"{where}: {line[:80]} stands outside .subckt {cell}")
+
+        # Read an element
+        letter = key[0]
+        if letter == "x":
+            if len(words) < 3:
+                raise NetlistError(f"{where}: cannot read the subcircuit call {line[:80]}")
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+        elif letter in NODES:
+            count = NODES[letter]
+            if len(words) < count + 2 or any("=" in word for word in words[1:count + 1]):
+                raise NetlistError(f"{where}: cannot read {line[:80]}")
+            nodes = words[1:count + 1]
+        else:
+            raise NetlistError(f"{where}: unknown element {line[:80]}")
+        nets.update(net_of(node) for node in nodes)
+        if letter != "c":
+            continue
+
+        # Add a capacitor between two nets
+        farads = value(words[3]) if len(words) == 4 else None
+        if farads is None:
+            raise NetlistError(f"{where}: cannot read the value of capacitor {line[:80]}")
+        first, second = (net_of(node) for node in nodes)
+        if first != second:
+            couplings.setdefault(first, {}).setdefault(second, Decimal(0))
+            couplings.setdefault(second, {}).setdefault(first, Decimal(0))
+            couplings[first][second] += farads
+            couplings[second][first] += farads
+
+    if ports is None:
+        raise NetlistError(f"{path} holds no .subckt {cell}")
+    if not closed:
+        raise NetlistError(f"{path} ends before .ends of {cell}")
+    return Netlist(cell, ports, nets, couplings)
+
+
+def partner_map(partners):
+    partner = {}
+    for first, second in partners:
+        partner[first], partner[second] = second, first
+    return partner
+
+
+def comparisons(netlist, first, second, partner):
+    """Every net seen on either side, mirrored onto the first side, with both couplings in fF."""
+    others = netlist.neighbours(first) | {partner.get(net, net) for net in netlist.neighbours(second)}
+    for net in sorted(others - {first, second}):
+        mirrored = partner.get(net, net)
+        yield Pair(first, second, net, mirrored,
+                   netlist.capacitance(first, net) / FEMTO, netlist.capacitance(second, mirrored) / FEMTO)
+
+
+def compare(netlist, first, second, partner):
+    """The worst difference between what couples to first and, mirrored, to second; the first found on a tie."""
+    worst = Pair(first, second)
+    for pair in comparisons(netlist, first, second, partner):
+        if worst.net is None or pair.difference > worst.difference:
+            worst = pair
+    return worst
+
+
+def evaluate(netlist, balance):
+    partner = partner_map(balance.partners)
+
+    # Check each pair
+    result = Result(balance)
+    for first, second in balance.partners:
+        absent = []
+        for net in (first, second):
+            if net not in netlist.nets:
+                absent.append(f"{net} is not in the netlist of {balance.cell}")
+            elif not netlist.neighbours(net):
+                absent.append(f"{net} has no capacitance to any other net in the netlist of {balance.cell}")
+        if absent:
+            result.reasons += absent
+            continue
+        pair = compare(netlist, first, second, partner)
+        result.pairs.append(pair)
+        if pair.difference > balance.limit:
+            result.reasons.append(pair.over(balance.limit))
+    return result
+
+
+def check(netlist_path, sets):
+    """Check the sets of one cell against its extracted netlist, and return one Result a set in the order given."""
+    sets = list(sets)
+    if not sets:
+        raise IntentError(f"{netlist_path}: no sets to check")
+    cells = sorted({balance.cell for balance in sets})
+    if len(cells) != 1:
+        raise IntentError(f"{netlist_path}: sets of several cells given at once: {', '.join(cells)}")
+    validate(sets, "sets to check")
+    try:
+        netlist = read_netlist(netlist_path, cells[0])
+    except NetlistError as error:
+        return [Result(balance, [str(error)]) for balance in sets]
+    return [evaluate(netlist, balance) for balance in sets]
+
+
+def check_design(root, design, kit_name, cells=None):
+    """Check every [[balance]] of designs/DESIGN/intent.toml on the extracted netlists; True only when all pass."""
+    root = Path(root)
+    intent = root / "designs" / design / "intent.toml"
+    try:
+        kits.get(kit_name, root / "build")
+        sets = read_intent(intent)
+    except (kits.UnknownKit, IntentError) as error:
+        report(f"FAIL {error}")
+        return False
+
+    # Group sets by cell
+    by_cell = {}
+    for balance in sets:
+        by_cell.setdefault(balance.cell, []).append(balance)
+    passed = True
+    if cells is not None:
+        for cell in sorted(set(by_cell) - set(cells)):
+            report(f"FAIL {intent}: declares [[balance]] for cell {cell}, which {design} does not draw")
+            passed = False
+
+    # Check each cell
+    results = []
+    for cell, cell_sets in by_cell.items():
+        if cells is not None and cell not in cells:
+            continue
+        netlist = root / "build" / "extracted" / f"{cell}.spice"
+        for result in check(netlist, cell_sets):
+            report(result.line)
+            results.append(result)
+    passes = sum(result.passed for result in results)
+    without = [cell for cell in cells or () if cell not in by_cell]
+    note = f"; no [[balance]] for {', '.join(without)}" if without else ""
+    report(f"{passes} of {len(results)} sets passed{note}")
+    return passed and bool(results) and passes == len(results)
