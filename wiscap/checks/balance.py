@@ -3,12 +3,12 @@
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
 from wiscap import kits
+from wiscap.checks import IntentError, intent_entries
 
 KEYS = ("cell", "name", "partners", "limit_ff")
 FEMTO = Decimal("1e-15")
@@ -21,10 +21,6 @@ NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?
 
 # Nodes that each element names before its value or model; an X line names all but its last word
 NODES = {"c": 2, "r": 2, "d": 2, "m": 4}
-
-
-class IntentError(ValueError):
-    pass
 
 
 class NetlistError(RuntimeError):
@@ -121,29 +117,8 @@ def figure(femtofarads):
 
 def read_intent(path):
     """The [[balance]] entries of an intent file, checked for form."""
-    path = Path(path)
-    if not path.is_file():
-        raise IntentError(f"{path}: no intent file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise IntentError(f"{path}: not valid TOML: {error}") from None
-    entries = data.get("balance")
-    if not isinstance(entries, list) or not entries:
-        raise IntentError(f"{path}: declares no [[balance]]")
-
-    # Check each entry
     sets = []
-    for number, entry in enumerate(entries, 1):
-        where = f"{path}: [[balance]] number {number}"
-        if not isinstance(entry, dict):
-            raise IntentError(f"{where} is not a table")
-        missing = [key for key in KEYS if key not in entry]
-        if missing:
-            raise IntentError(f"{where} has no {', '.join(missing)}")
-        unknown = sorted(set(entry) - set(KEYS))
-        if unknown:
-            raise IntentError(f"{where} has unknown keys {', '.join(unknown)} (keys are {', '.join(KEYS)})")
+    for where, entry in intent_entries(path, "balance", KEYS):
         wrong = [key for key in ("cell", "name") if not isinstance(entry[key], str) or not entry[key].strip()]
         if wrong:
             raise IntentError(f"{where}: {', '.join(wrong)} must be a word in quotes")

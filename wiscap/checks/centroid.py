@@ -3,7 +3,6 @@
 import itertools
 import math
 import sys
-import tomllib
 from collections import Counter
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -12,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from wiscap import kits
+from wiscap.checks import IntentError, intent_entries
 
 KINDS = {"gates": ("gate", "drain"), "mim": ("top",)}
 KEYS = ("cell", "name", "kind", "groups")
@@ -27,10 +27,6 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 
 # List only this many odd units by place; the count says the rest
 MOST_LISTED = 3
-
-
-class IntentError(ValueError):
-    pass
 
 
 class LayoutError(RuntimeError):
@@ -113,30 +109,8 @@ def report(text):
 
 def read_intent(path):
     """The [[match]] entries of an intent file, checked for form."""
-    path = Path(path)
-    if not path.is_file():
-        raise IntentError(f"{path}: no intent file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise IntentError(f"{path}: not valid TOML: {error}") from None
-    entries = data.get("match")
-    if not isinstance(entries, list) or not entries:
-        raise IntentError(f"{path}: declares no [[match]]")
-
-    # Check each entry
     sets = []
-    for number, entry in enumerate(entries, 1):
-        where = f"{path}: [[match]] number {number}"
-        if not isinstance(entry, dict):
-            raise IntentError(f"{where} is not a table")
-        missing = [key for key in KEYS if key not in entry]
-        if missing:
-            raise IntentError(f"{where} has no {', '.join(missing)}")
-        unknown = sorted(set(entry) - set(KEYS) - set(OPTIONAL))
-        if unknown:
-            raise IntentError(f"{where} has unknown keys {', '.join(unknown)} "
-                              f"(keys are {', '.join(KEYS + OPTIONAL)})")
+    for where, entry in intent_entries(path, "match", KEYS, OPTIONAL):
         wrong = [key for key in ("cell", "name", "kind") if not word(entry[key])]
         if wrong:
             raise IntentError(f"{where}: {', '.join(wrong)} must be a word in quotes")

@@ -3,13 +3,13 @@
 import itertools
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from wiscap import kits
+from wiscap.checks import IntentError, intent_entries
 
 KINDS = ("substrate", "nwell", "isolation")
 KEYS = ("cell", "name", "kind", "net", "protects")
@@ -24,10 +24,6 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 MOST_ASSIGNMENTS = 100_000
 
 AMBIGUOUS = object()
-
-
-class IntentError(ValueError):
-    pass
 
 
 class LayoutError(RuntimeError):
@@ -83,29 +79,8 @@ def report(text):
 
 def read_intent(path):
     """The [[ring]] entries of an intent file, checked for form and for what they protect."""
-    path = Path(path)
-    if not path.is_file():
-        raise IntentError(f"{path}: no intent file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise IntentError(f"{path}: not valid TOML: {error}") from None
-    entries = data.get("ring")
-    if not isinstance(entries, list) or not entries:
-        raise IntentError(f"{path}: declares no [[ring]]")
-
-    # Check each entry
     rings = []
-    for number, entry in enumerate(entries, 1):
-        where = f"{path}: [[ring]] number {number}"
-        if not isinstance(entry, dict):
-            raise IntentError(f"{where} is not a table")
-        missing = [key for key in KEYS if key not in entry]
-        if missing:
-            raise IntentError(f"{where} has no {', '.join(missing)}")
-        unknown = sorted(set(entry) - set(KEYS))
-        if unknown:
-            raise IntentError(f"{where} has unknown keys {', '.join(unknown)} (keys are {', '.join(KEYS)})")
+    for where, entry in intent_entries(path, "ring", KEYS):
         wrong = [key for key in KEYS if not isinstance(entry[key], str) or not entry[key].strip()]
         if wrong:
             raise IntentError(f"{where}: {', '.join(wrong)} must be a word in quotes")
