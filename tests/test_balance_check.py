@@ -101,8 +101,9 @@ def extracted(built):
     """The built primitives extracted by signoff in their own copy of the project."""
     assert shutil.which("signoff"), "signoff is not on PATH"
     shutil.copytree(PROJECT / "signoff", built.root / "signoff", dirs_exist_ok=True)
-    print(f"extracting diffpair and mirror in {built.root}")
-    extraction = subprocess.run(["signoff", "extract", "signoff/primitives_sky130.toml", "diffpair", "mirror"],
+    print(f"extracting diffpair, mirror and caparray in {built.root}")
+    extraction = subprocess.run(["signoff", "extract", "signoff/primitives_sky130.toml", "diffpair", "mirror",
+                                 "caparray"],
                                 cwd=built.root, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
     assert extraction.returncode == 0, f"signoff extract failed:\n{extraction.stdout}{extraction.stderr}"
     return built
@@ -380,6 +381,7 @@ def test_extracted_primitives_pass(extracted, capsys):
                   f"{balance.figure(pair.difference)} fF apart")
     assert passed
     assert "balance: PASS set drains of diffpair (worst " in stderr
+    assert "balance: PASS set partners of caparray (worst " in stderr
 
 
 def test_extracted_mirror_is_not_a_pair(extracted):

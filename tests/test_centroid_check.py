@@ -360,5 +360,5 @@ def test_built_primitives_pass(built, capsys):
     assert passed
     lines = stderr.splitlines()
     for cell in cells:
-        assert any(line.startswith("centroid: PASS set ") and line.endswith(f" of {cell} (A, B within 0.0 nm)")
+        assert any(line.startswith("centroid: PASS set ") and f" of {cell} (" in line and line.endswith(" within 0.0 nm)")
                    for line in lines), cell

@@ -382,7 +382,7 @@ def test_missing_intent_fails(tmp_path, capsys):
     (cases.intent_text(("substrate", "moat", "VSS", "gates")), "unknown kind 'moat'"),
     (cases.intent_text(("substrate", "substrate", "VSS", "gates")).replace('net = "VSS"\n', ""), "has no net"),
     (cases.intent_text(("substrate", "substrate", "VSS", "gates")) + 'protect = "gates"\n', "unknown keys protect"),
-    (cases.intent_text(("substrate", "substrate", "VSS", "block")), "neither 'gates' nor 'ring:NAME'"),
+    (cases.intent_text(("substrate", "substrate", "VSS", "block")), "none of 'gates', 'plates' and 'ring:NAME'"),
     (cases.intent_text(("substrate", "substrate", "VSS", "ring:moat")), "protects ring:moat"),
     (cases.intent_text(("a", "substrate", "VSS", "ring:b"), ("b", "substrate", "VSS", "ring:a")), "in a circle"),
     (cases.intent_text(*cases.PAIR_RINGS, ("inner", "substrate", "VSS", "gates")), "declared twice"),

@@ -49,7 +49,7 @@ class Circuit:
             raise NetlistError(f"{self.name}: the schematic has no device {name}") from None
 
 
-TERMINALS = {"nfet": ("D", "G", "S", "B"), "pfet": ("D", "G", "S", "B")}
+TERMINALS = {"nfet": ("D", "G", "S", "B"), "pfet": ("D", "G", "S", "B"), "cap_mim": ("TOP", "BOTTOM")}
 
 
 def _terminals(model):

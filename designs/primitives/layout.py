@@ -1,13 +1,19 @@
 """Primitive demonstration cells"""
 
 from wiscap.primitives import guardring
+from wiscap.primitives.caparray import CapArray
 from wiscap.primitives.diffpair import DiffPair
 from wiscap.primitives.mirror import Mirror
 
-CELLS = ("diffpair", "mirror", "ring_nwell", "ring_dnw")
+CELLS = ("diffpair", "mirror", "ring_nwell", "ring_dnw", "caparray")
 
 
 def draw(kit, cell, circuit, layout):
+    if cell == "caparray":
+        groups = {"CA": 2, "CB": 2, "CC": 4}
+        block = CapArray(kit, circuit, cell, groups, bottom="BOT", dummy="DUM").build(layout)
+        guardring.surround(block, kit, "substrate", "VSS")
+        return block
     if cell in ("diffpair", "ring_dnw"):
         block = DiffPair(kit, circuit, cell, pair=("XMA", "XMB"), dummies=("XD1", "XD2")).build(layout)
     elif cell in ("mirror", "ring_nwell"):

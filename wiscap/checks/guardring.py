@@ -12,6 +12,7 @@ from wiscap import kits
 from wiscap.checks import IntentError, intent_entries
 
 KINDS = ("substrate", "nwell", "isolation")
+BASES = ("gates", "plates")
 KEYS = ("cell", "name", "kind", "net", "protects")
 IMPLANTS = {"substrate": "psdm", "nwell": "nsdm", "isolation": "nsdm"}
 TAPS = {"psdm": "p+ tap", "nsdm": "n+ tap"}
@@ -44,7 +45,7 @@ class RingIntent:
 
     @property
     def inner(self):
-        """Name of the ring that this one protects, or None when it protects gates."""
+        """Name of the ring that this one protects, or None when it protects gates or plates."""
         if self.protects.startswith("ring:"):
             return self.protects[len("ring:"):]
         return None
@@ -95,13 +96,20 @@ def validate(rings, source):
         where = f"{source}: {ring.label}"
         if ring.kind not in KINDS:
             raise IntentError(f"{where} has unknown kind '{ring.kind}' (kinds are {', '.join(KINDS)})")
-        if ring.protects != "gates" and not ring.inner:
-            raise IntentError(f"{where} protects '{ring.protects}', which is neither 'gates' nor 'ring:NAME'")
+        if ring.protects not in BASES and not ring.inner:
+            raise IntentError(f"{where} protects '{ring.protects}', which is none of 'gates', 'plates' and 'ring:NAME'")
         if (ring.cell, ring.name) in declared:
             raise IntentError(f"{where} is declared twice")
         declared[(ring.cell, ring.name)] = ring
 
-    # Follow each chain to the gates
+    # Follow each chain to the gates or plates, one kind in each cell
+    bases = {}
+    for ring in rings:
+        if ring.inner is None:
+            bases.setdefault(ring.cell, set()).add(ring.protects)
+    for cell, kinds in bases.items():
+        if len(kinds) > 1:
+            raise IntentError(f"{source}: rings of {cell} protect both gates and plates; a cell holds one kind")
     for ring in rings:
         chain = [ring.name]
         inner = ring.inner
@@ -118,6 +126,8 @@ def validate(rings, source):
 def needed_layers(rings):
     names = {"poly", "diff", "tap", *METALS, *CUTS}
     for ring in rings:
+        if ring.protects == "plates":
+            names.add("capm")
         names.add(IMPLANTS[ring.kind])
         names.update(WELLS[ring.kind])
     return sorted(names)
@@ -203,7 +213,9 @@ class CellCheck:
         self.order = rings
         self.rings = {ring.name: ring for ring in rings}
         self.regions = regions
-        self.gates = (regions["poly"] & regions["diff"]).merged(True, 0)
+        base = next((ring.protects for ring in rings if ring.inner is None), "gates")
+        self.base = base
+        self.gates = (regions["poly"] & regions["diff"] if base == "gates" else regions["capm"]).merged(True, 0)
         self.loops = {implant: pieces(regions["tap"] & regions[implant])
                       for implant in {IMPLANTS[ring.kind] for ring in rings}}
         self.footprints = {}
@@ -297,8 +309,9 @@ class CellCheck:
 
     def results(self):
         if self.gates.is_empty():
-            reason = (f"has nothing to enclose: the cell has no gates "
-                      f"({self.layer_text('poly')} over {self.layer_text('diff')})")
+            shapes = (f"{self.layer_text('poly')} over {self.layer_text('diff')}" if self.base == "gates"
+                      else self.layer_text("capm"))
+            reason = f"has nothing to enclose: the cell has no {self.base} ({shapes})"
             return [Result(ring, [reason]) for ring in self.order]
         assignment = self.assign()
         if assignment is None:
@@ -312,14 +325,14 @@ class CellCheck:
             others = [name for name, value in assignment.items() if value is AMBIGUOUS and name != ring.name]
             blame = f", or ring {' or '.join(others)} is" if others else ""
             return [f"is open, missing or out of place{blame}: "
-                    f"the tap loops around the gates do not nest as declared"]
+                    f"the tap loops around the {self.base} do not nest as declared"]
 
         # Find what the ring protects
         inner = self.nearest(ring, assignment)
         if inner is not None:
             protected, what = self.footprint(inner, assignment[inner.name]), f"ring {inner.name}"
         else:
-            protected, what = self.gates, "its gates" if ring.inner is None else "the gates"
+            protected, what = self.gates, f"its {self.base}" if ring.inner is None else f"the {self.base}"
         if option is None:
             return [self.unplaced(ring, what, assignment)]
 
@@ -349,11 +362,12 @@ class CellCheck:
             return f"has no {tap}: the cell has no {self.layer_text('tap')} under {self.layer_text(implant)}"
         candidates = self.candidates(ring)
         if not candidates:
-            gates = "its gates" if ring.inner is None else "the gates"
+            gates = f"its {self.base}" if ring.inner is None else f"the {self.base}"
             total = self.gates.count()
             inside = max(self.gates.inside(holes([loop])).count() for loop in loops)
             if inside:
-                return f"does not enclose {gates}: {total - inside} of {total} gates lie outside every {tap} loop"
+                return (f"does not enclose {gates}: {total - inside} of {total} {self.base} "
+                        f"lie outside every {tap} loop")
             if any(loop.holes() for loop in loops):
                 return f"does not enclose {gates}: none lies inside a {tap} loop"
             return f"{tap} is open or does not enclose {gates}: no piece of it reaches all round"

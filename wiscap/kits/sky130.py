@@ -64,6 +64,14 @@ RULES = {
     "via1.space": 0.17,
     "via1.enclosure": 0.055,
     "via1.end_enclosure": 0.085,
+    "via4.size": 0.8,
+    "via4.met4_enclosure": 0.19,
+    "via4.met5_enclosure": 0.31,
+    "met4.width": 0.3,
+    "met4.space": 0.3,
+    "met5.width": 1.6,
+    "met5.space": 1.6,
+    "mim.plate_space": 1.2,
     "tap.width": 0.41,
     "implant.tap_enclosure": 0.125,
     "nwell.tap_enclosure": 0.18,
@@ -76,6 +84,11 @@ RULES = {
 TRANSISTORS = {
     "nfet_01v8": {"wmin": 0.42, "lmin": 0.15},
     "pfet_01v8": {"wmin": 0.42, "lmin": 0.15},
+}
+
+# Side limits of each MIM capacitor, from the kit's Magic defaults
+CAPACITORS = {
+    "cap_mim_m3_1": {"min": 2.0, "max": 30.0},
 }
 
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -126,6 +139,17 @@ class Sky130:
             raise DeviceSizeError(
                 f"{model}: W/nf = {finger_width:g} um and L = {length:g} um must lie on the {RULES['grid']} um grid")
 
+    def check_capacitor(self, model, width, length):
+        if model not in CAPACITORS:
+            raise DeviceSizeError(f"sky130 has no capacitor '{model}' in wiscap: use one of {', '.join(CAPACITORS)}")
+        limits = CAPACITORS[model]
+        for name, value in (("W", width), ("L", length)):
+            if not limits["min"] - 1e-9 <= value <= limits["max"] + 1e-9:
+                raise DeviceSizeError(
+                    f"{model}: {name} = {value:g} um lies outside the kit's {limits['min']} to {limits['max']} um")
+            if abs(snap(value) - value) > 1e-9:
+                raise DeviceSizeError(f"{model}: {name} = {value:g} um must lie on the {RULES['grid']} um grid")
+
     def transistor(self, layout, model, width, length, fingers):
         """Return a cell of layout holding the kit's drawing of one multi-finger transistor."""
         self.check_transistor(model, width, length, fingers)
@@ -137,6 +161,14 @@ class Sky130:
             "topc": "1",
             "botc": "1",
         }
+        return self._device(layout, model, parameters)
+
+    def capacitor(self, layout, model, width, length):
+        """Return a cell of layout holding the kit's drawing of one MIM capacitor."""
+        self.check_capacitor(model, width, length)
+        return self._device(layout, model, {"w": f"{snap(width):.3f}", "l": f"{snap(length):.3f}"})
+
+    def _device(self, layout, model, parameters):
         key = hashlib.sha1(json.dumps([model, parameters], sort_keys=True).encode()).hexdigest()[:12]
         name = f"{model}_{key}"
         existing = layout.cell(name)
