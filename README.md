@@ -2,7 +2,7 @@
 
 wiscap places and wires analog devices for matching on open PDKs. The kit's own generators draw each transistor, and wiscap arranges the fingers of matched devices in common-centroid order, adds dummies, routes every net on equal terms and closes a guard ring around the block. Every device size comes from the xschem schematic, so the layout follows the schematic and never the other way round.
 
-This release draws on SKY130 (1.8 V devices). The differential pair and the current mirror are built, with substrate, n-well and deep n-well isolation rings. Three layout checks read the built layout and its extraction: every ring is closed, every matched set has one centroid, and mirror-partner nets see equal coupling. The rest of the library (MIM arrays and the SG13G2 backend) and the switched-capacitor converter that proves it are listed as open in `signoff/pending`.
+This release draws on SKY130 (1.8 V devices). The differential pair, the current mirror and the common-centroid MIM array are built, with substrate, n-well and deep n-well isolation rings. Three layout checks read the built layout and its extraction: every ring is closed, every matched set has one centroid, and mirror-partner nets see equal coupling. The SG13G2 backend and the switched-capacitor converter that proves the library are listed as open in `signoff/pending`.
 
 ## Getting started
 
@@ -40,6 +40,7 @@ The demonstration cells are in `designs/primitives/`. Their schematics are in `d
 | `mirror` | nfet_01v8 1:2 mirror, 4 and 8 fingers of W = 2 um, L = 1 um, units in the order BAB BAB, one dummy at each end, substrate ring | 10 uA in |
 | `ring_nwell` | pfet_01v8 1:2 mirror of the same pattern inside an n-well ring on `VDD`, with a substrate ring on `VSS` outside | not rated |
 | `ring_dnw` | the nfet pair of `diffpair` in its own p-well `VPW`, isolated by deep n-well closed by an n-well ring on `VDD`, with a substrate ring on `VSS` outside | not rated |
+| `caparray` | cap_mim_m3_1 units of 7.6 by 7.6 um in groups of 2, 2 and 4, in the order CC CA CB CC CC CB CA CC, a ring of 22 dummy units, substrate ring | not rated |
 
 These figures come from `signoff run signoff/primitives_sky130.toml` on 2026-12-21, on the extracted netlist with wiring resistance (`parasitics = "rc"`).
 
@@ -47,9 +48,9 @@ These figures come from `signoff run signoff/primitives_sky130.toml` on 2026-12-
 | --- | --- | --- | --- | --- |
 | pair offset (`pair_dc.offset_uv`) | within 50 uV | 1.95 uV | 1.96 uV | 1.94 uV |
 | mirror error (`mirror_dc.ratio_error_pct`) | within 0.2 % | 0.055 % | 0.046 % | 0.065 % |
-| capacitor ratio error | within 0.1 % | not built | not built | not built |
+| capacitor ratio error (`caparray_ac.ratio_error_pct`, worst group) | within 0.1 % | 0.010 % | 0.009 % | 0.012 % |
 
-The same run found all four cells clean in DRC (KLayout and Magic), LVS and extraction. The ring cells have no rows of their own in the specification.
+The same run found all five cells clean in DRC (KLayout and Magic), LVS and extraction, caught the planted open-ring fault, and ended in `SIGNOFF PASS`. The ring cells have no rows of their own in the specification.
 
 | Cell | Area | Extracted wiring capacitance |
 | --- | --- | --- |
@@ -57,8 +58,9 @@ The same run found all four cells clean in DRC (KLayout and Magic), LVS and extr
 | `mirror` | 106.2 um² | 17.7 fF |
 | `ring_nwell` | 170.1 um² | 35.5 fF |
 | `ring_dnw` | 249.5 um² | 65.1 fF |
+| `caparray` | 6064.8 um² | 277.7 fF |
 
-`docs/primitives.md` explains the patterns, why the pair uses eight fingers a side, and the rings.
+`docs/primitives.md` explains the patterns, why the pair uses eight fingers a side, the rings and the checks, and `docs/caparray.md` the MIM array.
 
 ## CI time
 
