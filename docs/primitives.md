@@ -39,7 +39,7 @@ A transistor row draws its own body ring: a substrate ring around NMOS fingers a
 
 An isolated NMOS block is built in three rings. The row's own p+ ring taps the isolated p-well, which is a net of its own in the schematic (`VPW` in `ring_dnw`). The isolation ring around it holds the deep n-well, and a substrate ring outside taps the substrate. Magic extracts no well diode, so the schematic holds none. With the deep n-well taken out of `ring_dnw`, signoff's LVS reports that `VPW` and `VSS` are shorted.
 
-The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads the built GDS and `designs/DESIGN/intent.toml`, which names each ring of each cell, its kind, its net and what it protects (`gates`, or another ring as `ring:NAME`). It finds every ring from the layout's own shapes and reports a ring that lacks a layer, is open anywhere, or does not enclose what it protects.
+The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads the built GDS and `designs/DESIGN/intent.toml`, which names each ring of each cell, its kind, its net and what it protects (`gates`, `plates` for MIM top plates, or another ring as `ring:NAME`). It finds every ring from the layout's own shapes and reports a ring that lacks a layer, is open anywhere, or does not enclose what it protects.
 
 ## Layout checks
 
@@ -47,7 +47,7 @@ The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads t
 
 | Check | Intent table | Passes when |
 | --- | --- | --- |
-| guard ring | `[[ring]]`: kind, net and what the ring protects | the ring is found from the layout's shapes on every layer of its kind, forms one closed loop, and encloses its gates or the inner ring it names |
+| guard ring | `[[ring]]`: kind, net and what the ring protects | the ring is found from the layout's shapes on every layer of its kind, forms one closed loop, and encloses its gates, its MIM top plates or the inner ring it names |
 | centroid | `[[match]]`: groups, each named by its gate and drain nets (or its top-plate net for MIM units), and the unit counts | the area-weighted centroids of all groups lie within 5 nm of each other, with no unit missing and none of another size |
 | wiring balance | `[[balance]]`: partner nets and the design's limit in fF | C(A, X) equals C(B, X') within the limit for every partner pair (A, B) in `build/extracted/CELL.spice`, where X' is the partner of X or X itself for a shared net |
 
