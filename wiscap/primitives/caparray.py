@@ -37,6 +37,18 @@ def _unit_geometry(layout, kit, cell):
     return Unit(plates[0], capm[0], top, strip)
 
 
+def split_counts(groups):
+    """The two groups of the smallest count, and the group of twice that count if there is one."""
+    smallest = min(groups.values())
+    single = [net for net in groups if groups[net] == smallest]
+    double = [net for net in groups if groups[net] == 2 * smallest]
+    if smallest % 2 or len(single) != 2 or len(double) > 1 or len(single) + len(double) != len(groups):
+        listing = ", ".join(f"{net} {count}" for net, count in groups.items())
+        raise PatternError(f"unit counts {listing} have no common centroid with balanced wiring here: the array "
+                           "takes two groups of one even count and at most one group of twice that count")
+    return single, double
+
+
 def plan_channels(groups, order, dummy):
     """Send each unit's strap up or down, and give each channel its tracks from the array outward.
 
@@ -45,12 +57,7 @@ def plan_channels(groups, order, dummy):
     channels, so that every group has the same track length per unit. Shields of the dummy net
     close each channel on both sides, and every strap runs over every signal track of its channel.
     """
-    smallest = min(groups.values())
-    single = [net for net in groups if groups[net] == smallest]
-    double = [net for net in groups if groups[net] == 2 * smallest]
-    if len(single) != 2 or len(double) > 1 or len(single) + len(double) != len(groups):
-        raise PatternError(f"unit counts {groups} have no balanced wiring here: the array takes two groups "
-                           "of one count and at most one group of twice that count")
+    single, double = split_counts(groups)
     direction = {}
     centre = (len(order) - 1) / 2
     for position, net in enumerate(order):
@@ -101,11 +108,11 @@ class CapArray:
             if count > groups[net]:
                 raise PatternError(f"{name}: the schematic has {count} units on {net}, the array {groups[net]}")
         self.groups = dict(groups)
-        self.order = centroid_order([Group(net, None, count) for net, count in groups.items()])
         try:
-            plan_channels(self.groups, self.order, dummy)
+            split_counts(self.groups)
         except PatternError as error:
             raise PatternError(f"{name}: {error}") from None
+        self.order = centroid_order([Group(net, None, count) for net, count in groups.items()])
         self.columns = len(self.order) + 2
         ring = 2 * self.columns + 2
         if self.dummies != ring:
@@ -248,7 +255,8 @@ class CapArray:
             own = next(box for name, box in lanes[side] if name == net)
             via4(x, own.center().y)
 
-        # Give the dummies at the row's ends a strap like the next unit in, landing on the corner dummy
+        # Give each dummy at the row's ends the strap of the end unit's other neighbour, so that the end
+        # unit sees alike on both sides, and land it on the corner dummy
         for column, neighbour in ((0, 1), (self.columns - 1, len(self.order) - 2)):
             side = direction[neighbour]
             plate = moved(unit.top, 1, column)

@@ -22,7 +22,7 @@ Every unit has one metal-5 strap from the centre of its top plate to a metal-4 t
 | --- | --- |
 | all units of one model and size | `PatternError` naming the unit |
 | each unit's nets are a group's top net and the bottom net, or the dummy net on both plates | `PatternError` naming the unit |
-| two groups of one count and at most one group of twice that count | `PatternError` saying what the array takes |
+| two groups of one even count and at most one group of twice that count | `PatternError` saying what the array takes |
 | as many dummies as the ring holds (22 for eight units) | `PatternError` giving both counts |
 | a side within the kit's range (2 to 30 um on SKY130) | `DeviceSizeError`, raised before the generator runs |
 
