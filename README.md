@@ -69,8 +69,8 @@ These times were measured on 2026-12-21 on the 8-core development machine. The 2
 | Run | Wall time | Core time (user plus system) |
 | --- | --- | --- |
 | `HOME=$(mktemp -d) bash .ci/run` on a fresh clone | 85 s | 2.4 core-minutes |
-| `wiscap build primitives --kit sky130` with an empty device cache (both cells) | 1.4 s | 1.4 s |
-| the same with a warm device cache | 0.4 s | 0.3 s |
+| `wiscap build primitives --kit sky130` with an empty device cache (all five cells) | 2.7 s | 2.7 s |
+| the same with a warm device cache | 0.8 s | 0.7 s |
 
 ## Layout of the project
 
