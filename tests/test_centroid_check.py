@@ -258,7 +258,7 @@ def test_cell_without_sets_is_not_a_failure(tmp_path, capsys):
     pair_design(tmp_path)
     passed, stderr = design_check(tmp_path, capsys, [cases.CELL, "ring_only"])
     assert passed
-    assert "centroid: no set in cell ring_only" in stderr
+    assert "no [[match]] for ring_only" in stderr
 
 
 def test_missing_intent_fails(tmp_path, capsys):

@@ -3,6 +3,8 @@
 import tomllib
 from pathlib import Path
 
+from wiscap import kits
+
 
 class IntentError(ValueError):
     pass
@@ -36,3 +38,52 @@ def intent_entries(path, table, keys, optional=()):
             raise IntentError(f"{where} has unknown keys {', '.join(unknown)} (keys are {', '.join(allowed)})")
         checked.append((where, entry))
     return checked
+
+
+def check_cells(root, design, kit_name, cells, table, noun, read_intent, judge, report, required=False):
+    """Run one check over every entry of designs/DESIGN/intent.toml; True only when all pass.
+
+    judge(kit, root, cell, entries) returns the results of one cell. With required set, each cell
+    that the design draws must have an entry; otherwise such a cell is only named. An entry for a
+    cell that the design does not draw fails.
+    """
+    root = Path(root)
+    intent = root / "designs" / design / "intent.toml"
+    try:
+        kit = kits.get(kit_name, root / "build")
+        entries = read_intent(intent)
+    except (kits.UnknownKit, IntentError) as error:
+        report(f"FAIL {error}")
+        return False
+
+    # Group entries by cell
+    by_cell = {}
+    for entry in entries:
+        by_cell.setdefault(entry.cell, []).append(entry)
+    passed = True
+    without = []
+    if cells is not None:
+        for cell in sorted(set(by_cell) - set(cells)):
+            report(f"FAIL {intent}: declares [[{table}]] for cell {cell}, which {design} does not draw")
+            passed = False
+        for cell in cells:
+            if cell in by_cell:
+                continue
+            if required:
+                report(f"FAIL {intent}: declares no [[{table}]] for cell {cell}")
+                passed = False
+            else:
+                without.append(cell)
+
+    # Check each cell
+    results = []
+    for cell, cell_entries in by_cell.items():
+        if cells is not None and cell not in cells:
+            continue
+        for result in judge(kit, root, cell, cell_entries):
+            report(result.line)
+            results.append(result)
+    passes = sum(result.passed for result in results)
+    note = f"; no [[{table}]] for {', '.join(without)}" if without else ""
+    report(f"{passes} of {len(results)} {noun} passed{note}")
+    return passed and bool(results) and passes == len(results)

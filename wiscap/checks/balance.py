@@ -7,8 +7,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
-from wiscap import kits
-from wiscap.checks import IntentError, intent_entries
+from wiscap.checks import IntentError, check_cells, intent_entries
 
 KEYS = ("cell", "name", "partners", "limit_ff")
 FEMTO = Decimal("1e-15")
@@ -341,36 +340,8 @@ def check(netlist_path, sets):
 
 def check_design(root, design, kit_name, cells=None):
     """Check every [[balance]] of designs/DESIGN/intent.toml on the extracted netlists; True only when all pass."""
-    root = Path(root)
-    intent = root / "designs" / design / "intent.toml"
-    try:
-        kits.get(kit_name, root / "build")
-        sets = read_intent(intent)
-    except (kits.UnknownKit, IntentError) as error:
-        report(f"FAIL {error}")
-        return False
 
-    # Group sets by cell
-    by_cell = {}
-    for balance in sets:
-        by_cell.setdefault(balance.cell, []).append(balance)
-    passed = True
-    if cells is not None:
-        for cell in sorted(set(by_cell) - set(cells)):
-            report(f"FAIL {intent}: declares [[balance]] for cell {cell}, which {design} does not draw")
-            passed = False
+    def judge(kit, root, cell, sets):
+        return check(root / "build" / "extracted" / f"{cell}.spice", sets)
 
-    # Check each cell
-    results = []
-    for cell, cell_sets in by_cell.items():
-        if cells is not None and cell not in cells:
-            continue
-        netlist = root / "build" / "extracted" / f"{cell}.spice"
-        for result in check(netlist, cell_sets):
-            report(result.line)
-            results.append(result)
-    passes = sum(result.passed for result in results)
-    without = [cell for cell in cells or () if cell not in by_cell]
-    note = f"; no [[balance]] for {', '.join(without)}" if without else ""
-    report(f"{passes} of {len(results)} sets passed{note}")
-    return passed and bool(results) and passes == len(results)
+    return check_cells(root, design, kit_name, cells, "balance", "sets", read_intent, judge, report)

@@ -10,8 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from wiscap import kits
-from wiscap.checks import IntentError, intent_entries
+from wiscap.checks import IntentError, check_cells, intent_entries
 
 KINDS = {"gates": ("gate", "drain"), "mim": ("top",)}
 KEYS = ("cell", "name", "kind", "groups")
@@ -480,30 +479,8 @@ def check(kit, gds_path, sets):
 
 def check_design(root, design, kit_name, cells=None):
     """Check every set in designs/DESIGN/intent.toml against the built GDS; True only when all pass."""
-    root = Path(root)
-    intent = root / "designs" / design / "intent.toml"
-    try:
-        kit = kits.get(kit_name, root / "build")
-        sets = read_intent(intent)
-    except (kits.UnknownKit, IntentError) as error:
-        report(f"FAIL {error}")
-        return False
 
-    # Group sets by cell
-    by_cell = {}
-    for match in sets:
-        by_cell.setdefault(match.cell, []).append(match)
-    for cell in cells or ():
-        if cell not in by_cell:
-            report(f"no set in cell {cell}")
+    def judge(kit, root, cell, entries):
+        return check(kit, root / "build" / kit_name / "gds" / f"{cell}.gds", entries)
 
-    # Check each cell
-    results = []
-    for cell, cell_sets in by_cell.items():
-        gds = root / "build" / kit_name / "gds" / f"{cell}.gds"
-        for result in check(kit, gds, cell_sets):
-            report(result.line)
-            results.append(result)
-    passes = sum(result.passed for result in results)
-    report(f"{passes} of {len(results)} sets passed")
-    return bool(results) and passes == len(results)
+    return check_cells(root, design, kit_name, cells, "match", "sets", read_intent, judge, report)

@@ -8,8 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from wiscap import kits
-from wiscap.checks import IntentError, intent_entries
+from wiscap.checks import IntentError, check_cells, intent_entries
 
 KINDS = ("substrate", "nwell", "isolation")
 BASES = ("gates", "plates")
@@ -451,32 +450,8 @@ class CellCheck:
 
 def check_design(root, design, kit_name, cells=None):
     """Check every ring in designs/DESIGN/intent.toml against the built GDS; True only when all pass."""
-    root = Path(root)
-    intent = root / "designs" / design / "intent.toml"
-    try:
-        kit = kits.get(kit_name, root / "build")
-        rings = read_intent(intent)
-    except (kits.UnknownKit, IntentError) as error:
-        report(f"FAIL {error}")
-        return False
 
-    # Group rings by cell
-    by_cell = {}
-    for ring in rings:
-        by_cell.setdefault(ring.cell, []).append(ring)
-    passed = True
-    for cell in cells or ():
-        if cell not in by_cell:
-            report(f"FAIL {intent}: declares no [[ring]] for cell {cell}")
-            passed = False
+    def judge(kit, root, cell, entries):
+        return check(kit, root / "build" / kit_name / "gds" / f"{cell}.gds", entries)
 
-    # Check each cell
-    results = []
-    for cell, cell_rings in by_cell.items():
-        gds = root / "build" / kit_name / "gds" / f"{cell}.gds"
-        for result in check(kit, gds, cell_rings):
-            report(result.line)
-            results.append(result)
-    passes = sum(result.passed for result in results)
-    report(f"{passes} of {len(results)} rings passed")
-    return passed and bool(results) and passes == len(results)
+    return check_cells(root, design, kit_name, cells, "ring", "rings", read_intent, judge, report, required=True)
