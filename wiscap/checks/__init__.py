@@ -3,11 +3,51 @@
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
+
 from wiscap import kits
+
+GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class IntentError(ValueError):
     pass
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def load_cell(path, cell, numbers):
+    """One top cell of a GDS file, flattened, holding only the given layers."""
+    # Reject what is not GDS
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path} is missing")
+    with path.open("rb") as stream:
+        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
+            raise LayoutError(f"{path} is not a GDS file")
+
+    # Map only the needed layers, so that marker and text layers never load
+    layer_map = db.LayerMap()
+    for index, number in enumerate(sorted(set(numbers))):
+        info = db.LayerInfo(*number)
+        layer_map.map(info, index, info)
+    options = db.LoadLayoutOptions()
+    options.set_layer_map(layer_map, False)
+    layout = db.Layout()
+    try:
+        layout.read(str(path), options)
+    except RuntimeError as error:
+        raise LayoutError(f"{path} cannot be read as GDS: {error}") from None
+
+    # Flatten the top cell
+    tops = [top.name for top in layout.top_cells()]
+    if cell not in tops:
+        raise LayoutError(f"{path} has no top cell {cell} (its top cells: {', '.join(tops) or 'none'})")
+    top = layout.cell(cell)
+    top.flatten(-1, True)
+    return layout, top
 
 
 def intent_entries(path, table, keys, optional=()):

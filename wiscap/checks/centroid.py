@@ -6,11 +6,10 @@ import sys
 from collections import Counter
 from dataclasses import dataclass, field
 from fractions import Fraction
-from pathlib import Path
 
 import klayout.db as db
 
-from wiscap.checks import IntentError, check_cells, intent_entries
+from wiscap.checks import IntentError, LayoutError, check_cells, intent_entries, load_cell
 
 KINDS = {"gates": ("gate", "drain"), "mim": ("top",)}
 KEYS = ("cell", "name", "kind", "groups")
@@ -20,16 +19,11 @@ NEEDED = {"gates": ("poly", "diff"), "mim": ("capm", "via3", "met4")}
 METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
 WIRES = (("li1", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met4", "via4", "met5"))
 LAYERS = ("diff", "tap", "poly", "licon", "mcon", "via1", "via2", "via3", "via4", "capm", *METALS)
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # Layers that a kit's own table lacks, by kit
 
 # List only this many odd units by place; the count says the rest
 MOST_LISTED = 3
-
-
-class LayoutError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -176,38 +170,6 @@ def layer_table(kit):
     return shapes, pins
 
 
-def load(path, cell, numbers):
-    """One top cell, flattened, holding only the given layers."""
-    # Reject what is not GDS
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"{path} is missing")
-    with path.open("rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise LayoutError(f"{path} is not a GDS file")
-
-    # Map only the needed layers, so that marker layers never load
-    layer_map = db.LayerMap()
-    for index, number in enumerate(sorted(set(numbers))):
-        info = db.LayerInfo(*number)
-        layer_map.map(info, index, info)
-    options = db.LoadLayoutOptions()
-    options.set_layer_map(layer_map, False)
-    layout = db.Layout()
-    try:
-        layout.read(str(path), options)
-    except RuntimeError as error:
-        raise LayoutError(f"{path} cannot be read as GDS: {error}") from None
-
-    # Flatten the top cell
-    tops = [top.name for top in layout.top_cells()]
-    if cell not in tops:
-        raise LayoutError(f"{path} has no top cell {cell} (its top cells: {', '.join(tops) or 'none'})")
-    top = layout.cell(cell)
-    top.flatten(-1, True)
-    return layout, top
-
-
 def moments(polygon):
     """Twice the area and six times the first moments of a polygon less its holes, in dbu."""
     contours = [list(polygon.each_point_hull())]
@@ -250,7 +212,7 @@ class Trace:
         self.cell = cell
         shapes, pins = layer_table(kit)
         self.numbers = shapes
-        self.layout, self.top = load(gds_path, cell, list(shapes.values()) + list(pins.values()))
+        self.layout, self.top = load_cell(gds_path, cell, list(shapes.values()) + list(pins.values()))
         self.dbu = Fraction(str(self.layout.dbu))
         layout = self.layout
 

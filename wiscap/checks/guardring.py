@@ -4,11 +4,10 @@ import itertools
 import math
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
-from wiscap.checks import IntentError, check_cells, intent_entries
+from wiscap.checks import IntentError, LayoutError, check_cells, intent_entries, load_cell
 
 KINDS = ("substrate", "nwell", "isolation")
 BASES = ("gates", "plates")
@@ -18,16 +17,11 @@ TAPS = {"psdm": "p+ tap", "nsdm": "n+ tap"}
 WELLS = {"substrate": (), "nwell": ("nwell",), "isolation": ("nwell", "dnwell")}
 METALS = ("li1", "met1")
 CUTS = ("licon", "mcon")
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # Try every way of giving loops to rings, but only up to this many; a cell holds a handful of rings
 MOST_ASSIGNMENTS = 100_000
 
 AMBIGUOUS = object()
-
-
-class LayoutError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -134,35 +128,10 @@ def needed_layers(rings):
 
 def load(kit, gds_path, cell, names):
     """Merged shapes of the named layers of one top cell, flattened; no other layer is read."""
-    # Reject what is not GDS
-    path = Path(gds_path)
-    if not path.is_file():
-        raise LayoutError(f"{path} is missing")
-    with path.open("rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise LayoutError(f"{path} is not a GDS file")
     unknown = [name for name in names if name not in kit.layers]
     if unknown:
         raise LayoutError(f"kit {kit.name} has no layer {', '.join(unknown)}")
-
-    # Map only the needed layers, so that marker and text layers never load
-    layer_map = db.LayerMap()
-    for index, name in enumerate(names):
-        info = db.LayerInfo(*kit.layers[name])
-        layer_map.map(info, index, info)
-    options = db.LoadLayoutOptions()
-    options.set_layer_map(layer_map, False)
-    layout = db.Layout()
-    try:
-        layout.read(str(path), options)
-    except RuntimeError as error:
-        raise LayoutError(f"{path} cannot be read as GDS: {error}") from None
-
-    # Flatten the top cell
-    tops = [top.name for top in layout.top_cells()]
-    if cell not in tops:
-        raise LayoutError(f"{path} has no top cell {cell} (its top cells: {', '.join(tops) or 'none'})")
-    top = layout.cell(cell)
+    layout, top = load_cell(gds_path, cell, [kit.layers[name] for name in names])
     regions = {}
     for name in names:
         index = layout.find_layer(db.LayerInfo(*kit.layers[name]))
