@@ -142,8 +142,6 @@ def test_other_layers_do_not_close_a_gap(tmp_path):
     assert "p+ tap is open" in results["substrate"].message
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a sliver narrower than the layer's minimum width still "
-                                       "closes a ring; the kit gives no minimum tap width to hold it to")
 def test_sliver_across_a_gap_is_open(tmp_path):
     print("bridging a 0.27 um gap in tap, li1 and met1 with a 5 nm sliver")
     cell, ring = substrate_case()
@@ -153,6 +151,21 @@ def test_sliver_across_a_gap_is_open(tmp_path):
         rect(cell, KIT, name, db.Box(gap.left, gap.bottom, gap.left + um(0.005), gap.top))
     results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
     assert "is open" in results["substrate"].message
+
+
+@pytest.mark.parametrize("width, closed", [(0.17, True), (0.165, False)], ids=["at_limits", "past_limit"])
+def test_bridge_at_the_minimum_width(tmp_path, width, closed):
+    print(f"bridging a 0.27 um gap in tap, li1 and met1 with a {width} um bridge")
+    cell, ring = substrate_case()
+    gap = cases.slit(ring.outer, ring.inner, um(0.27))
+    cases.cut(cell, LAYERS, gap)
+    for name in LAYERS:
+        rect(cell, KIT, name, db.Box(gap.left, gap.bottom, gap.left + um(width), gap.top))
+    results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
+    print(results["substrate"].message)
+    assert results["substrate"].passed is closed
+    if not closed:
+        assert "li1 is open: narrower than 0.17 um" in results["substrate"].message
 
 
 # Enclosure

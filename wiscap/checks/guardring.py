@@ -17,6 +17,7 @@ TAPS = {"psdm": "p+ tap", "nsdm": "n+ tap"}
 WELLS = {"substrate": (), "nwell": ("nwell",), "isolation": ("nwell", "dnwell")}
 METALS = ("li1", "met1")
 CUTS = ("licon", "mcon")
+MIN_WIDTHS = {"tap": "tap.min_width", "li1": "li1.width", "met1": "met1.width"}
 
 # Try every way of giving loops to rings, but only up to this many; a cell holds a handful of rings
 MOST_ASSIGNMENTS = 100_000
@@ -312,6 +313,8 @@ class CellCheck:
         reasons = []
         if not loop.holes():
             reasons.append(f"{tap} is open")
+        elif self.narrow(band, "tap"):
+            reasons.append(f"{tap} is open: {self.narrow(band, 'tap')}")
         else:
             if not (protected - hole).is_empty():
                 reasons.append(f"does not enclose {what}")
@@ -344,6 +347,16 @@ class CellCheck:
             return f"{tap} is open or missing: the {tap} loops around {what} belong to ring {' and '.join(owners)}"
         return f"does not enclose {what}: no {tap} loop lies around it"
 
+    def narrow(self, region, name):
+        """Where a ring's layer is narrower than the kit allows, which no fab would keep closed."""
+        limit = self.kit.rules[MIN_WIDTHS[name]]
+        dbu = self.kit.dbu
+        pairs = region.width_check(round(limit / dbu))
+        if pairs.is_empty():
+            return ""
+        where = pairs.bbox().center()
+        return f"narrower than {limit} um near ({where.x * dbu:.3f}, {where.y * dbu:.3f})"
+
     def contacts(self, band, hole):
         """Metals closed over the whole ring and cuts on each of its four sides."""
         # Close each metal
@@ -352,6 +365,8 @@ class CellCheck:
             metal = self.regions[name] & band
             if not (hole - holes(pieces(metal))).is_empty():
                 reasons.append(f"{name} is open{self.absent(name)}")
+            elif self.narrow(metal, name):
+                reasons.append(f"{name} is open: {self.narrow(metal, name)}")
 
         # Count cuts per side
         inner, outer = hole.bbox(), band.bbox()

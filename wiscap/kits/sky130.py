@@ -73,6 +73,8 @@ RULES = {
     "met5.space": 1.6,
     "mim.plate_space": 1.2,
     "tap.width": 0.41,
+    # Smallest width of diffusion and tap (difftap.1), which a ring may not narrow to
+    "tap.min_width": 0.15,
     "implant.tap_enclosure": 0.125,
     "nwell.tap_enclosure": 0.18,
     "nwell.dnwell_inside": 1.03,

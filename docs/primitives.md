@@ -47,7 +47,7 @@ The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads t
 
 | Check | Intent table | Passes when |
 | --- | --- | --- |
-| guard ring | `[[ring]]`: kind, net and what the ring protects | the ring is found from the layout's shapes on every layer of its kind, forms one closed loop, and encloses its gates, its MIM top plates or the inner ring it names |
+| guard ring | `[[ring]]`: kind, net and what the ring protects | the ring is found from the layout's shapes on every layer of its kind, forms one closed loop no narrower anywhere than the layer's minimum width, and encloses its gates, its MIM top plates or the inner ring it names |
 | centroid | `[[match]]`: groups, each named by its gate and drain nets (or its top-plate net for MIM units), and the unit counts | the area-weighted centroids of all groups lie within 5 nm of each other, with no unit missing and none of another size |
 | wiring balance | `[[balance]]`: partner nets and the design's limit in fF | C(A, X) equals C(B, X') within the limit for every partner pair (A, B) in `build/extracted/CELL.spice`, where X' is the partner of X or X itself for a shared net |
 
