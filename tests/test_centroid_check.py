@@ -223,8 +223,6 @@ def test_plate_of_another_size_fails(tmp_path):
                for reason in result.reasons), result.message
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the check weighs the top plates (capm) alone, so met3 cut away "
-                                       "under one plate shrinks that capacitor unseen")
 def test_bottom_plate_cut_short_fails(tmp_path):
     print("cutting the met3 bottom plate away from under the left half of one A plate")
     cell = cases.array()

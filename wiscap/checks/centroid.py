@@ -15,7 +15,7 @@ KINDS = {"gates": ("gate", "drain"), "mim": ("top",)}
 KEYS = ("cell", "name", "kind", "groups")
 OPTIONAL = ("units",)
 NOUNS = {"gates": "gate", "mim": "top plate"}
-NEEDED = {"gates": ("poly", "diff"), "mim": ("capm", "via3", "met4")}
+NEEDED = {"gates": ("poly", "diff"), "mim": ("capm", "met3", "via3", "met4")}
 METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
 WIRES = (("li1", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met4", "via4", "met5"))
 LAYERS = ("diff", "tap", "poly", "licon", "mcon", "via1", "via2", "via3", "via4", "capm", *METALS)
@@ -218,7 +218,7 @@ class Trace:
 
         # Read the flat shapes that units are made of
         self.flat = {name: db.Region(self.top.begin_shapes_rec(layout.layer(*shapes[name]))).merged(True, 0)
-                     for name in ("poly", "diff", "capm", "via3", "met4")}
+                     for name in ("poly", "diff", "capm", "met3", "via3", "met4")}
 
         # Collect conductors and labels
         extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, self.top, []))
@@ -279,9 +279,17 @@ class Trace:
         return self._gates
 
     def plates(self):
-        """Every MIM top plate with the net that its via3 cuts reach."""
+        """Every MIM capacitor, where its top plate lies over met3, with the net that its via3 cuts reach."""
         if self._plates is None:
-            self._plates = [Plate(polygon, self.net("capm", polygon)) for polygon in pieces(self.flat["capm"])]
+            self._plates = []
+            for polygon in pieces(self.flat["capm"]):
+                overlap = pieces(db.Region(polygon) & self.flat["met3"])
+                if not overlap:
+                    centre_point = polygon.bbox().center()
+                    raise LayoutError(f"the top plate at ({float(centre_point.x * self.dbu):.3f}, "
+                                      f"{float(centre_point.y * self.dbu):.3f}) has no met3 under it")
+                largest = max(overlap, key=lambda piece: piece.area())
+                self._plates.append(Plate(largest, self.net("capm", polygon)))
         return self._plates
 
     def judge(self, match):
@@ -289,7 +297,10 @@ class Trace:
         absent = [self.layer_text(name) for name in NEEDED[match.kind] if self.flat[name].is_empty()]
         if absent:
             return Result(match, [f"the cell has no {name}" for name in absent])
-        units = self.gates() if match.kind == "gates" else self.plates()
+        try:
+            units = self.gates() if match.kind == "gates" else self.plates()
+        except LayoutError as error:
+            return Result(match, [str(error)])
         return Judgement(match, units, self.dbu, Fraction(str(self.kit.rules["grid"]))).result()
 
 

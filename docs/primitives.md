@@ -48,7 +48,7 @@ The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads t
 | Check | Intent table | Passes when |
 | --- | --- | --- |
 | guard ring | `[[ring]]`: kind, net and what the ring protects | the ring is found from the layout's shapes on every layer of its kind, forms one closed loop no narrower anywhere than the layer's minimum width, and encloses its gates, its MIM top plates or the inner ring it names |
-| centroid | `[[match]]`: groups, each named by its gate and drain nets (or its top-plate net for MIM units), and the unit counts | the area-weighted centroids of all groups lie within 5 nm of each other, with no unit missing and none of another size |
+| centroid | `[[match]]`: groups, each named by its gate and drain nets (or its top-plate net for MIM units), and the unit counts | the area-weighted centroids of all groups lie within 5 nm of each other, with no unit missing and none of another size; a MIM unit counts where its top plate lies over metal 3 |
 | wiring balance | `[[balance]]`: partner nets and the design's limit in fF | C(A, X) equals C(B, X') within the limit for every partner pair (A, B) in `build/extracted/CELL.spice`, where X' is the partner of X or X itself for a shared net |
 
 The centroid check counts one gate as a unit, so the pair's intent has eight units a side where the row speaks of four units of two fingers. On the built cells every set lies within 0.0 nm, and the pair's worst coupling difference is 0.023 fF (C(DP, INP) against C(DN, INN)), from `make check` on 2026-12-21. The balance figure was compared with a hand calculation of a 20 by 20 um plate of metal 2 over metal 1, in `tests/test_balance_check.py`. The extraction gives 53.5 fF against 51.2 fF from the plate formula with the kit's layer heights and a permittivity of 3.9.

@@ -24,7 +24,6 @@ These cases fail against what they test. They stay in the suite as expected fail
 | Test | Case | What happens |
 | --- | --- | --- |
 | `tests/test_cases.py::test_one_sided_strap_moves_the_offset_past_the_row` | the pair's source bar narrowed to metal 2's minimum width and fed from its left end only | the extracted offset moves from 1.95 to 1.90 uV, inside the 50 uV row, because the common-centroid order cancels the linear drop along the strap |
-| `tests/test_centroid_check.py::test_bottom_plate_cut_short_fails` | metal 3 cut away under half of one MIM unit's bottom plate | the centroid check weighs the top plates alone, so the unit still counts as whole |
 | `tests/test_balance_check.py::test_resistive_one_sided_strap_fails` | the one-sided source strap case of the pair, extracted | the balance check sums coupling capacitance only, and the strap changes resistance, so the figure stays at 0.023 fF |
 
 The guard-ring check also has these known limits, for which no case is written yet: two nested rings of one kind drawn in swapped places cannot be told apart because nets are not compared, a cut in a corner square counts for both of its sides, and the `nwell` kind only checks that its n+ tap lies inside n-well.
