@@ -9,8 +9,13 @@ from pathlib import Path
 
 import pytest
 
+from wiscap import kits
+
 PROJECT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
+
+# Let tests import the case scripts by name
+sys.path.insert(0, str(CASES))
 TOOLS = ("magic", "xschem")
 
 
@@ -54,3 +59,12 @@ def built(tmp_path_factory):
     root = copy_designs(tmp_path_factory.mktemp("built"))
     print(f"building primitives into {root}")
     return build_primitives(root)
+
+
+@pytest.fixture
+def no_magic(tmp_path, monkeypatch):
+    """The SKY130 kit with an empty PATH, so that Magic cannot run, and a fresh build folder."""
+    empty = tmp_path / "empty_path"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    return kits.get("sky130", tmp_path / "build")

@@ -12,7 +12,6 @@ from wiscap.checks import balance
 from wiscap.checks.balance import BalanceSet
 from wiscap.cli import load_design
 
-sys.path.insert(0, str(CASES))
 import balance_plate  # noqa: E402
 
 CELL = "pair_case"

@@ -4,12 +4,11 @@ import dataclasses
 import re
 import shutil
 import subprocess
-import sys
 
 import klayout.db as db
 import pytest
 
-from conftest import CASES, PROJECT
+from conftest import PROJECT
 from wiscap import kits, netlist
 from wiscap.checks import IntentError, centroid, guardring
 from wiscap.cli import load_design, write_gds
@@ -18,8 +17,7 @@ from wiscap.primitives import PatternError
 from wiscap.primitives.caparray import CapArray, plan_channels
 from wiscap.primitives.row import Group, centroid_order
 
-sys.path.insert(0, str(CASES))
-import ring_cases  # noqa: E402
+import ring_cases
 
 KIT = kits.get("sky130")
 CELL = "caparray"
@@ -97,14 +95,6 @@ def ring_check(path, rings):
     for result in results:
         print(result.line)
     return results
-
-
-@pytest.fixture
-def no_magic(tmp_path, monkeypatch):
-    empty = tmp_path / "empty_path"
-    empty.mkdir()
-    monkeypatch.setenv("PATH", str(empty))
-    return kits.get("sky130", tmp_path / "build")
 
 
 @pytest.fixture(scope="session")

@@ -1,17 +1,14 @@
 """Common-centroid check"""
 
-import sys
 
 import klayout.db as db
 import pytest
 
-from conftest import CASES
 from wiscap.checks import centroid
 from wiscap.cli import load_design
 from wiscap.geometry import um
 
-sys.path.insert(0, str(CASES))
-import centroid_cases as cases  # noqa: E402
+import centroid_cases as cases
 
 KIT = cases.KIT
 ORDER = "ABBABAAB"

@@ -1,17 +1,15 @@
 """Guard-ring check"""
 
-import sys
 
 import klayout.db as db
 import pytest
 
-from conftest import CASES, run_cli
+from conftest import run_cli
 from wiscap.checks import guardring
 from wiscap.cli import load_design
 from wiscap.geometry import rect, um
 
-sys.path.insert(0, str(CASES))
-import ring_cases as cases  # noqa: E402
+import ring_cases as cases
 
 KIT = cases.KIT
 LAYERS = ("tap", "li1", "met1")

@@ -8,14 +8,6 @@ from wiscap import kits
 MODEL = "nfet_01v8"
 
 
-@pytest.fixture
-def no_magic(tmp_path, monkeypatch):
-    empty = tmp_path / "empty_path"
-    empty.mkdir()
-    monkeypatch.setenv("PATH", str(empty))
-    return kits.get("sky130", tmp_path / "build")
-
-
 def test_unknown_kit_names_itself_and_known_kits():
     print("looking up kit nokit")
     with pytest.raises(kits.UnknownKit) as caught:

@@ -2,6 +2,9 @@
 
 import klayout.db as db
 
+import design_folder
+from design_folder import write_gds
+
 from wiscap import kits
 from wiscap.checks.centroid import MatchSet
 from wiscap.geometry import centred_box, um
@@ -171,16 +174,5 @@ def entry(groups, kind="gates", units=None, name="set", cell=CELL):
     return table
 
 
-def write_gds(cell, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    cell.layout().write(str(path))
-    return path
-
-
 def write_design(root, cell, text, design=DESIGN, kit="sky130"):
-    """A design folder holding a layout script that lists the cell and an intent file, and the cell's GDS."""
-    folder = root / "designs" / design
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "layout.py").write_text(f'"""Centroid case"""\n\nCELLS = ("{cell.name}",)\n')
-    (folder / "intent.toml").write_text(text)
-    return write_gds(cell, root / "build" / kit / "gds" / f"{cell.name}.gds")
+    return design_folder.write_design(root, cell, text, design, kit)

@@ -2,6 +2,9 @@
 
 import klayout.db as db
 
+import design_folder
+from design_folder import write_gds
+
 from wiscap import kits
 from wiscap.checks.guardring import RingIntent
 from wiscap.geometry import layer, rect, um
@@ -169,16 +172,5 @@ def intent_text(*entries, cell=CELL):
     return "\n".join(tables)
 
 
-def write_gds(cell, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    cell.layout().write(str(path))
-    return path
-
-
 def write_design(root, cell, text, design=DESIGN, kit="sky130"):
-    """A design folder holding a layout script that lists the cell and an intent file, and the cell's GDS."""
-    folder = root / "designs" / design
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "layout.py").write_text(f'"""Guard-ring case"""\n\nCELLS = ("{cell.name}",)\n')
-    (folder / "intent.toml").write_text(text)
-    return write_gds(cell, root / "build" / kit / "gds" / f"{cell.name}.gds")
+    return design_folder.write_design(root, cell, text, design, kit)

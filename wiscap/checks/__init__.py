@@ -18,6 +18,20 @@ class LayoutError(RuntimeError):
     pass
 
 
+class Outcome:
+    """What a check found for one intent entry, which subclasses give as subject."""
+
+    @property
+    def passed(self):
+        return not self.reasons
+
+    @property
+    def message(self):
+        if self.passed:
+            return f"{self.subject.label} passed"
+        return f"{self.subject.label}: {'; '.join(self.reasons)}"
+
+
 def load_cell(path, cell, numbers):
     """One top cell of a GDS file, flattened, holding only the given layers."""
     # Reject what is not GDS

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
-from wiscap.checks import IntentError, check_cells, intent_entries
+from wiscap.checks import IntentError, Outcome, check_cells, intent_entries
 
 KEYS = ("cell", "name", "partners", "limit_ff")
 FEMTO = Decimal("1e-15")
@@ -76,26 +76,20 @@ class Pair:
 
 
 @dataclass
-class Result:
+class Result(Outcome):
     balance: BalanceSet
     reasons: list = field(default_factory=list)
     pairs: list = field(default_factory=list)
 
     @property
-    def passed(self):
-        return not self.reasons
+    def subject(self):
+        return self.balance
 
     @property
     def worst(self):
         if not self.pairs:
             return None
         return max(self.pairs, key=lambda pair: pair.difference)
-
-    @property
-    def message(self):
-        if self.passed:
-            return f"{self.balance.label} passed"
-        return f"{self.balance.label}: {'; '.join(self.reasons)}"
 
     @property
     def line(self):

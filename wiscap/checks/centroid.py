@@ -9,7 +9,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from wiscap.checks import IntentError, LayoutError, check_cells, intent_entries, load_cell
+from wiscap.checks import IntentError, Outcome, LayoutError, check_cells, intent_entries, load_cell
 
 KINDS = {"gates": ("gate", "drain"), "mim": ("top",)}
 KEYS = ("cell", "name", "kind", "groups")
@@ -50,20 +50,14 @@ class MatchSet:
 
 
 @dataclass
-class Result:
+class Result(Outcome):
     match: MatchSet
     reasons: list = field(default_factory=list)
     spread: float = None
 
     @property
-    def passed(self):
-        return not self.reasons
-
-    @property
-    def message(self):
-        if self.passed:
-            return f"{self.match.label} passed"
-        return f"{self.match.label}: {'; '.join(self.reasons)}"
+    def subject(self):
+        return self.match
 
     @property
     def line(self):

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from wiscap.checks import IntentError, LayoutError, check_cells, intent_entries, load_cell
+from wiscap.checks import IntentError, Outcome, LayoutError, check_cells, intent_entries, load_cell
 
 KINDS = ("substrate", "nwell", "isolation")
 BASES = ("gates", "plates")
@@ -46,19 +46,13 @@ class RingIntent:
 
 
 @dataclass
-class Result:
+class Result(Outcome):
     ring: RingIntent
     reasons: list = field(default_factory=list)
 
     @property
-    def passed(self):
-        return not self.reasons
-
-    @property
-    def message(self):
-        if self.passed:
-            return f"{self.ring.label} passed"
-        return f"{self.ring.label}: {'; '.join(self.reasons)}"
+    def subject(self):
+        return self.ring
 
     @property
     def line(self):

@@ -1,0 +1,16 @@
+"""Design folders for check cases"""
+
+
+def write_gds(cell, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    cell.layout().write(str(path))
+    return path
+
+
+def write_design(root, cell, text, design, kit="sky130"):
+    """A design folder holding a layout script that lists the cell and an intent file, and the cell's GDS."""
+    folder = root / "designs" / design
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "layout.py").write_text(f'"""Check case"""\n\nCELLS = ("{cell.name}",)\n')
+    (folder / "intent.toml").write_text(text)
+    return write_gds(cell, root / "build" / kit / "gds" / f"{cell.name}.gds")
