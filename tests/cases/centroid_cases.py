@@ -38,13 +38,7 @@ def nm(value):
 
 
 def new_cell(name=CELL):
-    layout = db.Layout()
-    layout.dbu = KIT.dbu
-    cell = layout.create_cell(name)
-
-    # Tie the layout to its cell, since a klayout cell does not keep its layout alive
-    cell.owner = layout
-    return cell
+    return design_folder.new_cell(name, KIT.dbu)
 
 
 def box(cell, name, shape):

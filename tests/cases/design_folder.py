@@ -1,5 +1,17 @@
 """Design folders for check cases"""
 
+import klayout.db as db
+
+
+def new_cell(name, dbu):
+    layout = db.Layout()
+    layout.dbu = dbu
+    cell = layout.create_cell(name)
+
+    # Tie the layout to its cell, since a klayout cell does not keep its layout alive
+    cell.owner = layout
+    return cell
+
 
 def write_gds(cell, path):
     path.parent.mkdir(parents=True, exist_ok=True)

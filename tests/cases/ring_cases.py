@@ -35,13 +35,7 @@ PAIR_RINGS = (
 
 
 def new_cell(name=CELL):
-    layout = db.Layout()
-    layout.dbu = KIT.dbu
-    cell = layout.create_cell(name)
-
-    # Tie the layout to its cell, since a klayout cell does not keep its layout alive
-    cell.owner = layout
-    return cell
+    return design_folder.new_cell(name, KIT.dbu)
 
 
 def block(cell, x=0, y=0):
