@@ -22,16 +22,29 @@ def test_known_kit_loads():
     print("looking up kit sky130")
     kit = kits.get("sky130")
     assert kit.name == "sky130"
-    assert kit.transistors[MODEL] == {"wmin": 0.42, "lmin": 0.15}
+    assert kit.transistors[MODEL] == {"wmin": 0.42, "lmin": 0.15, "wmax": 30.0, "lmax": 20.0,
+                                      "paired_contacts": 0.26}
+
+
+def test_relative_build_folder_is_resolved(tmp_path, monkeypatch):
+    # Magic runs in a folder of its own, where a relative cache path would point nowhere
+    print("looking up kit sky130 with a relative build folder")
+    monkeypatch.chdir(tmp_path)
+    kit = kits.get("sky130", "build")
+    assert kit.device_dir == tmp_path / "build" / "devices"
 
 
 @pytest.mark.parametrize("width, length, fingers, words", [
     (0.415 * 2, 0.5, 2, "finger width"),
     (0.42, 0.145, 1, "L = 0.145"),
     (2.0, 0.5, 2.5, "nf"),
-    (0.843, 0.5, 1, "grid"),
+    (0.843, 0.5, 1, "use finger width W/nf = 0.84 or 0.85 um"),
+    (0.845 * 2, 0.5, 2, "use finger width W/nf = 0.84 or 0.85 um"),
+    (2.0, 0.415, 1, "use L = 0.41 or 0.42 um"),
     (2.0, 0.5, 0, "nf"),
-])
+    (30.01 * 2, 0.5, 2, "split the device into more fingers"),
+    (2.0, 20.01, 1, "above the 20 um"),
+], ids=["narrow", "short", "nf_fraction", "off_step", "odd_5nm", "odd_5nm_length", "nf_zero", "wide", "long"])
 def test_bad_size_fails_before_magic(no_magic, tmp_path, width, length, fingers, words):
     print(f"drawing {MODEL} W={width:g} L={length:g} nf={fingers} with magic unreachable")
     layout = db.Layout()
@@ -57,6 +70,7 @@ def test_good_size_reaches_magic(no_magic, tmp_path):
     (0.42 * 3, 0.15, 3),
     (0.42 * 8, 0.15, 8),
     (1.0, 0.15, 2.0),
+    (30.0 * 2, 20.0, 2),
 ])
 def test_minimum_size_passes(width, length, fingers):
     print(f"checking {MODEL} W={width:g} L={length:g} nf={fingers} at the limit")

@@ -2,6 +2,7 @@
 
 import hashlib
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -52,6 +53,8 @@ RULES = {
     "met1.space": 0.14,
     "met2.width": 0.14,
     "met2.space": 0.14,
+    # Metal 2 wider than this needs 0.28 um of space (met2.3b)
+    "met2.wide": 3.0,
     "li1.width": 0.17,
     "li1.space": 0.17,
     "licon.size": 0.17,
@@ -82,11 +85,18 @@ RULES = {
     "ring.clearance": 0.5,
 }
 
-# Smallest finger width and length of each device, from the kit's Magic defaults
+# Finger width and length of each device. The smallest are the kit's Magic defaults. A finger
+# is at most 30 um wide, the generator's own bound for diffusion within 15 um of a tap, and at
+# most 20 um long, the longest run through sign-off here. Below paired_contacts (the generator's
+# min_allc) a device of several fingers gets its gate contacts on alternate sides, one a finger.
 TRANSISTORS = {
-    "nfet_01v8": {"wmin": 0.42, "lmin": 0.15},
-    "pfet_01v8": {"wmin": 0.42, "lmin": 0.15},
+    "nfet_01v8": {"wmin": 0.42, "lmin": 0.15, "wmax": 30.0, "lmax": 20.0, "paired_contacts": 0.26},
+    "pfet_01v8": {"wmin": 0.42, "lmin": 0.15, "wmax": 30.0, "lmax": 20.0, "paired_contacts": 0.26},
 }
+
+# Magic's generator centres diffusion and gate on the origin in 5 nm steps, so it draws a finger
+# width or a length only in whole steps of 10 nm and rounds any other size up
+DRAWN_STEP = 0.01
 
 # Side limits of each MIM capacitor, from the kit's Magic defaults
 CAPACITORS = {
@@ -123,7 +133,8 @@ class Sky130:
     xschemrc = XSCHEMRC
 
     def __init__(self, build_dir):
-        self.device_dir = Path(build_dir) / "devices"
+        # Resolve now, since Magic runs in a folder of its own
+        self.device_dir = Path(build_dir).resolve() / "devices"
 
     def check_transistor(self, model, width, length, fingers):
         if model not in TRANSISTORS:
@@ -137,9 +148,18 @@ class Sky130:
                 f"{model}: finger width W/nf = {finger_width:g} um is below the kit's minimum of {limits['wmin']} um")
         if length < limits["lmin"] - 1e-9:
             raise DeviceSizeError(f"{model}: L = {length:g} um is below the kit's minimum of {limits['lmin']} um")
-        if abs(snap(finger_width) - finger_width) > 1e-9 or abs(snap(length) - length) > 1e-9:
+        if finger_width > limits["wmax"] + 1e-9:
             raise DeviceSizeError(
-                f"{model}: W/nf = {finger_width:g} um and L = {length:g} um must lie on the {RULES['grid']} um grid")
+                f"{model}: finger width W/nf = {finger_width:g} um is above the {limits['wmax']:g} um that wiscap "
+                "draws; split the device into more fingers")
+        if length > limits["lmax"] + 1e-9:
+            raise DeviceSizeError(f"{model}: L = {length:g} um is above the {limits['lmax']:g} um that wiscap draws")
+        for name, value in (("finger width W/nf", finger_width), ("L", length)):
+            if abs(snap(value, DRAWN_STEP) - value) > 1e-9:
+                below = math.floor(value / DRAWN_STEP + 1e-6) * DRAWN_STEP
+                raise DeviceSizeError(
+                    f"{model}: {name} = {value:g} um cannot be drawn exactly, since the generator draws whole "
+                    f"steps of {DRAWN_STEP} um; use {name} = {below:.2f} or {below + DRAWN_STEP:.2f} um")
 
     def check_capacitor(self, model, width, length):
         if model not in CAPACITORS:

@@ -8,6 +8,9 @@ from wiscap import geometry
 from wiscap.geometry import centred_box, rect, um, via
 from wiscap.primitives import Block, PatternError, guardring
 
+# Space between strip bars, in dbu
+BAR_SPACE = 200
+
 
 @dataclass
 class Finger:
@@ -123,6 +126,34 @@ class Row:
             if self.source not in (dummy.nets["D"], dummy.nets["S"]):
                 raise PatternError(f"{self.name}: dummy {dummy.name} must touch the source net {self.source}")
 
+        # Refuse what the generator would draw with one gate contact a finger
+        paired = self.kit.transistors.get(first.model, {}).get("paired_contacts", 0)
+        if first.length < paired - 1e-9:
+            raise PatternError(
+                f"{self.name}: at L = {first.length:g} um the kit's generator puts each finger's gate contact on "
+                f"alternate sides, and the row joins every gate from both sides; draw L of at least {paired:g} um")
+
+        # Refuse fingers too narrow for a strip bar of every net
+        bars = len(self.bar_nets())
+        narrowest = bars * self.bar_height() + (bars - 1) * BAR_SPACE
+        finger_width = first.width / first.fingers
+        if um(finger_width) < narrowest:
+            raise PatternError(
+                f"{self.name}: a finger width of {finger_width:g} um holds no {bars} strip bars; "
+                f"draw fingers of at least {narrowest * self.kit.dbu:g} um")
+
+    def bar_height(self):
+        rules = self.kit.rules
+        return um(rules["via1.size"] + 2 * rules["via1.end_enclosure"])
+
+    def bar_nets(self):
+        """Nets of the strip bars from top to bottom: the first group's drain, the source, the other drains."""
+        drains = []
+        for group in self.groups:
+            if group.device.nets["D"] not in drains:
+                drains.append(group.device.nets["D"])
+        return drains[:1] + [self.source] + drains[1:]
+
     def fingers(self):
         order = centroid_order(self.groups)
         by_name = {group.name: group for group in self.groups}
@@ -164,25 +195,27 @@ class Row:
             if fingers[index].right != fingers[index + 1].left:
                 raise PatternError(f"{self.name}: fingers {index} and {index + 1} disagree on their shared strip")
 
-        # Stack strip bars with the first group's drain on top and the rest below the source
-        drains = []
-        for group in self.groups:
-            if group.device.nets["D"] not in drains:
-                drains.append(group.device.nets["D"])
-        order = drains[:1] + [self.source] + drains[1:]
+        # Stack strip bars with the first group's drain on top and the rest below the source. Each
+        # bar is a whole number of double grid steps, so that its centre and vias stay on the grid.
+        order = self.bar_nets()
         extra = sorted(set(strip_nets) - set(order))
         if extra:
             raise PatternError(f"{self.name}: strips on nets {extra} have no bar")
-        pad_height = um(rules["via1.size"] + 2 * rules["via1.end_enclosure"])
+        pad_height = self.bar_height()
         pad_width = um(rules["via1.size"] + 2 * rules["via1.enclosure"])
-        space = um(0.2)
+        space = BAR_SPACE
         height = diffusion.height()
+        step = 2 * um(rules["grid"])
         bar = (height - (len(order) - 1) * space) // len(order)
-        bar -= bar % um(rules["grid"])
-        if bar < pad_height:
-            raise PatternError(
-                f"{self.name}: a finger width of {finger_width:g} um holds no {len(order)} strip bars; widen the fingers")
+        bar -= bar % step
         pitch = bar + space
+
+        # Keep bars narrower than wide metal 2, which needs more space, and spread them over the fingers
+        widest = um(rules["met2.wide"]) - step
+        if bar > widest and len(order) > 1:
+            bar = widest
+            pitch = (height - bar) // (len(order) - 1)
+            pitch -= pitch % step
         first = diffusion.top - bar // 2
         bar_y = {net: first - index * pitch for index, net in enumerate(order)}
 
@@ -201,19 +234,23 @@ class Row:
                 gate_nets.append(group.device.nets["G"])
         if len(gate_nets) > 2:
             raise PatternError(f"{self.name}: a row joins at most two gate nets, not {gate_nets}")
+        # Grow every gate pad away from the diffusion to a via's landing, which also meets metal 1's
+        # minimum area where the generator's pads at short L do not
+        grown_top = [db.Box(pad.left, pad.bottom, pad.right, max(pad.top, pad.bottom + pad_height)) for pad in top_pads]
+        grown_bottom = [db.Box(pad.left, min(pad.bottom, pad.top - pad_height), pad.right, pad.top)
+                        for pad in bottom_pads]
+        for pad in grown_top + grown_bottom:
+            rect(cell, kit, "met1", pad)
         gate_y = {}
         gate_spans = {}
         for side, net in zip(("top", "bottom"), gate_nets):
-            pads = top_pads if side == "top" else bottom_pads
+            pads = grown_top if side == "top" else grown_bottom
             for finger, gate, pad in zip(fingers, gates, pads):
                 if finger.group == "dummy" or finger.gate != net:
                     continue
                 x = gate.center().x
-                if side == "top":
-                    grown = db.Box(pad.left, pad.bottom, pad.right, pad.bottom + pad_height)
-                else:
-                    grown = db.Box(pad.left, pad.top - pad_height, pad.right, pad.top)
-                rect(cell, kit, "met1", grown)
+                grown = db.Box(pad.left, pad.bottom, pad.right, pad.bottom + pad_height) if side == "top" \
+                    else db.Box(pad.left, pad.top - pad_height, pad.right, pad.top)
                 via(cell, kit, x, grown.center().y)
                 gate_y[net] = grown.center().y
                 low, high = gate_spans.get(net, (x, x))
