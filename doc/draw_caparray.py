@@ -1,6 +1,6 @@
 # Layout picture of caparray
 # Run from the project folder after make build:
-#   klayout -zz -r docs/draw_caparray.py -rd gds=build/sky130/gds/caparray.gds -rd png=docs/caparray.png
+#   klayout -zz -r doc/draw_caparray.py -rd gds=build/sky130/gds/caparray.gds -rd png=doc/caparray.png
 
 import pya
 

@@ -60,7 +60,7 @@ The same run found all five cells clean in DRC (KLayout and Magic), LVS and extr
 | `ring_dnw` | 249.5 um² | 65.1 fF |
 | `caparray` | 6064.8 um² | 277.7 fF |
 
-`docs/primitives.md` explains the patterns, why the pair uses eight fingers a side, the rings and the checks, and `docs/caparray.md` the MIM array.
+`doc/primitives.md` explains the patterns, why the pair uses eight fingers a side, the rings and the checks, and `doc/caparray.md` the MIM array.
 
 ## CI time
 
@@ -84,4 +84,4 @@ These times were measured on 2026-12-21 on the 8-core development machine. The 2
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | configurations, the locked specification and the pending list |
 | `tests/` | pytest tests, their cases in `tests/cases/` |
-| `docs/` | user guide and the review table |
+| `doc/` | user guide and the review table |

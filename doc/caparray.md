@@ -10,7 +10,7 @@ guardring.surround(block, kit, "substrate", "VSS")
 
 ![The caparray cell](caparray.png)
 
-The picture shows metal 3 (blue), the MIM top plates (green), metal 4 (orange), metal 5 (red) and the tap of the substrate ring. It is drawn from the built cell by `docs/draw_caparray.py`, whose first lines give the command.
+The picture shows metal 3 (blue), the MIM top plates (green), metal 4 (orange), metal 5 (red) and the tap of the substrate ring. It is drawn from the built cell by `doc/draw_caparray.py`, whose first lines give the command.
 
 ## Pattern and wiring
 
