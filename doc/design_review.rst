@@ -1,0 +1,244 @@
+Design review table
+===================
+
+This table holds every finding of the design review of the plan, with the case that fails without its fix, its severity, the fix that the plan now carries and the test or run in this project that shows it. R1 to R12 come from the first table of the design review of the plan, R13 to R17 from its section "Second round" and R18 to R24 from its section "Review of the revised converter plan".
+
+A finding is serious when it would make a row of the specification unmeetable, hide a planted fault, or leave a check unable to pass or fail. The design review of the plan grades R18 to R24 itself. The state is "shown" when the named test or run shows the fix, "shown in part" with what is still missing, or "not built yet" with its key in ``signoff/pending`` where the list has one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 22 7 18 18 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that shows it
+     - State
+   * - R1
+     - CI did not close on 2 cores
+     - signoff spreads over every core, so four runs of 30 min on 8 cores take up to 240 core-minutes, about 2 h on 2 cores, before the faults and the Monte Carlo transients are added
+     - minor
+     - CI budgeted at 120 core-minutes, transients stopped after one or two conversions, noise from ``.noise`` on frozen phases, configurations run one after another
+     - ``taskset -c 0,1 bash .ci/run`` timed once the converter is laid out, with the core-minutes in the README
+     - not built yet (``unbuilt:ci:two_core_timing``). The README gives the 8-core times only.
+   * - R2
+     - The bound on excitation-driven capacitors scaled mismatch with C instead of its square root
+     - a 100 fF pair on SKY130 differs by 0.28 fF and a 50 fF pair on SG13G2 by 0.37 fF at 3 sigma against a share of 0.15 fF, so the offset reads 0.63 or 0.72 fF against 0.5 fF
+     - serious
+     - bound of 28 fF on SKY130 and 8 fF on SG13G2
+     - the offset row of ``cvc_sky130`` and ``cvc_sg13g2`` over 40 samples, and the offset table of the design study
+     - not built yet (``cvc_sky130:spec:offset``, ``cvc_sg13g2:spec:offset``)
+   * - R3
+     - A measured sensitivity trim would hide the missing feedback unit
+     - with four units a side and a trim of 20 % either way, one missing unit raises the sensitivity by 16.7 %, which the trim search pulls back
+     - serious
+     - no measured trim, and two large units a side, so that one missing unit moves the sensitivity by 30 to 40 % (see R22)
+     - the ``[[fault]]`` entry for the removed unit in both converter configurations
+     - not built yet (``unbuilt:fault:missing_feedback_unit``)
+   * - R4
+     - xschem wrote the top level as a comment
+     - by default the netlist holds ``**.subckt``, so LVS finds no cell and the netlist reader no pins, and with an empty HOME xschem can write nothing
+     - serious
+     - netlisting with ``lvs_netlist`` and ``top_is_subckt`` set, into ``build/KIT/netlist``, after ``$HOME/.xschem`` is created
+     - ``tests/test_netlist.py::test_write_with_empty_home`` netlists ``tests/cases/tiny.sch`` with an empty HOME and reads its ports. The CI time in the README was measured with ``HOME=$(mktemp -d) bash .ci/run``.
+     - shown
+   * - R5
+     - ``make`` could not run the wiring-balance check, and fault builds ran sign-off recursively
+     - the balance check needs an extraction that no target made, and a fault built with ``make`` runs the checks, which fail by design, and signoff inside its own copy
+     - serious
+     - the targets ``build``, ``extract``, ``check`` and ``signoff``, with every fault built by ``make build``
+     - both ``[[fault]]`` entries caught by signoff. The ``open_guard_ring`` fault of ``signoff/primitives_sky130.toml`` builds its copy with ``make build`` and is caught by ``make check ONLY=guardring``, which prints "is open", in ``signoff run signoff/primitives_sky130.toml``.
+     - shown in part. The ring fault is caught. The feedback-unit fault is not built yet (``unbuilt:fault:missing_feedback_unit``).
+   * - R6
+     - The DC rows of the primitives could not fail
+     - with capacitance-only extraction the offset of the pair and the error of the mirror are zero for any layout
+     - serious
+     - pair and mirror extracted with ``parasitics = "rc"`` and biased at their rated current
+     - ``primitives_sky130`` extracts both cells with ``parasitics = "rc"``. In ``tests/test_cases.py::test_end_strips_move_the_offset_past_the_row`` the pair ordered ABBA (``tests/cases/abba/``) moves the offset to -64 uV, past the 50 uV row, at every corner. The one-sided source strap (``one_sided_strap`` in ``tests/cases/primitive_cases.py``) moves it only from 1.95 to 1.90 uV, because the common-centroid order cancels a linear drop along the strap.
+     - shown by the ABBA case. The one-sided strap is a listed miss.
+   * - R7
+     - The wiring-balance check compared the wrong nets
+     - in a symmetric layout C(INP, OUTP) is about 0.5 fF and C(INN, OUTP) about 0.02 fF, so the check could never pass
+     - serious
+     - C(A, X) compared with C(B, X'), where X' is the partner of X, or X itself for a shared net
+     - ``wiscap/checks/balance.py``. In ``tests/test_balance_check.py`` a symmetric netlist passes, one with an extra coupling on one side fails in both orders, and partner nets are mirrored (C(DP, INP) against C(DN, INN)). On the cells extracted for ``make check`` on 2026-12-21 the worst difference is 0.023 fF on the pair and 0.0004 fF on the MIM array (CA against CB), against a limit of 0.1 fF. The resistive one-sided strap is a listed miss.
+     - shown
+   * - R8
+     - Unknown layers failed correct SG13G2 layouts
+     - the ``nmos`` of SG13G2 draws HeatTrans 51/0 and TEXT 63/0, which no check knows
+     - serious
+     - each check reads only its own layers and ignores the rest
+     - the checks on the SG13G2 demonstration cells. On SKY130 the guard-ring check loads only the layers of its ring kinds, and ``tests/test_guardring_check.py::test_other_layers_do_not_close_a_gap`` lays pin, marker and text shapes over a gap without changing the verdict.
+     - shown in part. The SG13G2 cells and their checks are not built yet (``unbuilt:checks:sg13g2``).
+   * - R9
+     - Steps of the work order were far larger than three hours
+     - one step held the whole SG13G2 OTA, its study, benches, layout and faults
+     - minor
+     - the work order split into steps of about three hours
+     - the closing note of each issue
+     - shown in part. Step 1 is closed in its note. The notes of the later steps are not cited here.
+   * - R10
+     - A 60 dB OTA fails the nonlinearity row
+     - at 60 dB and a feedback factor of 0.12 the gain error is 0.85 %, and if the gain halves at full swing the nonlinearity is about 0.17 % against 0.1 %
+     - serious
+     - OTA designed for 70 dB at the common-mode point and 64 dB at full swing at ``ss_hot``, with the 1/(A beta) of each corner counted in the sensitivity margin
+     - the nonlinearity of the transfer bench at ``ss_hot``, and a table of gain against swing in the design study
+     - not built yet (``cvc_sky130:spec:nonlinearity``, ``cvc_sg13g2:spec:nonlinearity``, ``unbuilt:cvc_sky130:study``)
+   * - R11
+     - Settling needed more gm per microampere than weak inversion gives at 125 C
+     - 13 uS from 0.6 uA needs a gm/ID of 21.7 per volt, above the limit of about 19 at 125 C, which leaves 0.10 % of settling error against 0.05 %
+     - serious
+     - about 0.8 uA per input device at ``ss_hot``, a folded-cascode core of 3.2 uA and a switched-capacitor CMFB
+     - the settling row at ``ss_hot``
+     - not built yet (``cvc_sky130:spec:settling``, ``cvc_sg13g2:spec:settling``, ``unbuilt:cvc_sky130:ota``)
+   * - R12
+     - The pending list holds the blocks of the next release
+     - no release can be cut until the modulator, the comparator and the bandgap are built
+     - minor
+     - kept as it is, so that the list names every planned block and no release is cut while it holds a row
+     - ``signoff/pending``, printed at the end of ``.ci/run``, with ``unbuilt:next:`` rows for the comparator, the bandgap and the modulator
+     - shown
+   * - R13
+     - Crossing runs used only the shortest bench
+     - on SG13G2 at ss, -40 C and 1.08 V a switch at mid-supply has about 0.54 V of gate drive, so the converter stops settling while the power bench reads a normal current and the crossing counts as closed
+     - serious
+     - the transfer, settling, power and OTA benches at every crossing, on the schematic in each study and on the extracted netlist at the end
+     - the crossing table of the study (steps 6 and 12) and the extracted crossing runs (step 16)
+     - not built yet (``unbuilt:cvc_sky130:study``, ``unbuilt:cvc_sg13g2:study``, ``unbuilt:crossings:sky130``, ``unbuilt:crossings:sg13g2``)
+   * - R14
+     - The OTA was laid out before the study fixed its input common mode
+     - with ``SENSE_MASS`` driven by 1.2 V, ``CF`` = 240 fF and ``cstray`` = 0.5 pF, both inputs move by 0.48 V, the sensor sees 0.72 V and the sensitivity is 6 mV/fF instead of 10
+     - serious
+     - the study moved to step 6, ahead of the OTA, with the choice of drive settled by R18
+     - a transfer run of the chosen topology at every corner, with the input common-mode excursion printed by the transfer bench
+     - not built yet (``unbuilt:cvc_sky130:study``, ``unbuilt:cvc_sky130:benches``)
+   * - R15
+     - Equal wiring per group gave wrong ratios for unequal counts
+     - groups of 1 and 4 units of 120 fF with 1 fF of wiring each give 121 fF and 120.25 fF per unit, 0.5 % apart against 0.1 %
+     - serious
+     - wiring in proportion to the unit count of each group, and an array of 1 and 4 units among the demonstration cells
+     - ``cap_ratio_error`` on an array of 1 and 4 units on both kits (step 7). On the SKY130 ``caparray`` (2, 2 and 4 units) ``tests/test_caparray.py::test_wiring_alike_per_unit`` compares the wiring per unit of the groups, and ``caparray_ac`` gives a worst ratio error of 0.010 % at tt, 0.009 % at ss_hot and 0.012 % at ff_cold in ``signoff run signoff/primitives_sky130.toml`` on 2026-12-21.
+     - shown in part. The array of 1 and 4 units is not built yet (``CapArray`` refuses those counts with a ``PatternError``) and has no key in ``signoff/pending``. The SG13G2 array is ``unbuilt:primitives_sg13g2:caparray``.
+   * - R16
+     - The array shared one bottom plate between all groups
+     - the feedback capacitors CFP (summing node P to OUTN) and CFN (summing node N to OUTP) have four separate terminals, so a common-centroid pair of them cannot share a bottom plate
+     - serious
+     - a top-plate net of its own for each group, and a bottom-plate net of its own or one shared with other groups
+     - a demonstration cell of a CFP and CFN pair with separate plates, through DRC, LVS and ``cap_ratio_error`` (step 7)
+     - not built yet. ``CapArray`` takes one bottom-plate net for all groups. The cell has no key in ``signoff/pending``.
+   * - R17
+     - The ratio bench measured total capacitance, not plate-to-plate capacitance
+     - on the SKY130 array of 2, 2 and 4 units the bench gave 0.012 % at worst, while the capacitance between the plates of each group, taken from the same extraction, differs by 0.043 %, because an imbalance of top-plate parasitics to the dummy net can cancel one between the plates
+     - serious
+     - the ratio taken from the charge that a step moves onto the other plate of the group, with the total printed beside it
+     - ``caparray_ac`` measuring plate to plate on both kits (step 7)
+     - not built yet. ``benches/sky130/caparray_ac.sp`` still drives each group with every other net at AC ground and reads the total. The bench change has no key in ``signoff/pending``.
+   * - R18
+     - An input common-mode loop for a driven ``SENSE_MASS`` cannot meet the supply or the offset budget
+     - the loop must move 0.6 pC a step onto each input. Through ``CF`` that is 2.5 V of output common mode, through two 0.5 pF capacitors their mismatch gives 0.32 fF (SKY130) and 0.58 fF (SG13G2) at 3 sigma, and current sources would have to match within 0.06 %.
+     - serious
+     - ``SENSE_P`` and ``SENSE_N`` driven in antiphase, and ``SENSE_MASS`` sensed against a replica node
+     - the transfer runs of the study with the input excursion at every corner, and the offset bench over 40 samples
+     - not built yet (``unbuilt:cvc_sky130:study``, ``unbuilt:cvc_sky130:benches``)
+   * - R19
+     - Mirror-partner balance passes 1 fF of offset under the antiphase drive
+     - each drive net coupling 1 fF to the input on its own half and nothing to the other passes C(A, X) = C(B, X'), yet moves 2 VEX x 1 fF of charge, an offset of 1 fF
+     - serious
+     - ``SENSE_P`` and ``SENSE_N`` declared as nets that both inputs share, with their combined imbalance held to 0.10 fF
+     - a balance-check test in which that mirror-symmetric 1 fF coupling fails, added with the layout of the converter (step 11)
+     - not built yet. The balance check compares partner pairs only. The test has no key of its own, and the converter layout is ``unbuilt:cvc_sky130:cvc``.
+   * - R20
+     - A three-point transfer at the crossings cannot show nonlinearity
+     - a compression of x (1 - 0.0078 x^2) gives 0.147 % on 9 points, over the 0.1 % row, and exactly 0 % on -40, 0 and +40 fF
+     - serious
+     - the transfer bench on its 9 or more points at every crossing
+     - the crossing table of the study (step 6)
+     - not built yet (``unbuilt:cvc_sky130:study``, ``unbuilt:crossings:sky130``, ``unbuilt:crossings:sg13g2``)
+   * - R21
+     - The wiring of the array is larger than the sensitivity margin
+     - 6 fF of wiring on a unit of 120 fF is 5 % against 2.8 % of margin, so a converter centred on the MIM alone reads 8.24 mV/fF at ss_hot once extracted, below 8.5 mV/fF
+     - serious
+     - the sensitivity centred on the plate-to-plate ``CF`` with its wiring, from the step-3 array in the study and from the extracted pair in step 7
+     - the sensitivity row at ss_hot on the schematic with the measured wiring (step 6) and on the extracted pair (step 7)
+     - not built yet (``cvc_sky130:spec:sensitivity``, ``unbuilt:cvc_sky130:study``)
+   * - R22
+     - The fault margin of one missing unit was stated for the wrong topology
+     - with the charge entering the mass node alone, a missing unit on the replica side reads 11.2 mV/fF at ss_hot, inside the window
+     - minor
+     - the plan states 30 % (replica side) and 40 % (mass side), and the fault is caught at tt with 12.8 mV/fF
+     - the ``missing_feedback_unit`` fault entry
+     - not built yet (``unbuilt:fault:missing_feedback_unit``)
+   * - R23
+     - The study had no OTA bench, clock generator or bias
+     - those blocks carry 2.0 uA of the 10 uA budget, close to the whole margin of 2.3 uA
+     - minor
+     - a first AC bench, clock generator and bias belong to step 6
+     - the power and OTA benches in step 6
+     - not built yet (``unbuilt:cvc_sky130:study``, ``unbuilt:cvc_sky130:clock_bias``)
+   * - R24
+     - The SG13G2 converter pair was to be drawn before it is sized
+     - with ``VREFP`` inside the 1.08 V supply, ``CF`` is at most 216 fF on SG13G2
+     - minor
+     - the SG13G2 pair drawn after its own study
+     - step 12
+     - not built yet (``unbuilt:cvc_sg13g2:study``)
+
+Second review of the plan
+-------------------------
+
+A second review of the plan was filed as an issue with three cases. Each of them repeats a finding of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Same as
+     - Fix
+     - State
+   * - 1
+     - The crossing runs used only the shortest bench. On SG13G2 at ss, -40 C and 1.08 V a switch at mid-supply has about 0.54 V of gate drive, which can stop the converter settling while the power bench reads a normal current.
+     - R13
+     - at every crossing the transfer bench runs on its 9 or more points, together with the settling, power and OTA benches, on the schematic in each study and on the extracted netlist
+     - not built yet (``unbuilt:crossings:sky130``, ``unbuilt:crossings:sg13g2``)
+   * - 2
+     - The OTA was laid out before the study fixed its input common mode. With ``SENSE_MASS`` driven by 1.2 V of excitation and ``CF`` = 240 fF, the inputs move by 0.48 V and the sensitivity is 6 mV/fF instead of 10.
+     - R14, R18
+     - the study (step 6) runs before the OTA (steps 8 and 9), and ``SENSE_P`` and ``SENSE_N`` are driven in antiphase while ``SENSE_MASS`` is sensed against a replica
+     - not built yet (``unbuilt:cvc_sky130:study``)
+   * - 3
+     - Equal wiring per group gives wrong ratios for unequal counts. Groups of 1 and 4 units of 120 fF with 1 fF of wiring each are 0.5 % apart.
+     - R15
+     - wiring in proportion to the unit count of each group, and an array of 1 and 4 units in step 7
+     - shown in part. The SKY130 ``caparray`` already has unequal counts (2, 2 and 4) and gives each group wiring in proportion to its units. ``tests/test_caparray.py::test_wiring_alike_per_unit`` compares the wiring per unit of the groups, and ``caparray_ac`` gives a worst ratio error of 0.010 % at tt, 0.009 % at ss_hot and 0.012 % at ff_cold in ``signoff run signoff/primitives_sky130.toml`` on 2026-12-21, against the 0.1 % row. These are ratios of the total capacitance of each group, because the plate-to-plate bench of R17 is not built yet. The array of 1 and 4 units is not built yet either (``CapArray`` refuses those counts with a ``PatternError``).
+
+Listed misses
+-------------
+
+These cases fail against what they test. They stay in the suite as expected failures (``xfail`` with ``strict=True``), so CI reports them and a change that mends one shows up as an unexpected pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Test
+     - Case
+     - What happens
+   * - ``tests/test_cases.py::test_one_sided_strap_moves_the_offset_past_the_row``
+     - the source bar of the pair narrowed to the minimum width of metal 2 and fed from its left end only
+     - the extracted offset moves from 1.95 to 1.90 uV, inside the 50 uV row, because the common-centroid order cancels the linear drop along the strap
+   * - ``tests/test_balance_check.py::test_resistive_one_sided_strap_fails``
+     - the one-sided source strap case of the pair, extracted
+     - the balance check sums coupling capacitance only, and the strap changes resistance, so the figure stays at 0.023 fF
+
+Known limits of the guard-ring check
+------------------------------------
+
+The guard-ring check has these known limits, and no test case is written for them yet:
+
+- Two nested rings of one kind drawn in swapped places cannot be told apart, because nets are not compared.
+- A cut in a corner square counts for both of its sides.
+- The ``nwell`` kind only checks that its n+ tap lies inside n-well.

@@ -60,7 +60,7 @@ The same run found all five cells clean in DRC (KLayout and Magic), LVS and extr
 | `ring_dnw` | 249.5 um² | 65.1 fF |
 | `caparray` | 6064.8 um² | 277.7 fF |
 
-`doc/primitives.md` explains the patterns, why the pair uses eight fingers a side, the rings and the checks, and `doc/caparray.md` the MIM array.
+`doc/primitives.md` explains the patterns, why the pair uses eight fingers a side, the rings and the checks, and `doc/caparray.md` the MIM array. `doc/design_review.rst` lists every finding of the design review of the plan with the test or run that shows it and its state.
 
 ## CI time
 
@@ -84,4 +84,4 @@ These times were measured on 2026-12-21 on the 8-core development machine. The 2
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | configurations, the locked specification and the pending list |
 | `tests/` | pytest tests, their cases in `tests/cases/` |
-| `doc/` | user guide and the review table |
+| `doc/` | user guide and the review table `doc/design_review.rst` |
