@@ -14,8 +14,27 @@ Each strip is joined by a via to a metal-2 bar of its net, with the first group'
 | matched devices share one source net and have even `nf` | `PatternError` |
 | dummies come in pairs, with `nf=1`, touch the source net, and have their gate on the ring's net | `PatternError` |
 | at most two gate nets | `PatternError` |
-| the finger width holds one bar for each strip net | `PatternError` asking for wider fingers |
-| a finger is at least the kit's minimum width and length | `DeviceSizeError`, raised before the generator runs |
+| the finger width holds one bar for each strip net | `PatternError` giving the narrowest finger that does |
+| L is long enough for a gate contact on both sides of every finger | `PatternError` giving the shortest L that is |
+| a finger's width and L lie within the kit's range, in whole steps that the generator draws exactly | `DeviceSizeError` giving the nearest sizes that it draws |
+
+Every refusal is raised before the generator runs, so nothing is drawn or cached for a size that the row cannot take.
+
+## Sizes
+
+These are the sizes that a row accepts on SKY130. A size outside them is refused with the message in the table above.
+
+| Parameter | Range |
+| --- | --- |
+| finger width (W/nf) | 0.32 um a strip net plus 0.2 um between nets, up to 30 um: 1.36 um for a pair or a mirror of one output, 1.88 um for a mirror of two outputs |
+| L | 0.26 to 20 um |
+| step of both | 10 nm, because the generator centres diffusion and gate on the 5 nm grid |
+| units of two fingers a group | any counts that meet at the centre (see "Unit order"); the size cases draw 2 to 16 units a side and mirrors up to 1:8 |
+| dummies | pairs, one half at each end |
+
+Below L = 0.26 um the generator places one gate contact a finger, on alternate sides, and a row that joins each gate net from its own side cannot use it. The upper bound of 30 um on a finger follows the generator's own estimate for diffusion within 15 um of a tap. The bound of 20 um on L is the longest L run through sign-off here. Strip bars are spread over the finger and kept narrower than 3 um, so that they never become wide metal 2, which needs 0.28 um of space.
+
+The test `tests/test_sizes.py` draws every case of `tests/cases/sizes.toml` and runs the drawn ones through signoff's DRC and LVS. The list holds two or more cases for each kind of failure that random sizes once showed (bars off the grid, gate pads under metal 1's minimum area, sizes that the generator rounds, wide strip bars), the refusals for narrow fingers and short L, and both ends of every range. A refused case must fail before Magic runs, with the words that the list gives.
 
 ## Unit order
 
