@@ -16,7 +16,7 @@ build:
 extract:
 	for config in $(CONFIGS); do signoff extract signoff/$$config.toml || exit 1; done
 
-# ONLY=guardring (or centroid, balance) runs one check alone
+# ONLY=guardring (or centroid, balance, sizes) runs one check alone
 check:
 	for kit in $(KITS); do $(WISCAP) check primitives --kit $$kit $(if $(ONLY),--only $(ONLY)) || exit 1; done
 

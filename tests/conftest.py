@@ -61,6 +61,24 @@ def built(tmp_path_factory):
     return build_primitives(root)
 
 
+def extract(root, *cells):
+    """Extract cells of the primitives (all of them when none is named) with signoff in a copy of the project."""
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    shutil.copytree(PROJECT / "signoff", root / "signoff", dirs_exist_ok=True)
+    print(f"extracting {', '.join(cells) or 'every cell'} in {root}")
+    extraction = subprocess.run(["signoff", "extract", "signoff/primitives_sky130.toml", *cells],
+                                cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
+    assert extraction.returncode == 0, f"signoff extract failed:\n{extraction.stdout}{extraction.stderr}"
+    return extraction
+
+
+@pytest.fixture(scope="session")
+def extracted(built):
+    """The built primitives, every cell extracted by signoff in their own copy of the project."""
+    extract(built.root)
+    return built
+
+
 @pytest.fixture
 def no_magic(tmp_path, monkeypatch):
     """The SKY130 kit with an empty PATH, so that Magic cannot run, and a fresh build folder."""

@@ -95,19 +95,6 @@ def design_check(root, capsys, cells=None, kit="sky130", design=DESIGN):
     return passed, stderr
 
 
-@pytest.fixture(scope="session")
-def extracted(built):
-    """The built primitives extracted by signoff in their own copy of the project."""
-    assert shutil.which("signoff"), "signoff is not on PATH"
-    shutil.copytree(PROJECT / "signoff", built.root / "signoff", dirs_exist_ok=True)
-    print(f"extracting diffpair, mirror and caparray in {built.root}")
-    extraction = subprocess.run(["signoff", "extract", "signoff/primitives_sky130.toml", "diffpair", "mirror",
-                                 "caparray"],
-                                cwd=built.root, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
-    assert extraction.returncode == 0, f"signoff extract failed:\n{extraction.stdout}{extraction.stderr}"
-    return built
-
-
 # Balance
 
 def test_symmetric_pair_passes(tmp_path):

@@ -16,6 +16,10 @@ GARBLED = {
     "terminals": (".subckt tiny D G VSS\nXM1 D G sky130_fd_pr__nfet_01v8 L=0.5 W=4\n.ends\n").encode(),
     "no_width": (".subckt tiny D G VSS\nXM1 D G VSS VSS sky130_fd_pr__nfet_01v8 L=0.5\n.ends\n").encode(),
     "no_subckt": b"* nothing here\n",
+    # KLayout reads W=1,5 as W=1 and a call of a subcircuit ",5", which would drop the device
+    "comma": (".subckt tiny D G VSS\nXM1 D G VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1,5 nf=2\n.ends\n").encode(),
+    "twice": (".subckt tiny D G VSS\n" + DEVICE + DEVICE + ".ends\n").encode(),
+    "unknown_device": (".subckt tiny D G VSS\nXR1 D VSS sky130_fd_pr__res_xhigh_po_0p35 W=0.35 L=2\n.ends\n").encode(),
 }
 
 

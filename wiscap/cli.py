@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from wiscap import kits, netlist
-from wiscap.checks import balance, centroid, guardring
+from wiscap.checks import balance, centroid, guardring, sizes
 
 
 def progress(message):
@@ -57,7 +57,7 @@ def build(root, design, kit_name):
         progress(f"wrote {target.relative_to(root)}")
 
 
-CHECKS = {"guardring": guardring, "centroid": centroid, "balance": balance}
+CHECKS = {"guardring": guardring, "centroid": centroid, "balance": balance, "sizes": sizes}
 
 
 def check(root, design, kit_name, only=None):

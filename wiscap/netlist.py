@@ -22,6 +22,9 @@ class Device:
     model: str
     nets: dict
     params: dict = field(default_factory=dict)
+    # Where the device stands in its netlist, and its parameters as written there
+    line: int = None
+    words: dict = field(default_factory=dict)
 
     @property
     def width(self):
@@ -52,7 +55,8 @@ class Circuit:
 TERMINALS = {"nfet": ("D", "G", "S", "B"), "pfet": ("D", "G", "S", "B"), "cap_mim": ("TOP", "BOTTOM")}
 
 
-def _terminals(model):
+def terminals(model):
+    """The terminal names of a kit device, in the order of its subcircuit call."""
     for kind, names in TERMINALS.items():
         if kind in model.lower():
             return names
@@ -73,7 +77,7 @@ class _KitDevices(db.NetlistSpiceReaderDelegate):
         if element != "X":
             raise NetlistError(f"{circuit.name}: element {element}{name} is not a kit device")
         model = model.lower()
-        names = _terminals(model)
+        names = terminals(model)
         if len(nets) != len(names):
             raise NetlistError(f"{circuit.name}: X{name} has {len(nets)} terminals, {model} needs {len(names)}")
         for required in ("W", "L"):
@@ -108,29 +112,47 @@ def _statements(path, text):
 
 
 def _scan(path):
-    """Refuse lines that the SPICE reader would skip with no more than a warning."""
+    """Refuse lines that the SPICE reader would skip with no more than a warning.
+
+    Returns the statements as one text, and the calls of kit devices inside each subcircuit, keyed by
+    upper-case subcircuit and device name, each with its line number and its parameters as written.
+    """
     try:
         text = path.read_text(encoding="ascii")
     except UnicodeDecodeError as error:
         raise NetlistError(f"{path}: not a text netlist ({error.reason} at byte {error.start})") from None
     defined = set()
     called = []
+    kit_calls = {}
+    inside = None
     statements = _statements(path, text)
     for number, words in statements:
         first = words[0].lower()
         if first == ".subckt" and len(words) > 1:
             defined.add(words[1].lower())
+            inside = words[1].upper()
+        elif first == ".ends":
+            inside = None
         elif first[0] == "x":
             model = next((word for word in reversed(words[1:]) if "=" not in word), None)
             if model is None:
                 raise NetlistError(f"{path}:{number}: {words[0]} names no subcircuit")
             called.append((number, model.lower()))
+            if inside is not None and model.lower().startswith(KIT_PREFIXES):
+                try:
+                    terminals(model)
+                except NetlistError as error:
+                    raise NetlistError(f"{path}:{number}: {words[0]}: {error}") from None
+                if (inside, words[0].upper()) in kit_calls:
+                    raise NetlistError(f"{path}:{number}: a second device {words[0]} in {inside}")
+                given = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                kit_calls[(inside, words[0].upper())] = (number, {key.upper(): word for key, word in given.items()})
         elif first not in STATEMENTS:
             raise NetlistError(f"{path}:{number}: cannot read '{' '.join(words)}'")
     for number, model in called:
         if model not in defined and not model.startswith(KIT_PREFIXES):
             raise NetlistError(f"{path}:{number}: {model} is neither a kit device nor defined here")
-    return "\n".join(" ".join(words) for _, words in statements) + "\n"
+    return "\n".join(" ".join(words) for _, words in statements) + "\n", kit_calls
 
 
 def read(path):
@@ -138,7 +160,7 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist; run the schematic through xschem first")
-    clean = _scan(path)
+    clean, kit_calls = _scan(path)
     delegate = _KitDevices()
     netlist = db.Netlist()
     try:
@@ -151,6 +173,13 @@ def read(path):
         # Keep the reader's own words, not the stack that KLayout appends
         reason = str(error).splitlines()[0].split(" in NetlistSpiceReaderDelegate")[0]
         raise NetlistError(f"{path}: {reason}") from None
+
+    # Refuse a kit device that the reader took for something else, as it takes W=1,5 for W=1 and a call of ",5"
+    for (circuit, name), (number, words) in kit_calls.items():
+        device = delegate.found.get(circuit, {}).get(name)
+        if device is None:
+            raise NetlistError(f"{path}:{number}: cannot read the device {name}; check its parameters")
+        device.line, device.words = number, words
     circuits = {}
     for circuit in netlist.each_circuit():
         ports = [pin.name() for pin in circuit.each_pin()]

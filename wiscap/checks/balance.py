@@ -1,29 +1,15 @@
 """Wiring-balance check"""
 
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from decimal import Decimal
-from pathlib import Path
 
-from wiscap.checks import IntentError, Outcome, check_cells, intent_entries
+from wiscap.checks import IntentError, Outcome, check_cells, extracted, intent_entries
+from wiscap.checks.extracted import NetlistError, value  # noqa: F401 (value is read by the tests)
 
 KEYS = ("cell", "name", "partners", "limit_ff")
 FEMTO = Decimal("1e-15")
-SCALES = {
-    "t": Decimal("1e12"), "g": Decimal("1e9"), "meg": Decimal("1e6"), "k": Decimal("1e3"),
-    "m": Decimal("1e-3"), "u": Decimal("1e-6"), "n": Decimal("1e-9"), "p": Decimal("1e-12"),
-    "f": Decimal("1e-15"), "a": Decimal("1e-18"),
-}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
-
-# Nodes that each element names before its value or model; an X line names all but its last word
-NODES = {"c": 2, "r": 2, "d": 2, "m": 4}
-
-
-class NetlistError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -168,105 +154,24 @@ class Netlist:
         return set(self.couplings.get(net, {}))
 
 
-def net_of(node):
-    """The net that a piece of wire belongs to: NET__label2xn1 is a piece of NET."""
-    return node.split("__", 1)[0] or node
-
-
-def value(word):
-    """A SPICE number in farads or ohms, as a Decimal; None when it is not one."""
-    match = NUMBER.fullmatch(word)
-    if not match:
-        return None
-    number = Decimal(match.group(1))
-    if match.group(2):
-        number *= SCALES[match.group(2).lower()]
-    return number
-
-
-def statements(path, text):
-    """Lines of a netlist with continuations joined, each with the number of its first line."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if stripped.startswith("+"):
-            if not joined:
-                raise NetlistError(f"{path} line {number} continues nothing: {stripped[:80]}")
-            joined[-1] = (joined[-1][0], f"{joined[-1][1]} {stripped[1:].strip()}")
-        elif stripped and not stripped.startswith("*"):
-            joined.append((number, stripped))
-    return joined
-
-
 def read_netlist(path, cell):
     """Couplings between whole nets of one flat cell, in farads, summed over every piece of wire."""
-    # Read the file
-    path = Path(path)
-    if not path.exists():
-        raise NetlistError(f"{path} is missing: run `make extract` (after `make build`) to write it")
-    if not path.is_file():
-        raise NetlistError(f"{path} is not a file")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise NetlistError(f"{path} is not a text netlist") from None
-
-    # Walk the one subcircuit
-    ports, nets, couplings = None, set(), {}
-    closed = False
-    for number, line in statements(path, text):
-        where = f"{path} line {number}"
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt":
-            if len(words) < 2 or words[1] != cell or ports is not None:
-                raise NetlistError(f"{where}: {line[:80]} is not the one flat .subckt {cell}")
-            ports = words[2:]
-            nets.update(net_of(word) for word in ports)
-            continue
-        if key == ".ends":
-            if ports is None or closed or words[1:] not in ([], [cell]):
-                raise NetlistError(f"{where}: {line[:80]} closes no .subckt {cell}")
-            closed = True
-            continue
-        if key == ".end":
-            break
-        if ports is None or closed:
-            raise NetlistError(f"{where}: {line[:80]} stands outside .subckt {cell}")
-
-        # Read an element
-        letter = key[0]
-        if letter == "x":
-            if len(words) < 3:
-                raise NetlistError(f"{where}: cannot read the subcircuit call {line[:80]}")
-            nodes = [word for word in words[1:] if "=" not in word][:-1]
-        elif letter in NODES:
-            count = NODES[letter]
-            if len(words) < count + 2 or any("=" in word for word in words[1:count + 1]):
-                raise NetlistError(f"{where}: cannot read {line[:80]}")
-            nodes = words[1:count + 1]
-        else:
-            raise NetlistError(f"{where}: unknown element {line[:80]}")
-        nets.update(net_of(node) for node in nodes)
-        if letter != "c":
+    circuit = extracted.read(path, cell)
+    couplings = {}
+    for element in circuit.elements:
+        if element.letter != "c":
             continue
 
         # Add a capacitor between two nets
-        farads = value(words[3]) if len(words) == 4 else None
-        if farads is None:
-            raise NetlistError(f"{where}: cannot read the value of capacitor {line[:80]}")
-        first, second = (net_of(node) for node in nodes)
+        if element.value is None:
+            raise NetlistError(f"{circuit.where(element)}: cannot read the value of capacitor {element.text[:80]}")
+        first, second = element.nets
         if first != second:
             couplings.setdefault(first, {}).setdefault(second, Decimal(0))
             couplings.setdefault(second, {}).setdefault(first, Decimal(0))
-            couplings[first][second] += farads
-            couplings[second][first] += farads
-
-    if ports is None:
-        raise NetlistError(f"{path} holds no .subckt {cell}")
-    if not closed:
-        raise NetlistError(f"{path} ends before .ends of {cell}")
-    return Netlist(cell, ports, nets, couplings)
+            couplings[first][second] += element.value
+            couplings[second][first] += element.value
+    return Netlist(cell, circuit.ports, circuit.nets, couplings)
 
 
 def partner_map(partners):

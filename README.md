@@ -2,7 +2,7 @@
 
 wiscap places and wires analog devices for matching on open PDKs. The kit's own generators draw each transistor, and wiscap arranges the fingers of matched devices in common-centroid order, adds dummies, routes every net on equal terms and closes a guard ring around the block. Every device size comes from the xschem schematic, so the layout follows the schematic and never the other way round.
 
-This release draws on SKY130 (1.8 V devices). The differential pair, the current mirror and the common-centroid MIM array are built, with substrate, n-well and deep n-well isolation rings. Three layout checks read the built layout and its extraction: every ring is closed, every matched set has one centroid, and mirror-partner nets see equal coupling. The SG13G2 backend and the switched-capacitor converter that proves the library are listed as open in `signoff/pending`.
+This release draws on SKY130 (1.8 V devices). The differential pair, the current mirror and the common-centroid MIM array are built, with substrate, n-well and deep n-well isolation rings. Four layout checks read the built layout and its extraction: every ring is closed, every matched set has one centroid, mirror-partner nets see equal coupling, and every device is drawn with the W, L and finger count of its schematic to the nm. The SG13G2 backend and the switched-capacitor converter that proves the library are listed as open in `signoff/pending`.
 
 ## Getting started
 
@@ -21,7 +21,7 @@ make test    # pytest
 | --- | --- |
 | `make build` | netlists every schematic with xschem into `build/KIT/netlist/` and draws every cell into `build/KIT/gds/` |
 | `make extract` | `signoff extract` on each configuration, into `build/extracted/` |
-| `make check` | the guard-ring, centroid and wiring-balance checks on every cell that `designs/DESIGN/intent.toml` lists (`make check ONLY=guardring` runs one alone) |
+| `make check` | the guard-ring, centroid and wiring-balance checks on every cell that `designs/DESIGN/intent.toml` lists, and the size check on every cell (`make check ONLY=guardring` runs one alone) |
 | `make signoff` | `signoff run` whole on each configuration, one after another |
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test`, signs off every configuration and prints `signoff/pending`.

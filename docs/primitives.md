@@ -43,13 +43,16 @@ The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads t
 
 ## Layout checks
 
-`wiscap check DESIGN --kit KIT` runs three checks on every cell of the design, reading `designs/DESIGN/intent.toml`, and `make check` runs it for each kit. Each check prints one line for each ring or set it judges and fails on any input that it cannot read.
+`wiscap check DESIGN --kit KIT` runs four checks on every cell of the design, three of them reading `designs/DESIGN/intent.toml`, and `make check` runs it for each kit. Each check prints one line for each ring, set or cell it judges and fails on any input that it cannot read.
 
 | Check | Intent table | Passes when |
 | --- | --- | --- |
 | guard ring | `[[ring]]`: kind, net and what the ring protects | the ring is found from the layout's shapes on every layer of its kind, forms one closed loop no narrower anywhere than the layer's minimum width, and encloses its gates, its MIM top plates or the inner ring it names |
 | centroid | `[[match]]`: groups, each named by its gate and drain nets (or its top-plate net for MIM units), and the unit counts | the area-weighted centroids of all groups lie within 5 nm of each other, with no unit missing and none of another size; a MIM unit counts where its top plate lies over metal 3 |
 | wiring balance | `[[balance]]`: partner nets and the design's limit in fF | C(A, X) equals C(B, X') within the limit for every partner pair (A, B) in `build/extracted/CELL.spice`, where X' is the partner of X or X itself for a shared net |
+| sizes | none | every device of `build/KIT/netlist/CELL.spice` is drawn in `build/extracted/CELL.spice`: grouped by model, gate, drain and source in either order, and body (or top and bottom plate), each group's fingers (W/nf, nf times, and L) or MIM units (W and L) are the same multiset in whole nm on both sides, with no device on either side that the other lacks |
+
+signoff's LVS accepts sizes within 1 %, so the size check is the one that catches a generator's rounding: the mirror drawn from L = 1.015 um has fingers 1.02 um long, which LVS passes and the size check reports as `XMR: fingers L 1015 nm in the schematic, 1020 nm drawn (drawn 5 nm longer)` (`tests/test_size_check.py`). It compares nets by name, so a net that the schematic leaves unnamed fails it.
 
 The centroid check counts one gate as a unit, so the pair's intent has eight units a side where the row speaks of four units of two fingers. On the built cells every set lies within 0.0 nm, and the pair's worst coupling difference is 0.023 fF (C(DP, INP) against C(DN, INN)), from `make check` on 2026-12-21. The balance figure was compared with a hand calculation of a 20 by 20 um plate of metal 2 over metal 1, in `tests/test_balance_check.py`. The extraction gives 53.5 fF against 51.2 fF from the plate formula with the kit's layer heights and a permittivity of 3.9.
 
