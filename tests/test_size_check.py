@@ -10,7 +10,7 @@ from wiscap.checks import extracted as extracted_netlist
 from wiscap.checks import sizes
 from wiscap.cli import CHECKS, load_design
 
-from size_cases import (CAPS, CAPS_CELL, CAPS_PORTS, DRAWN_CAPS, DRAWN_PAIR, NFET, PAIR, PAIR_CELL, PAIR_PORTS,  # noqa: E402
+from size_check_cases import (CAPS, CAPS_CELL, CAPS_PORTS, DRAWN_CAPS, DRAWN_PAIR, NFET, PAIR, PAIR_CELL, PAIR_PORTS,  # noqa: E402
                         Finger, drawn, schematic, write)
 
 DESIGN = "sizes_case"
