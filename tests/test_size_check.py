@@ -1,11 +1,14 @@
 """Device-size check"""
 
 import re
+import shutil
+import subprocess
+import sys
 from dataclasses import replace
 
 import pytest
 
-from conftest import build_primitives, copy_designs, extract, run_cli
+from conftest import PROJECT, extract, require_tools, run_cli
 from wiscap.checks import extracted as extracted_netlist
 from wiscap.checks import sizes
 from wiscap.cli import CHECKS, load_design
@@ -540,13 +543,19 @@ def test_extracted_primitives_pass(extracted, capsys):
 
 
 def test_length_that_lvs_accepts_fails(tmp_path):
-    root = copy_designs(tmp_path / "project")
-    schematic_path = root / "designs" / "primitives" / "sky130" / "mirror.sch"
-    text = schematic_path.read_text()
-    assert text.count(" L=1 ") == 4
-    schematic_path.write_text(text.replace(" L=1 ", " L=1.015 "))
+    # The kit refuses sizes that its generator rounds, so plant the old acceptance in a copy
+    root = tmp_path / "project"
+    root.mkdir()
+    for folder in ("wiscap", "designs"):
+        shutil.copytree(PROJECT / folder, root / folder)
+    patch = PROJECT / "tests" / "faults" / "rounded_length.patch"
+    print(f"applying {patch.name} to a copy in {root}")
+    subprocess.run(["git", "apply", str(patch)], cwd=root, check=True)
     print("building the mirror with L = 1.015 um, which the kit's generator draws 1.02 um long")
-    build_primitives(root)
+    require_tools()
+    run = subprocess.run([sys.executable, "-m", "wiscap.cli", "build", "primitives", "--kit", "sky130"],
+                         cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
+    assert run.returncode == 0, run.stderr
     print("extracting it, which compares sizes within 1 % and passes")
     extract(root, "mirror")
 

@@ -10,6 +10,7 @@ import pytest
 import size_cases
 from conftest import require_tools
 from wiscap import kits
+from wiscap.checks import sizes
 from wiscap.primitives import PatternError
 
 CASES = size_cases.load()
@@ -53,6 +54,11 @@ def signed(tmp_path_factory):
         assert check in checks, f"the report has no {check} check"
         for item in checks[check]["items"]:
             items[f"{check}:{item['name']}"] = item
+
+    print("extracting the size cases for the size check", flush=True)
+    run = subprocess.run(["signoff", "extract", str(config.relative_to(root))],
+                         cwd=root, capture_output=True, text=True, timeout=1800)
+    assert run.returncode == 0, f"signoff extract failed:\n{run.stdout}\n{run.stderr}"
     return Signed(root, items)
 
 
@@ -111,3 +117,12 @@ def test_drawn_case_is_clean(signed, case, check):
     assert mine, f"signoff judged no {check} item of {cell}"
     failed = {name: item["text"] for name, item in mine.items() if item["status"] != "pass"}
     assert not failed, failed
+
+
+@pytest.mark.parametrize("case", [mark(case) for case in DRAWN])
+def test_drawn_sizes_equal_the_schematic(signed, case):
+    cell = size_cases.cell_name(case)
+    result = sizes.compare(signed.root / size_cases.FOLDER / "netlist" / f"{cell}.spice",
+                           signed.root / "build" / "extracted" / f"{cell}.spice", cell)
+    print(result.line)
+    assert result.passed, result.line

@@ -1,4 +1,4 @@
-"""Reader of extracted netlists, shared by the checks that read build/extracted/CELL.spice"""
+"""Extracted netlists"""
 
 import re
 from dataclasses import dataclass, field

@@ -1,9 +1,4 @@
-"""Device-size check: every device's W, L and finger count, drawn against its schematic to the nm
-
-LVS accepts sizes within a tolerance, so a layout can carry another size than its schematic and still pass.
-This check groups the devices of both netlists by model and terminal nets and compares the sizes in each
-group exactly, in whole nm.
-"""
+"""Device-size check"""
 
 import sys
 from collections import Counter
