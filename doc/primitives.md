@@ -71,7 +71,7 @@ The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads t
 | wiring balance | `[[balance]]`: partner nets and the design's limit in fF | C(A, X) equals C(B, X') within the limit for every partner pair (A, B) in `build/extracted/CELL.spice`, where X' is the partner of X or X itself for a shared net |
 | sizes | none | every device of `build/KIT/netlist/CELL.spice` is drawn in `build/extracted/CELL.spice`: grouped by model, gate, drain and source in either order, and body (or top and bottom plate), each group's fingers (W/nf, nf times, and L) or MIM units (W and L) are the same multiset in whole nm on both sides, with no device on either side that the other lacks |
 
-signoff's LVS accepts sizes within 1 %, so the size check is the one that catches a generator's rounding: the mirror drawn from L = 1.015 um has fingers 1.02 um long, which LVS passes and the size check reports as `XMR: fingers L 1015 nm in the schematic, 1020 nm drawn (drawn 5 nm longer)` (`tests/test_size_check.py`). It compares nets by name, so a net that the schematic leaves unnamed fails it.
+signoff's LVS accepts sizes within 1 %, so the size check is the one that catches a generator's rounding. The kit refuses such sizes before drawing, and the fault `rounded_length` (`tests/faults/rounded_length.patch`) takes that refusal away and draws the mirror from L = 1.015 um. Its fingers come out 1.02 um long, LVS passes them, and the size check reports `XMR: fingers L 1015 nm in the schematic, 1020 nm drawn (drawn 5 nm longer)`, both in `tests/test_size_check.py` and as a `[[fault]]` of `signoff/primitives_sky130.toml`. The check compares nets by name, so a net that the schematic leaves unnamed fails it.
 
 The centroid check counts one gate as a unit, so the pair's intent has eight units a side where the row speaks of four units of two fingers. On the built cells every set lies within 0.0 nm, and the pair's worst coupling difference is 0.023 fF (C(DP, INP) against C(DN, INN)), from `make check` on 2026-12-21. The balance figure was compared with a hand calculation of a 20 by 20 um plate of metal 2 over metal 1, in `tests/test_balance_check.py`. The extraction gives 53.5 fF against 51.2 fF from the plate formula with the kit's layer heights and a permittivity of 3.9.
 
