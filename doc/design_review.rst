@@ -120,21 +120,21 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - serious
      - wiring in proportion to the unit count of each group, and an array of 1 and 4 units among the demonstration cells
      - ``cap_ratio_error`` on an array of 1 and 4 units on both kits (step 7). On the SKY130 ``caparray`` (2, 2 and 4 units) ``tests/test_caparray.py::test_wiring_alike_per_unit`` compares the wiring per unit of the groups, and ``caparray_ac`` gives a worst ratio error of 0.010 % at tt, 0.009 % at ss_hot and 0.012 % at ff_cold in ``signoff run signoff/primitives_sky130.toml`` on 2026-12-21.
-     - shown in part. The array of 1 and 4 units is not built yet (``CapArray`` refuses those counts with a ``PatternError``) and has no key in ``signoff/pending``. The SG13G2 array is ``unbuilt:primitives_sg13g2:caparray``.
+     - shown in part. The array of 1 and 4 units is not built yet (``CapArray`` refuses those counts with a ``PatternError``, ``unbuilt:caparray:general_counts``). The SG13G2 array is ``unbuilt:primitives_sg13g2:caparray``.
    * - R16
      - The array shared one bottom plate between all groups
      - the feedback capacitors CFP (summing node P to OUTN) and CFN (summing node N to OUTP) have four separate terminals, so a common-centroid pair of them cannot share a bottom plate
      - serious
      - a top-plate net of its own for each group, and a bottom-plate net of its own or one shared with other groups
      - a demonstration cell of a CFP and CFN pair with separate plates, through DRC, LVS and ``cap_ratio_error`` (step 7)
-     - not built yet. ``CapArray`` takes one bottom-plate net for all groups. The cell has no key in ``signoff/pending``.
+     - not built yet. ``CapArray`` takes one bottom-plate net for all groups (``unbuilt:caparray:own_plates``).
    * - R17
      - The ratio bench measured total capacitance, not plate-to-plate capacitance
      - on the SKY130 array of 2, 2 and 4 units the bench gave 0.012 % at worst, while the capacitance between the plates of each group, taken from the same extraction, differs by 0.043 %, because an imbalance of top-plate parasitics to the dummy net can cancel one between the plates
      - serious
      - the ratio taken from the charge that a step moves onto the other plate of the group, with the total printed beside it
      - ``caparray_ac`` measuring plate to plate on both kits (step 7)
-     - not built yet. ``benches/sky130/caparray_ac.sp`` still drives each group with every other net at AC ground and reads the total. The bench change has no key in ``signoff/pending``.
+     - not built yet. ``benches/sky130/caparray_ac.sp`` still drives each group with every other net at AC ground and reads the total (``unbuilt:caparray:plate_to_plate``).
    * - R18
      - An input common-mode loop for a driven ``SENSE_MASS`` cannot meet the supply or the offset budget
      - the loop must move 0.6 pC a step onto each input. Through ``CF`` that is 2.5 V of output common mode, through two 0.5 pF capacitors their mismatch gives 0.32 fF (SKY130) and 0.58 fF (SG13G2) at 3 sigma, and current sources would have to match within 0.06 %.
@@ -148,7 +148,7 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - serious
      - ``SENSE_P`` and ``SENSE_N`` declared as nets that both inputs share, with their combined imbalance held to 0.10 fF
      - a balance-check test in which that mirror-symmetric 1 fF coupling fails, added with the layout of the converter (step 11)
-     - not built yet. The balance check compares partner pairs only. The test has no key of its own, and the converter layout is ``unbuilt:cvc_sky130:cvc``.
+     - not built yet. The balance check compares partner pairs only (``unbuilt:checks:drive_nets``), and the converter layout is ``unbuilt:cvc_sky130:cvc``.
    * - R20
      - A three-point transfer at the crossings cannot show nonlinearity
      - a compression of x (1 - 0.0078 x^2) gives 0.147 % on 9 points, over the 0.1 % row, and exactly 0 % on -40, 0 and +40 fF
