@@ -14,7 +14,7 @@ from wiscap.checks import IntentError, centroid, guardring
 from wiscap.cli import load_design, write_gds
 from wiscap.geometry import um
 from wiscap.primitives import PatternError
-from wiscap.primitives.caparray import CapArray, plan_channels
+from wiscap.primitives.caparray import CapArray, landing, plan_channels
 from wiscap.primitives.row import Group, centroid_order
 
 import ring_cases
@@ -47,7 +47,7 @@ def unit(name, top, bottom="BOT", width=7.6, length=7.6):
     return f"{name} {top} {bottom} sky130_fd_pr__{MODEL} W={width} L={length} m=1"
 
 
-def write_netlist(built, path, drop=(), extra=(), changes=None, width=None):
+def write_netlist(built, path, drop=(), extra=(), changes=None, width=None, length=None):
     """The built caparray netlist with units dropped, added or rewritten, read back as a circuit."""
     changes = changes or {}
     lines = []
@@ -61,6 +61,8 @@ def write_netlist(built, path, drop=(), extra=(), changes=None, width=None):
         line = changes.get(name, line)
         if width is not None and name.startswith("X"):
             line = re.sub(r"\bW=\S+", f"W={width}", line)
+        if length is not None and name.startswith("X"):
+            line = re.sub(r"\bL=\S+", f"L={length}", line)
         lines.append(line)
     path.write_text("\n".join(lines) + "\n")
     return netlist.read_cell(path, CELL)
@@ -212,19 +214,110 @@ def test_unit_size_fails_before_magic(built, no_magic, tmp_path, width):
     assert not (tmp_path / "build" / "devices").exists()
 
 
-def test_limit_size_reaches_magic(built, no_magic, tmp_path):
+STEPS = "cannot be drawn exactly, since the generator draws whole steps of 0.01 um"
+
+
+@pytest.mark.parametrize("width, length, words", [
+    (1.99, 7.6, "W = 1.99 um lies outside the kit's 2.0 to 30.0 um"),
+    (7.6, 1.99, "L = 1.99 um lies outside the kit's 2.0 to 30.0 um"),
+    (2.195, 7.6, f"W = 2.195 um {STEPS}; use W = 2.19 or 2.20 um"),
+    (7.6, 7.605, f"L = 7.605 um {STEPS}; use L = 7.60 or 7.61 um"),
+    (2.003, 7.6, f"W = 2.003 um {STEPS}; use W = 2.00 or 2.01 um"),
+], ids=["below_smallest_w", "below_smallest_l", "odd_5nm_w", "odd_5nm_l", "off_5nm_grid"])
+def test_unit_size_refused_by_the_array(built, no_magic, tmp_path, width, length, words):
+    print(f"making the caparray of {MODEL} units W={width:g} L={length:g} with magic unreachable")
+    circuit = write_netlist(built, tmp_path / f"{CELL}.spice", width=width, length=length)
+    with pytest.raises(kits.DeviceSizeError) as caught:
+        CapArray(no_magic, circuit, CELL, GROUPS, bottom="BOT", dummy="DUM")
+    print(caught.value)
+    assert str(caught.value) == f"{MODEL}: {words}"
+    assert not (tmp_path / "build" / "devices").exists()
+
+
+@pytest.mark.parametrize("width, length", [(2.0, 7.6), (2.0, 2.0)])
+def test_limit_size_reaches_magic(built, no_magic, tmp_path, width, length):
     # Prove the PATH trick hides magic, so the size cases above really stop first
-    print(f"drawing the caparray of {MODEL} units W=2 with magic unreachable")
-    circuit = write_netlist(built, tmp_path / f"{CELL}.spice", width=2.0)
+    print(f"drawing the caparray of {MODEL} units W={width:g} L={length:g} with magic unreachable")
+    circuit = write_netlist(built, tmp_path / f"{CELL}.spice", width=width, length=length)
     with pytest.raises(kits.GeneratorError, match="magic"):
         draw(no_magic, circuit)
     assert not (tmp_path / "build" / "devices").exists()
 
 
-@pytest.mark.parametrize("width, length", [(2.0, 7.6), (30.0, 7.6), (2.0, 2.0), (30.0, 30.0), (7.6, 30.0)])
+@pytest.mark.parametrize("width, length", [(2.0, 7.6), (30.0, 7.6), (2.0, 2.0), (30.0, 30.0), (7.6, 30.0),
+                                           (2.01, 29.99)])
 def test_limit_size_passes(width, length):
     print(f"checking {MODEL} W={width:g} L={length:g} at the limit")
     KIT.check_capacitor(MODEL, width, length)
+
+
+# Via4 landings on small top plates
+
+# One axis of the top plates of the 2.0 um unit, whose four cuts Magic reads as a contact 1.52 um wide,
+# and of the 2.5 um unit, whose five cuts it reads as 1.92 um wide, in dbu
+PAD, PIECE = 1180, 320
+PLATE_2_0 = dict(low=-1535, high=75, middle=-730, contact_low=-1490, contact_high=30)
+PLATE_2_5 = dict(low=-1785, high=325, middle=-730, contact_low=-1690, contact_high=230)
+
+
+@pytest.mark.parametrize("plate, toward, centre", [
+    (PLATE_2_5, 1, -730),
+    (PLATE_2_0, -1, -1535 + PAD // 2),
+    (PLATE_2_0, 1, 75 - PAD // 2),
+], ids=["middle", "flush_low", "flush_high"])
+def test_via4_lands_where_the_contact_stays_wide(plate, toward, centre):
+    print(f"landing a via4 pad of {PAD} dbu on the plate {plate} toward {toward}")
+    landed = landing(**plate, pad=PAD, piece=PIECE, toward=toward)
+    print(f"centred at {landed}")
+    assert landed == centre
+    pieces = (landed - PAD // 2 - plate["contact_low"], plate["contact_high"] - landed - PAD // 2)
+    assert all(width <= 0 or width >= PIECE for width in pieces), pieces
+
+
+def test_via4_without_a_landing_is_none():
+    print("landing a via4 pad on a plate whose contact leaves a sliver on either placement")
+    assert landing(-700, 700, 0, -700, 700, PAD, PIECE, 1) is None
+
+
+def magic_contact_pieces(path):
+    """The top-plate contacts of a GDS as Magic reads them, less every via4 with its metal-4 pad."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*KIT.layers[name]))).merged()
+
+    contact = (region("via3") & region("capm")).sized(um(0.06)).sized(um(0.04)).sized(-um(0.04))
+    return contact - region("via4").sized(um(0.19)), layout, top
+
+
+@pytest.mark.parametrize("width, length", [(2.0, 2.0), (2.19, 2.19), (2.31, 2.31), (2.32, 2.32), (2.0, 7.6),
+                                           (7.6, 2.0)])
+def test_small_units_drawn_clean(built, tmp_path, width, length):
+    print(f"drawing the caparray of {MODEL} units W={width:g} L={length:g}")
+    circuit = write_netlist(built, tmp_path / f"{CELL}.spice", width=width, length=length)
+    kit = kits.get("sky130", built.root / "build")
+    layout, block = draw(kit, circuit)
+    gds = tmp_path / f"{CELL}.gds"
+    write_gds(layout, block.cell, gds)
+    assert len(plate_sites(gds)) == COLUMNS * ROWS
+
+    # No via4 cuts the contact of a top plate into slivers that Magic's DRC refuses
+    pieces, layout, top = magic_contact_pieces(gds)
+    slivers = pieces.width_check(um(0.32))
+    print(f"{pieces.count()} pieces of top-plate contact beside the via4s, {slivers.count()} under 0.32 um")
+    assert slivers.is_empty()
+
+    # No notch of metal 4 between a bridge and the pad beside it
+    met4 = db.Region(top.begin_shapes_rec(layout.layer(*KIT.layers["met4"]))).merged()
+    assert met4.space_check(um(0.3)).is_empty()
+
+    # Every vertex on the kit's 5 nm grid
+    off = [point for index in layout.layer_indexes()
+           for polygon in db.Region(top.begin_shapes_rec(index)).each()
+           for point in polygon.each_point_hull() if point.x % 5 or point.y % 5]
+    assert not off, f"{len(off)} vertices off the 5 nm grid, the first at {off[0]}"
 
 
 # Channels

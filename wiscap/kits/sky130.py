@@ -169,8 +169,12 @@ class Sky130:
             if not limits["min"] - 1e-9 <= value <= limits["max"] + 1e-9:
                 raise DeviceSizeError(
                     f"{model}: {name} = {value:g} um lies outside the kit's {limits['min']} to {limits['max']} um")
-            if abs(snap(value) - value) > 1e-9:
-                raise DeviceSizeError(f"{model}: {name} = {value:g} um must lie on the {RULES['grid']} um grid")
+            # The generator centres the plates too, so it rounds a side off its steps up
+            if abs(snap(value, DRAWN_STEP) - value) > 1e-9:
+                below = math.floor(value / DRAWN_STEP + 1e-6) * DRAWN_STEP
+                raise DeviceSizeError(
+                    f"{model}: {name} = {value:g} um cannot be drawn exactly, since the generator draws whole "
+                    f"steps of {DRAWN_STEP} um; use {name} = {below:.2f} or {below + DRAWN_STEP:.2f} um")
 
     def transistor(self, layout, model, width, length, fingers):
         """Return a cell of layout holding the kit's drawing of one multi-finger transistor."""

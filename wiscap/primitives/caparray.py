@@ -9,6 +9,12 @@ from wiscap.geometry import centred_box, rect, um
 from wiscap.primitives import Block, PatternError
 from wiscap.primitives.row import Group, centroid_order
 
+# Magic reads a MIM contact as its cuts grown by 0.06 um (via3.4) and wants every piece of it 0.32 um
+# wide (via3.1 + 2 * via3.4). It cannot stack a via4 on that contact, so a via4 that lands on a top
+# plate cuts the contact under it, and the pieces left beside it must be as wide.
+CONTACT_GROWTH = 0.06
+CONTACT_PIECE = 0.32
+
 
 @dataclass
 class Unit:
@@ -16,6 +22,7 @@ class Unit:
     capm: db.Box
     top: db.Box
     strip: db.Box
+    contact: db.Box
 
 
 def _unit_geometry(layout, kit, cell):
@@ -34,7 +41,28 @@ def _unit_geometry(layout, kit, cell):
     strip = next(box for box in metal if box is not top)
     if strip.center().x < top.center().x:
         raise PatternError(f"{cell.name}: the bottom-plate contact is expected right of the top plate")
-    return Unit(plates[0], capm[0], top, strip)
+    cuts = [box for box in boxes("via3") if capm[0].contains(box.center())]
+    if not cuts:
+        raise PatternError(f"{cell.name}: expected via3 cuts on the top plate")
+    contact = db.Box()
+    for box in cuts:
+        contact += box
+    return Unit(plates[0], capm[0], top, strip, contact)
+
+
+def landing(low, high, middle, contact_low, contact_high, pad, piece, toward):
+    """Where along one axis of a top plate, from low to high, a via4 pad of side pad is centred.
+
+    The pad lands in the middle if the contact from contact_low to contact_high, as Magic reads it, is
+    left beside it in pieces at least piece wide or not at all; otherwise flush with the plate's edge
+    on the side toward (-1 for low, 1 for high), if that leaves such pieces. None if neither does.
+    """
+    flush = high - (pad - pad // 2) if toward > 0 else low + pad // 2
+    for centre in (middle, flush):
+        pieces = (centre - pad // 2 - contact_low, contact_high - (centre + pad - pad // 2))
+        if all(width <= 0 or width >= piece for width in pieces):
+            return centre
+    return None
 
 
 def split_counts(groups):
@@ -93,6 +121,9 @@ class CapArray:
                 raise PatternError(f"{name}: {device.name} is another size than {first.name}; units must be equal")
         self.model, self.width, self.length = first.model, first.width, first.length
 
+        # Refuse a size that the kit cannot draw before its generator runs
+        kit.check_capacitor(self.model, self.width, self.length)
+
         # Sort the units into groups and dummies
         self.present = {net: 0 for net in groups}
         self.dummies = 0
@@ -150,7 +181,10 @@ class CapArray:
 
         # Short every dummy and join the bottom plates along the dummy rows. The dummies at the row's
         # ends join through their straps instead, so that no extra metal stands beside the end units.
-        bridge = db.Box(unit.top.right, -um(1), unit.strip.left, um(1))
+        # A bridge no taller than the top plate leaves no notch of metal 4 beside it.
+        middle = unit.top.center().y
+        bridge = db.Box(unit.top.right, max(middle - um(1), unit.top.bottom), unit.strip.left,
+                        min(middle + um(1), unit.top.top))
         for (row, column), net in sites.items():
             if net != self.dummy:
                 continue
@@ -180,6 +214,21 @@ class CapArray:
             rect(cell, kit, "via4", centred_box(x, y, cut, cut))
             rect(cell, kit, "met4", centred_box(x, y, lower, lower))
             rect(cell, kit, "met5", centred_box(x, y, upper, upper))
+
+        # Land each via4 on a top plate in its middle, or where the plate is too small for that, flush
+        # with the plate's left edge and with its edge toward the strap's end, so that the pad leaves
+        # Magic's reading of the plate's contact in pieces wide enough
+        grow, piece = um(CONTACT_GROWTH), um(CONTACT_PIECE)
+        top, contact = unit.top, unit.contact.enlarged(grow, grow)
+        land_x = landing(top.left, top.right, top.center().x, contact.left, contact.right, lower, piece, -1)
+        land_y = {side: landing(top.bottom, top.top, top.center().y, contact.bottom, contact.top, lower, piece,
+                                1 if side == "up" else -1) for side in ("up", "down")}
+        if land_x is None or None in land_y.values():
+            raise PatternError(f"{self.name}: a via4 finds no place on the top plate of a {self.width:g} by "
+                               f"{self.length:g} um unit")
+
+        def landed(row, column, side):
+            return land_x + column * pitch_x, land_y[side] + row * pitch_y
 
         # Lay the tracks of both channels over the full width, leaving room at the ends for the ties
         double = channels["up"][1:-2]
@@ -247,8 +296,7 @@ class CapArray:
             if sites[(1, column)] is None:
                 continue
             side = direction[position]
-            plate = moved(unit.top, 1, column)
-            x, y = plate.center().x, plate.center().y
+            x, y = landed(1, column, side)
             via4(x, y)
             rect(cell, kit, "met5", db.Box(x - strap // 2, min(y, ends[side]), x + strap - strap // 2,
                                            max(y, ends[side])))
@@ -259,10 +307,8 @@ class CapArray:
         # unit sees alike on both sides, and land it on the corner dummy
         for column, neighbour in ((0, 1), (self.columns - 1, len(self.order) - 2)):
             side = direction[neighbour]
-            plate = moved(unit.top, 1, column)
-            x, y = plate.center().x, plate.center().y
-            corner = moved(unit.top, 2 if side == "up" else 0, column)
-            end = corner.center().y
+            x, y = landed(1, column, side)
+            _, end = landed(2, column, "down") if side == "up" else landed(0, column, "up")
             via4(x, y)
             via4(x, end)
             rect(cell, kit, "met5", db.Box(x - strap // 2, min(y, end), x + strap - strap // 2, max(y, end)))
