@@ -16,7 +16,7 @@ The picture shows metal 3 (blue), the MIM top plates (green), metal 4 (orange), 
 
 The middle row holds the groups in the order CC CA CB CC CC CB CA CC, so that every group's centroid lies on the centre of the row. The rows above and below and one unit at each end are dummies. Each dummy is shorted by a metal-4 bridge from its top plate to its bottom-plate contact, and the dummies are joined on metal 3 along their rows and tied to `DUM`. The bottom plates of the groups are joined by a narrow metal-3 spine along the middle row.
 
-Every unit has one metal-5 strap from the centre of its top plate to a metal-4 track in the channel above or below the array. The two groups of two units take one channel each, and the group of four sends its two outer units up and its two inner units down, with a track in both channels. Each channel is closed by a shield track of the dummy net on both sides, and every strap runs over every signal track of its channel. At each end of the array, metal-5 ties join the shields and the two tracks of the larger group, and each smaller group has a stub half as long as that tie. Per unit, every group then has the same length of track, strap and tie, the same number of crossings over foreign tracks and the same neighbours.
+Every unit has one metal-5 strap from its top plate to a metal-4 track in the channel above or below the array. The strap's via4 lands in the middle of the top plate. Magic cannot stack a via4 on a MIM contact, so the via4 cuts the plate's contact, and where that would leave pieces of the contact under 0.32 um wide beside it (a side under 2.32 um on SKY130, where the generator draws four cuts a row), the via4 moves flush with the plate's edge along that side: the left edge across the width, the edge toward its channel along the length. Every unit of a channel has its via4 in the same place. The two groups of two units take one channel each, and the group of four sends its two outer units up and its two inner units down, with a track in both channels. Each channel is closed by a shield track of the dummy net on both sides, and every strap runs over every signal track of its channel. At each end of the array, metal-5 ties join the shields and the two tracks of the larger group, and each smaller group has a stub half as long as that tie. Per unit, every group then has the same length of track, strap and tie, the same number of crossings over foreign tracks and the same neighbours.
 
 | Requirement | Error when it is not met |
 | --- | --- |
@@ -24,7 +24,7 @@ Every unit has one metal-5 strap from the centre of its top plate to a metal-4 t
 | each unit's nets are a group's top net and the bottom net, or the dummy net on both plates | `PatternError` naming the unit |
 | two groups of one even count and at most one group of twice that count | `PatternError` saying what the array takes |
 | as many dummies as the ring holds (22 for eight units) | `PatternError` giving both counts |
-| a side within the kit's range (2 to 30 um on SKY130) | `DeviceSizeError`, raised before the generator runs |
+| a side within the kit's range (2 to 30 um on SKY130), in whole steps of 10 nm, since the generator centres the plates and draws a side of an odd multiple of 5 nm 5 nm larger | `DeviceSizeError` giving the nearest sizes that it draws, raised when the array is made, before the generator runs |
 
 A group with fewer units in the schematic than the pattern holds leaves its last sites empty, so that a missing unit reaches LVS, the centroid check and the benches instead of stopping the build.
 
