@@ -279,47 +279,6 @@ def test_via4_without_a_landing_is_none():
     assert landing(-700, 700, 0, -700, 700, PAD, PIECE, 1) is None
 
 
-def magic_contact_pieces(path):
-    """The top-plate contacts of a GDS as Magic reads them, less every via4 with its metal-4 pad."""
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-
-    def region(name):
-        return db.Region(top.begin_shapes_rec(layout.layer(*KIT.layers[name]))).merged()
-
-    contact = (region("via3") & region("capm")).sized(um(0.06)).sized(um(0.04)).sized(-um(0.04))
-    return contact - region("via4").sized(um(0.19)), layout, top
-
-
-@pytest.mark.parametrize("width, length", [(2.0, 2.0), (2.19, 2.19), (2.31, 2.31), (2.32, 2.32), (2.0, 7.6),
-                                           (7.6, 2.0)])
-def test_small_units_drawn_clean(built, tmp_path, width, length):
-    print(f"drawing the caparray of {MODEL} units W={width:g} L={length:g}")
-    circuit = write_netlist(built, tmp_path / f"{CELL}.spice", width=width, length=length)
-    kit = kits.get("sky130", built.root / "build")
-    layout, block = draw(kit, circuit)
-    gds = tmp_path / f"{CELL}.gds"
-    write_gds(layout, block.cell, gds)
-    assert len(plate_sites(gds)) == COLUMNS * ROWS
-
-    # No via4 cuts the contact of a top plate into slivers that Magic's DRC refuses
-    pieces, layout, top = magic_contact_pieces(gds)
-    slivers = pieces.width_check(um(0.32))
-    print(f"{pieces.count()} pieces of top-plate contact beside the via4s, {slivers.count()} under 0.32 um")
-    assert slivers.is_empty()
-
-    # No notch of metal 4 between a bridge and the pad beside it
-    met4 = db.Region(top.begin_shapes_rec(layout.layer(*KIT.layers["met4"]))).merged()
-    assert met4.space_check(um(0.3)).is_empty()
-
-    # Every vertex on the kit's 5 nm grid
-    off = [point for index in layout.layer_indexes()
-           for polygon in db.Region(top.begin_shapes_rec(index)).each()
-           for point in polygon.each_point_hull() if point.x % 5 or point.y % 5]
-    assert not off, f"{len(off)} vertices off the 5 nm grid, the first at {off[0]}"
-
-
 # Channels
 
 def positions(order, net):

@@ -228,3 +228,62 @@ finger = 2.0
 length = 1.0
 units = [1, 3]
 refused = "double the fingers of every device, or draw two rows"
+
+# MIM units with a short side, whose top-plate contact a centred via4 would cut into slivers
+[[case]]
+name = "array_2p19"
+primitive = "array"
+unit = [2.19, 2.19]
+units = [4, 4]
+
+[[case]]
+name = "array_2p31"
+primitive = "array"
+unit = [2.31, 2.31]
+units = [2, 2, 4]
+
+[[case]]
+name = "array_2_by_30"
+primitive = "array"
+unit = [2.0, 30.0]
+units = [4, 4]
+
+# Limits of the unit sides that the array accepts
+[[case]]
+name = "array_2"
+primitive = "array"
+unit = [2.0, 2.0]
+units = [2, 2, 4]
+
+[[case]]
+name = "array_30"
+primitive = "array"
+unit = [30.0, 30.0]
+units = [2, 2, 4]
+
+[[case]]
+name = "array_4_by_7p6"
+primitive = "array"
+unit = [4.0, 7.6]
+units = [4, 4]
+
+[[case]]
+name = "array_1p99"
+primitive = "array"
+unit = [1.99, 7.6]
+units = [4, 4]
+refused = "W = 1.99 um lies outside the kit's 2.0 to 30.0 um"
+
+[[case]]
+name = "array_30p01"
+primitive = "array"
+unit = [7.6, 30.01]
+units = [4, 4]
+refused = "L = 30.01 um lies outside the kit's 2.0 to 30.0 um"
+
+[[case]]
+name = "array_2p195"
+primitive = "array"
+unit = [2.195, 2.195]
+units = [4, 4]
+refused = "use W = 2.19 or 2.20 um"
