@@ -215,6 +215,48 @@ A second review of the plan was filed as an issue with three cases. Each of them
      - wiring in proportion to the unit count of each group, and an array of 1 and 4 units in step 7
      - shown in part. The SKY130 ``caparray`` already has unequal counts (2, 2 and 4) and gives each group wiring in proportion to its units. ``tests/test_caparray.py::test_wiring_alike_per_unit`` compares the wiring per unit of the groups, and ``caparray_ac`` gives a worst ratio error of 0.010 % at tt, 0.009 % at ss_hot and 0.012 % at ff_cold in ``signoff run signoff/primitives_sky130.toml`` on 2026-12-21, against the 0.1 % row. These are ratios of the total capacitance of each group, because the plate-to-plate bench of R17 is not built yet. The array of 1 and 4 units is not built yet either (``CapArray`` refuses those counts with a ``PatternError``).
 
+Sizes of the primitives
+-----------------------
+
+Random sizes within what the library accepted were once drawn as pairs, mirrors, ring cells and MIM arrays and run through signoff's DRC and LVS, and about a quarter of them failed. Each cause is now a group of cases in ``tests/cases/sizes.toml``, which ``tests/test_sizes.py`` draws and runs through signoff's DRC and LVS and the size check. A refused case must fail before Magic runs. No case of the list fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Cause
+     - Failing case
+     - Fix
+     - Cases
+   * - Strip bars of an odd multiple of 5 nm put bars, vias and metal 2 off the grid
+     - a pair of 2.01 um fingers, L = 0.84 um, 4 units a side, fails KLayout's x.1b
+     - every bar a whole number of 10 nm steps
+     - ``pair_bar_2p01``, ``mirror_bar_2p55``
+   * - Gate pads that no bar joins miss metal 1's minimum area at short L
+     - a pair of 3.67 um fingers, L = 0.36 um, fails m1.6 and met1.6
+     - every gate pad grown to a via's landing
+     - ``pair_pad_l0p36``, ``pmirror_pad_l0p3``, ``pair_l0p26``, ``pmirror_l0p26``
+   * - The generator draws widths and lengths in 10 nm steps, but 5 nm steps were accepted
+     - a pair in deep n-well of 4.745 um fingers and L = 0.415 um is drawn 4.75 by 0.42 um, which LVS reports
+     - the kit refuses a size off the 10 nm steps before Magic runs and names the two nearest sizes, for transistors and MIM units alike. The size check compares every drawn size with the schematic to the nm, and the fault ``rounded_length`` shows it catching a length that LVS passes.
+     - ``dnw_pair_4p745``, ``dnw_pair_l0p415``, ``mirror_l0p505``, ``array_2p195`` (refused), ``dnw_pair_4p74``
+   * - Strip bars wider than 3 um are wide metal 2
+     - a pair of 10 um fingers fails m2.3ab and met2.3b
+     - bars kept under 3 um and spread over the finger
+     - ``pair_wide_10``, ``pmirror_wide_20``, ``dnw_pair_finger_20``
+   * - MIM units with a short side, in the array's wiring
+     - an array of 4 and 4 units of 2.19 um fails Magic's via3.1+2*via3.4, and one of 2.0 um also met4.2
+     - the via4 lands where it leaves the top-plate contact in wide pieces, and the dummy bridge is no taller than the top plate
+     - ``array_2p19``, ``array_2p31``, ``array_2_by_30``, ``array_2``
+   * - Fingers narrower than the strip bars were refused late, and at L of 0.25 um or less after Magic had run, naming a cache cell
+     - a pair of 0.5 um fingers, or of L = 0.25 um
+     - both refused before Magic runs, with the narrowest finger (1.36 um for three strip nets, 1.88 um for four) or the shortest L (0.26 um) that the row draws
+     - ``pair_finger_0p5``, ``pair_finger_1p35``, ``mirror3_finger_1p87``, ``pair_l0p25``, ``pmirror_l0p15`` (refused), ``pair_finger_1p36``, ``mirror3_finger_1p88``, ``pair_l0p26``
+   * - Ranges without an upper end
+     - no upper end was set, so neither end of a range had been run through sign-off
+     - a finger at most 30 um wide and 20 um long, and a MIM side from 2 to 30 um, each refused past its end
+     - ``pair_finger_30``, ``pair_finger_30p01``, ``pair_l20``, ``pair_l20p01``, ``array_30``, ``array_30p01``, ``array_1p99``, ``pair_units_16``, ``mirror_1to8``
+
 Listed misses
 -------------
 

@@ -48,17 +48,28 @@ These figures come from `signoff run signoff/primitives_sky130.toml` on 2026-12-
 | --- | --- | --- | --- | --- |
 | pair offset (`pair_dc.offset_uv`) | within 50 uV | 1.95 uV | 1.96 uV | 1.94 uV |
 | mirror error (`mirror_dc.ratio_error_pct`) | within 0.2 % | 0.055 % | 0.046 % | 0.065 % |
-| capacitor ratio error (`caparray_ac.ratio_error_pct`, worst group) | within 0.1 % | 0.010 % | 0.009 % | 0.012 % |
+| capacitor ratio error (`caparray_ac.ratio_error_pct`, worst group, on each group's total capacitance) | within 0.1 % | 0.010 % | 0.009 % | 0.012 % |
 
-The same run found all five cells clean in DRC (KLayout and Magic), LVS and extraction, caught the planted open-ring fault, and ended in `SIGNOFF PASS`. The ring cells have no rows of their own in the specification.
+The same run found all five cells clean in DRC (KLayout and Magic), LVS and extraction, caught both planted faults (an open guard ring, and a length that the generator rounds), and ended in `SIGNOFF PASS`. The ring cells have no rows of their own in the specification.
 
 | Cell | Area | Extracted wiring capacitance |
 | --- | --- | --- |
-| `diffpair` | 84.7 um² | 20.3 fF |
-| `mirror` | 106.2 um² | 17.7 fF |
-| `ring_nwell` | 170.1 um² | 35.5 fF |
-| `ring_dnw` | 249.5 um² | 65.1 fF |
+| `diffpair` | 84.7 um² | 20.4 fF |
+| `mirror` | 106.6 um² | 17.9 fF |
+| `ring_nwell` | 170.6 um² | 35.7 fF |
+| `ring_dnw` | 249.5 um² | 65.3 fF |
 | `caparray` | 6064.8 um² | 277.7 fF |
+
+## Sizes
+
+Every primitive is drawn clean in DRC and LVS over the sizes below, and refuses any other size before Magic runs, with a message that gives the nearest size that it draws. `tests/test_sizes.py` holds both ends of each range and the sizes that once failed (`tests/cases/sizes.toml`), and runs the drawn ones through signoff's DRC and LVS and the size check.
+
+| Primitive | Size | Range |
+| --- | --- | --- |
+| pair, mirror | finger width (W/nf) | 1.36 um (three strip nets) or 1.88 um (four) to 30 um |
+| pair, mirror | L | 0.26 to 20 um |
+| MIM array | unit side | 2 to 30 um |
+| all | step | 10 nm |
 
 `doc/primitives.md` explains the patterns, why the pair uses eight fingers a side, the rings and the checks, and `doc/caparray.md` the MIM array. `doc/design_review.rst` lists every finding of the design review of the plan with the test or run that shows it and its state.
 
@@ -79,7 +90,9 @@ These times were measured on 2026-12-21 on the 8-core development machine. The 2
 | `wiscap/kits/` | `kits.get(name)` and the SKY130 backend, which draws devices with Magic's generators and caches them under `build/devices/` |
 | `wiscap/geometry.py` | vias, cut rows and labelled pins |
 | `wiscap/netlist.py` | xschem netlisting and the netlist reader |
-| `wiscap/primitives/` | the common-centroid row, the differential pair, the mirror and the guard ring |
+| `wiscap/primitives/` | the common-centroid row, the differential pair, the mirror, the MIM array and the guard ring |
+| `wiscap/checks/` | the guard-ring, centroid, wiring-balance and size checks, and the reader of extracted netlists |
+| `wiscap/cli.py` | `wiscap build` and `wiscap check` |
 | `designs/` | schematics and layout scripts of the demonstration cells |
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | configurations, the locked specification and the pending list |
