@@ -9,6 +9,8 @@ from wiscap import kits
 from wiscap.cli import write_gds
 from wiscap.geometry import centred_box, pin, rect, um
 
+from design_folder import configuration
+
 CELL = "plate"
 SIDE_UM = 20.0
 LABEL_UM = 2.0
@@ -17,36 +19,6 @@ FOLDER = "build/balance_plate"
 SCHEMATIC = f""".subckt {CELL} A B
 .ends
 """
-
-# Corners as in signoff/primitives_sky130.limits.toml
-CONFIG = f"""kind = "analog"
-kit = "sky130"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.8
-temp = 27
-
-[[corner]]
-name = "ss"
-process = "ss"
-vdd = 1.62
-temp = 125
-
-[[corner]]
-name = "ff"
-process = "ff"
-vdd = 1.98
-temp = -40
-
-[library]
-cells = ["{CELL}"]
-layout = "{FOLDER}/{{cell}}.gds"
-schematic = "{FOLDER}/{{cell}}.spice"
-parasitics = "c"
-"""
-
 
 def draw(kit):
     """A met2 plate labelled A over a met1 plate of the same size labelled B."""
@@ -72,7 +44,8 @@ def main(root):
     write_gds(layout, cell, folder / f"{CELL}.gds")
     (folder / f"{CELL}.spice").write_text(SCHEMATIC)
     config = folder / f"{CELL}.toml"
-    config.write_text(CONFIG)
+    config.write_text(configuration("Parallel plates for the balance check", [CELL], f"{FOLDER}/{{cell}}.gds",
+                                    f"{FOLDER}/{{cell}}.spice"))
     print(f"balance_plate: wrote {folder}/{CELL}.gds, {CELL}.spice and {CELL}.toml; "
           f"run signoff extract {FOLDER}/{CELL}.toml {CELL} from {root}", file=sys.stderr)
     return config

@@ -2,6 +2,47 @@
 
 import klayout.db as db
 
+# Corners as in signoff/primitives_sky130.limits.toml
+CONFIGURATION = """\
+# {title}
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.62
+temp = 125
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff_cold"
+process = "ff"
+vdd = 1.98
+temp = -40
+res = "low"
+cap = "low"
+
+[library]
+cells = [{cells}]
+layout = "{layout}"
+schematic = "{schematic}"
+parasitics = "c"
+"""
+
+
+def configuration(title, cells, layout, schematic):
+    """A signoff configuration of SKY130 cells with capacitance-only extraction, for DRC, LVS and extraction."""
+    listing = ", ".join(f'"{cell}"' for cell in cells)
+    return CONFIGURATION.format(title=title, cells=listing, layout=layout, schematic=schematic)
+
 
 def new_cell(name, dbu):
     layout = db.Layout()

@@ -13,46 +13,14 @@ from wiscap.primitives.caparray import CapArray
 from wiscap.primitives.diffpair import DiffPair
 from wiscap.primitives.mirror import Mirror
 
+from design_folder import configuration
+
 HERE = Path(__file__).resolve().parent
 CASES = HERE / "sizes.toml"
 FOLDER = Path("build") / "sizes"
 KEYS = {"name", "primitive", "units"}
 OPTIONAL = {"model", "finger", "length", "dummies", "isolated", "unit", "refused"}
 PRIMITIVES = ("pair", "mirror", "array")
-
-CONFIGURATION = """\
-# Size cases of the primitives, written by tests/cases/size_cases.py
-kind = "analog"
-kit = "sky130"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.8
-temp = 27
-
-[[corner]]
-name = "ss_hot"
-process = "ss"
-vdd = 1.62
-temp = 125
-res = "high"
-cap = "high"
-
-[[corner]]
-name = "ff_cold"
-process = "ff"
-vdd = 1.98
-temp = -40
-res = "low"
-cap = "low"
-
-[library]
-cells = [{cells}]
-layout = "{folder}/gds/{{cell}}.gds"
-schematic = "{folder}/netlist/{{cell}}.spice"
-"""
-
 
 class CaseError(ValueError):
     pass
@@ -182,8 +150,9 @@ def build(root, case, kit):
 def write_configuration(root, cells):
     path = Path(root) / FOLDER / "sizes_sky130.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
-    listing = ", ".join(f'"{cell}"' for cell in cells)
-    path.write_text(CONFIGURATION.format(cells=listing, folder=FOLDER.as_posix()))
+    folder = FOLDER.as_posix()
+    path.write_text(configuration("Size cases of the primitives, written by tests/cases/size_cases.py", cells,
+                                  f"{folder}/gds/{{cell}}.gds", f"{folder}/netlist/{{cell}}.spice"))
     return path
 
 
