@@ -79,9 +79,12 @@ These times were measured on 2026-12-21 on the 8-core development machine. The 2
 
 | Run | Wall time | Core time (user plus system) |
 | --- | --- | --- |
-| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone | 85 s | 2.4 core-minutes |
-| `wiscap build primitives --kit sky130` with an empty device cache (all five cells) | 2.7 s | 2.7 s |
-| the same with a warm device cache | 0.8 s | 0.7 s |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone | 103 s | 3.1 core-minutes |
+| `pytest tests/test_sizes.py` alone (37 size cases, 22 of them drawn, run through DRC and LVS and extracted) | 30 s | 0.9 core-minutes |
+| `make build` with an empty device cache (all five cells) | 2.1 s | 2.0 s |
+| the same with a warm device cache | 0.7 s | 0.5 s |
+
+The size cases and the size check raised the CI run from 85 s and 2.4 core-minutes to the figures above.
 
 ## Layout of the project
 
