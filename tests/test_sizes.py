@@ -27,10 +27,6 @@ class Signed:
     items: dict
 
 
-def items_of(report, cell):
-    return {name: item for name, item in report.items() if name == cell or name.startswith(cell + "/")}
-
-
 @pytest.fixture(scope="session")
 def signed(tmp_path_factory):
     """Every drawn case built in a fresh folder and run through signoff's DRC and LVS."""
@@ -111,8 +107,8 @@ def mark(case):
 @pytest.mark.parametrize("check", ["drc", "lvs"])
 def test_drawn_case_is_clean(signed, case, check):
     cell = size_cases.cell_name(case)
-    found = {name: item for name, item in signed.items.items() if name.startswith(f"{check}:")}
-    mine = items_of({name.split(":", 1)[1]: item for name, item in found.items()}, cell)
+    mine = {name: item for name, item in signed.items.items()
+            if name == f"{check}:{cell}" or name.startswith(f"{check}:{cell}/")}
     print(f"{check} of {cell}: " + "; ".join(f"{name} {item['status']}" for name, item in mine.items()))
     assert mine, f"signoff judged no {check} item of {cell}"
     failed = {name: item["text"] for name, item in mine.items() if item["status"] != "pass"}
