@@ -308,22 +308,17 @@ def test_mim_unit_on_swapped_plates_fails(tmp_path):
 
 # Files and lines that stop the check
 
-def test_missing_schematic_fails(tmp_path):
-    schematic_path, drawn_path = write(tmp_path, schematic(PAIR), drawn(DRAWN_PAIR))
-    schematic_path.unlink()
-    print(f"checking with no {schematic_path}")
-    result = sizes.compare(schematic_path, drawn_path, PAIR_CELL)
+@pytest.mark.parametrize("missing, remedy", [
+    (0, "run `make build` to write it"),
+    (1, "run `make extract` (after `make build`) to write it"),
+], ids=["schematic", "extraction"])
+def test_missing_file_fails(tmp_path, missing, remedy):
+    paths = write(tmp_path, schematic(PAIR), drawn(DRAWN_PAIR))
+    paths[missing].unlink()
+    print(f"checking with no {paths[missing]}")
+    result = sizes.compare(*paths, PAIR_CELL)
     print(result.line)
-    assert result.reasons == [f"{schematic_path} is missing: run `make build` to write it"]
-
-
-def test_missing_extraction_fails(tmp_path):
-    schematic_path, drawn_path = write(tmp_path, schematic(PAIR), drawn(DRAWN_PAIR))
-    drawn_path.unlink()
-    print(f"checking with no {drawn_path}")
-    result = sizes.compare(schematic_path, drawn_path, PAIR_CELL)
-    print(result.line)
-    assert result.reasons == [f"{drawn_path} is missing: run `make extract` (after `make build`) to write it"]
+    assert result.reasons == [f"{paths[missing]} is missing: {remedy}"]
 
 
 def test_both_missing_fail_with_both_named(tmp_path):
