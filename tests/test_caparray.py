@@ -72,7 +72,7 @@ def plate_sites(path):
     """Centres of the capm (89/44) plates of a GDS, as (x, y) in dbu."""
     layout = db.Layout()
     layout.read(str(path))
-    index = layout.find_layer(*KIT.layers["capm"])
+    index = layout.find_layer(*KIT.layers["mim"])
     assert index is not None, f"{path}: no capm layer"
     region = db.Region(layout.cell(CELL).begin_shapes_rec(index)).merged()
     return {(polygon.bbox().center().x, polygon.bbox().center().y) for polygon in region.each()}
@@ -355,7 +355,7 @@ def test_cut_ring_is_open(built, tmp_path):
     assert tap.count() == 1, "expected one tap ring in the top cell"
     outer = tap.bbox()
     width = um(KIT.rules["tap.width"])
-    ring_cases.cut(cell, ("tap", "li1", "met1"), ring_cases.slit(outer, outer.enlarged(-width, -width), um(1)))
+    ring_cases.cut(cell, ("tap", "local", "metal1"), ring_cases.slit(outer, outer.enlarged(-width, -width), um(1)))
     gds = tmp_path / f"{CELL}.gds"
     write_gds(layout, cell, gds)
     result, = ring_check(gds, substrate_rings())

@@ -154,19 +154,19 @@ def test_group_without_gates_fails(tmp_path):
     assert result.reasons == ["group B has no gates on gate INN and drain DX"]
 
 
-@pytest.mark.parametrize("name, kind", [("poly", "gates"), ("diff", "gates")])
+@pytest.mark.parametrize("name, kind", [("poly", "gates"), ("active", "gates")])
 def test_missing_layer_fails(tmp_path, name, kind):
     print(f"checking a row drawn without {name}")
     cell = cases.row(ORDER)
     cases.remove(cell, name)
     result, = run(tmp_path, cell, cases.match(cases.PAIR))
     number, datatype = KIT.layers[name]
-    assert result.reasons == [f"the cell has no {name} ({number}/{datatype})"]
+    assert result.reasons == [f"the cell has no {KIT.names[name]} ({number}/{datatype})"]
 
 
 def test_labels_on_other_layers_name_no_net(tmp_path):
     print("labelling the strips on li1 drawing (67/20) and the gates on met1 label (68/5)")
-    cell = cases.row(ORDER, pins=dict(cases.PINS, li1=(67, 20), met1=(68, 5)))
+    cell = cases.row(ORDER, pins=dict(cases.PINS, local=(67, 20), metal1=(68, 5)))
     result, = run(tmp_path, cell, cases.match(cases.PAIR))
     assert result.reasons == ["group A has no gates on gate INP and drain DP",
                               "group B has no gates on gate INN and drain DN"]
@@ -214,7 +214,7 @@ def test_plate_of_another_size_fails(tmp_path):
     cell = cases.array()
     x = y = 1 * cases.PLATE_PITCH
     half = cases.PLATE // 2
-    cases.box(cell, "capm", db.Box(x + half, y - half, x + half + um(0.01), y + half))
+    cases.box(cell, "mim", db.Box(x + half, y - half, x + half + um(0.01), y + half))
     result, = run(tmp_path, cell, mim_set())
     assert any(reason.startswith("group B has 1 top plate of another size than the set's 5.000 x 5.000 um (7 of 8)")
                for reason in result.reasons), result.message
@@ -225,7 +225,7 @@ def test_bottom_plate_cut_short_fails(tmp_path):
     cell = cases.array()
     half = cases.PLATE // 2
     x = 1 * cases.PLATE_PITCH
-    cases.cut(cell, "met3", db.Box(x - half - um(1), -half - um(1), x, half + um(1)))
+    cases.cut(cell, "metal3", db.Box(x - half - um(1), -half - um(1), x, half + um(1)))
     result, = run(tmp_path, cell, mim_set())
     assert not result.passed
 
@@ -233,7 +233,7 @@ def test_bottom_plate_cut_short_fails(tmp_path):
 def test_mim_without_capm_fails(tmp_path):
     print("checking an array drawn without capm")
     cell = cases.array()
-    cases.remove(cell, "capm")
+    cases.remove(cell, "mim")
     result, = run(tmp_path, cell, mim_set())
     assert result.reasons == ["the cell has no capm (89/44)"]
 

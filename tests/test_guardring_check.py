@@ -12,7 +12,7 @@ from wiscap.geometry import rect, um
 import ring_cases as cases
 
 KIT = cases.KIT
-LAYERS = ("tap", "li1", "met1")
+LAYERS = ("tap", "local", "metal1")
 
 
 def run(tmp_path, cell, *entries):
@@ -48,8 +48,8 @@ def test_closed_substrate_ring_passes(tmp_path):
 @pytest.mark.parametrize("width, names", [
     (0.005, LAYERS),
     (0.27, LAYERS),
-    (0.14, ("met1",)),
-    (0.005, ("li1",)),
+    (0.14, ("metal1",)),
+    (0.005, ("local",)),
 ])
 def test_gap_is_open(tmp_path, width, names):
     print(f"cutting a {width} um gap through {', '.join(names)} on the right side")
@@ -60,7 +60,7 @@ def test_gap_is_open(tmp_path, width, names):
     assert not results["substrate"].passed
     assert message.startswith("ring substrate of ring_case: ")
     assert "is open" in message
-    first = "p+ tap" if "tap" in names else names[0]
+    first = "p+ tap" if "tap" in names else KIT.names[names[0]]
     assert f"{first} is open" in message
 
 
@@ -68,7 +68,7 @@ def test_gap_is_open(tmp_path, width, names):
 def test_met1_missing_on_one_side_is_open(tmp_path, side):
     print(f"removing met1 from the {side} side of a ring")
     cell, ring = substrate_case()
-    cases.cut(cell, ["met1"], cases.sides(ring.inner, cases.TAP)[side])
+    cases.cut(cell, ["metal1"], cases.sides(ring.inner, cases.TAP)[side])
     results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
     assert "met1 is open" in results["substrate"].message
 
@@ -85,7 +85,7 @@ def test_corners_that_only_touch_are_open(tmp_path):
     for box in boxes:
         for name in LAYERS:
             rect(cell, KIT, name, box)
-    rect(cell, KIT, "psdm", outer.enlarged(cases.IMPLANT, cases.IMPLANT))
+    rect(cell, KIT, "pplus", outer.enlarged(cases.IMPLANT, cases.IMPLANT))
     cases.cut_rows(cell, inner)
     results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
     assert "p+ tap is open" in results["substrate"].message
@@ -96,19 +96,19 @@ def test_implant_gap_is_open(tmp_path):
     cell, ring = substrate_case()
     outer = ring.outer.enlarged(cases.IMPLANT, cases.IMPLANT)
     inner = ring.inner.enlarged(-cases.IMPLANT, -cases.IMPLANT)
-    cases.cut(cell, ["psdm"], cases.slit(outer, inner, um(0.005), "top"))
+    cases.cut(cell, ["pplus"], cases.slit(outer, inner, um(0.005), "top"))
     results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
     assert "p+ tap is open" in results["substrate"].message
 
 
-@pytest.mark.parametrize("name", ["licon", "mcon"])
+@pytest.mark.parametrize("name", ["contact", "local_cut"])
 def test_side_without_cuts_is_open(tmp_path, name):
     print(f"removing every {name} from the left side, then putting one back")
     cell, ring = substrate_case()
     left = cases.sides(ring.inner, cases.TAP)["left"]
     cases.cut(cell, [name], left)
     results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
-    assert f"{name} is open on the left side" in results["substrate"].message
+    assert f"{KIT.names[name]} is open on the left side" in results["substrate"].message
 
     # Put back one cut, which is all a side needs
     middle = left.center()
@@ -122,7 +122,7 @@ def test_side_without_cuts_is_open(tmp_path, name):
 def test_missing_layer_fails(tmp_path):
     print("checking a ring drawn without any met1")
     cell, _ = substrate_case()
-    cases.redraw(cell, "met1")
+    cases.redraw(cell, "metal1")
     results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
     assert "met1 is open: the cell has no met1 (68/20)" in results["substrate"].message
 
@@ -181,7 +181,7 @@ def test_one_gate_outside_the_ring_fails(tmp_path):
     print("adding a fifth gate outside a closed ring")
     cell, ring = substrate_case()
     right = ring.outer.right + um(1)
-    rect(cell, KIT, "diff", db.Box(right, 0, right + um(1), um(2)))
+    rect(cell, KIT, "active", db.Box(right, 0, right + um(1), um(2)))
     rect(cell, KIT, "poly", db.Box(right + um(0.4), um(-0.3), right + um(0.55), um(2.3)))
     results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
     assert "does not enclose its gates" in results["substrate"].message
@@ -313,7 +313,7 @@ def test_deep_nwell_edge_under_the_loop(tmp_path, left, right, words):
     deep = hole.enlarged(cases.WELL_INSIDE, cases.WELL_INSIDE)
     deep.left = hole.left + um(left)
     deep.right = hole.right + loop - um(right)
-    cases.redraw(cell, "dnwell", deep)
+    cases.redraw(cell, "isolation", deep)
     results = run(tmp_path, cell, *cases.DNW_RINGS)
     isolation = results["isolation"]
     if words is None:

@@ -22,7 +22,7 @@ def test_known_kit_loads():
     print("looking up kit sky130")
     kit = kits.get("sky130")
     assert kit.name == "sky130"
-    assert kit.transistors[MODEL] == {"wmin": 0.42, "lmin": 0.15, "wmax": 30.0, "lmax": 20.0,
+    assert kit.transistors[MODEL] == {"polarity": "n", "wmin": 0.42, "lmin": 0.15, "wmax": 30.0, "lmax": 20.0,
                                       "paired_contacts": 0.26}
 
 

@@ -2,8 +2,7 @@
 
 import klayout.db as db
 
-METALS = ("li1", "met1", "met2", "met3", "met4")
-CUTS = {("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+CUTS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2", ("metal3", "metal4"): "via3"}
 
 
 def um(value, dbu=0.001):
@@ -11,6 +10,8 @@ def um(value, dbu=0.001):
 
 
 def layer(layout, kit, name):
+    if name not in kit.layers:
+        raise ValueError(f"{kit.name} has no {name} layer")
     number, datatype = kit.layers[name]
     return layout.layer(number, datatype)
 
@@ -24,7 +25,7 @@ def centred_box(x, y, width, height):
     return db.Box(x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
 
 
-def via(cell, kit, x, y, lower="met1", upper="met2", vertical=True):
+def via(cell, kit, x, y, lower="metal1", upper="metal2", vertical=True):
     """Place one cut between two metals with both landing pads; vertical puts the long enclosure on y."""
     cut = CUTS.get((lower, upper))
     if cut is None:
@@ -66,7 +67,6 @@ def pin(cell, kit, net, metal, box):
         raise ValueError(f"{kit.name} has no pin layer for {metal}")
     layout = cell.layout()
     rect(cell, kit, metal, box)
-    pin_layer = layout.layer(*kit.pin_layers[metal])
-    cell.shapes(pin_layer).insert(box)
+    cell.shapes(layout.layer(*kit.pin_layers[metal])).insert(box)
     centre = box.center()
-    cell.shapes(pin_layer).insert(db.Text(net, db.Trans(centre.x, centre.y)))
+    cell.shapes(layout.layer(*kit.text_layers[metal])).insert(db.Text(net, db.Trans(centre.x, centre.y)))

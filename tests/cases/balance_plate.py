@@ -27,12 +27,12 @@ def draw(kit):
     cell = layout.create_cell(CELL)
     cell.owner = layout
     plate = db.Box(0, 0, um(SIDE_UM), um(SIDE_UM))
-    rect(cell, kit, "met1", plate)
-    rect(cell, kit, "met2", plate)
+    rect(cell, kit, "metal1", plate)
+    rect(cell, kit, "metal2", plate)
     centre = plate.center()
     label = centred_box(centre.x, centre.y, um(LABEL_UM), um(LABEL_UM))
-    pin(cell, kit, "A", "met2", label)
-    pin(cell, kit, "B", "met1", label)
+    pin(cell, kit, "A", "metal2", label)
+    pin(cell, kit, "B", "metal1", label)
     return layout, cell
 
 

@@ -62,21 +62,21 @@ def contact(cell, x, y, lower, cut, upper, size=CUT):
 def transistor(cell, x, y, gate, drain, source="TAIL", width=um(2), length=um(0.5), pins=None):
     """One gate of the given W (along y) and L (along x) centred on (x, y), with labelled gate and strips."""
     # Draw diffusion and poly
-    box(cell, "diff", centred_box(x, y, length + 2 * STRIP, width))
+    box(cell, "active", centred_box(x, y, length + 2 * STRIP, width))
     top = y + width // 2
     box(cell, "poly", db.Box(x - length // 2, y - width // 2 - um(0.3), x + length // 2, top + um(0.8)))
 
     # Take the gate up through li1 to a met1 label
     pad_y = top + um(0.5)
-    contact(cell, x, pad_y, "poly", "licon", "li1")
-    contact(cell, x, pad_y, "li1", "mcon", "met1")
-    label(cell, "met1", gate, db.Point(x, pad_y), pins)
+    contact(cell, x, pad_y, "poly", "contact", "local")
+    contact(cell, x, pad_y, "local", "local_cut", "metal1")
+    label(cell, "metal1", gate, db.Point(x, pad_y), pins)
 
     # Label each strip on li1
     for side, net in ((-1, source), (1, drain)):
         strip_x = x + side * (length // 2 + STRIP // 2)
-        contact(cell, strip_x, y, "diff", "licon", "li1")
-        label(cell, "li1", net, db.Point(strip_x, y), pins)
+        contact(cell, strip_x, y, "active", "contact", "local")
+        label(cell, "local", net, db.Point(strip_x, y), pins)
 
 
 def row(order, groups=PAIR, shifts=None, sizes=None, skip=(), cell=None, pins=None):
@@ -93,17 +93,17 @@ def row(order, groups=PAIR, shifts=None, sizes=None, skip=(), cell=None, pins=No
     return cell
 
 
-def plate(cell, x, y, net, metal="met4", cut=True, pins=None):
+def plate(cell, x, y, net, metal="metal4", cut=True, pins=None):
     """One MIM top plate centred on (x, y), reached by via3 from a met4 pad and labelled on met4 or met5."""
-    box(cell, "capm", centred_box(x, y, PLATE, PLATE))
-    box(cell, "met4", centred_box(x, y, PLATE - um(0.4), PLATE - um(0.4)))
+    box(cell, "mim", centred_box(x, y, PLATE, PLATE))
+    box(cell, "metal4", centred_box(x, y, PLATE - um(0.4), PLATE - um(0.4)))
     if cut:
         for dx in (-um(1), um(1)):
             for dy in (-um(1), um(1)):
                 box(cell, "via3", centred_box(x + dx, y + dy, VIA, VIA))
-    if metal == "met5":
+    if metal == "metal5":
         box(cell, "via4", centred_box(x, y, um(0.8), um(0.8)))
-        box(cell, "met5", centred_box(x, y, um(1.6), um(1.6)))
+        box(cell, "metal5", centred_box(x, y, um(1.6), um(1.6)))
     label(cell, metal, net, db.Point(x, y), pins)
 
 
@@ -114,18 +114,18 @@ def array(rows=ARRAY, shifts=None, uncut=(), pins=None):
     for line, letters in enumerate(rows):
         for column, name in enumerate(letters):
             dx, dy = shifts.get(name, (0, 0))
-            metal = "met5" if name == "C" else "met4"
+            metal = "metal5" if name == "C" else "metal4"
             plate(cell, column * PLATE_PITCH + dx, line * PLATE_PITCH + dy, CAPS[name]["top"], metal,
                   cut=(line, column) not in uncut, pins=pins)
 
     # Reach the bottom plate through via3 beside the array, on the same met3 that lies under every top plate
     extent = cell.bbox().enlarged(um(1), um(1))
-    box(cell, "met3", extent)
+    box(cell, "metal3", extent)
     corner = db.Point(extent.right - um(0.5), extent.bottom + um(0.5))
     box(cell, "via3", centred_box(corner.x, corner.y, VIA, VIA))
-    box(cell, "met4", centred_box(corner.x, corner.y, um(0.6), um(0.6)))
-    label(cell, "met4", "BOT", corner)
-    label(cell, "met3", "BOT", db.Point(extent.left + um(0.5), extent.bottom + um(0.5)))
+    box(cell, "metal4", centred_box(corner.x, corner.y, um(0.6), um(0.6)))
+    label(cell, "metal4", "BOT", corner)
+    label(cell, "metal3", "BOT", db.Point(extent.left + um(0.5), extent.bottom + um(0.5)))
     return cell
 
 

@@ -44,7 +44,7 @@ def one_sided_strap(root):
             cell.shapes(met2).erase(shape)
 
     # Narrow the bar and move the tail port to its left end
-    width = um(kit.rules["met2.width"])
+    width = um(kit.rules["metal2.width"])
     centre = bar.center().y
     cell.shapes(met2).insert(db.Box(bar.left, centre - width // 2, bar.right, centre + width // 2))
     end = centred_box(bar.left + label.width() // 2, centre, label.width(), width)

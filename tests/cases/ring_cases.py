@@ -21,7 +21,7 @@ WELL_INSIDE = um(1.03)
 WELL_OUTSIDE = um(0.4)
 NWELL_ENCLOSURE = um(0.18)
 CUT = um(0.17)
-CUT_SPACES = {"licon": um(0.17), "mcon": um(0.19)}
+CUT_SPACES = {"contact": um(0.17), "local_cut": um(0.19)}
 
 DNW_RINGS = (
     ("pwell_tap", "substrate", "VPW", "gates"),
@@ -40,7 +40,7 @@ def new_cell(name=CELL):
 
 def block(cell, x=0, y=0):
     """Four gates, poly fingers across one diffusion; returns the box that they take."""
-    rect(cell, KIT, "diff", db.Box(x, y, x + um(4), y + um(2)))
+    rect(cell, KIT, "active", db.Box(x, y, x + um(4), y + um(2)))
     for index in range(4):
         left = x + um(0.5) + index * um(1)
         rect(cell, KIT, "poly", db.Box(left, y - um(0.3), left + um(0.15), y + um(2.3)))
@@ -81,7 +81,7 @@ def cut_rows(cell, inner):
 def tap_ring(cell, inner, implant):
     """A tap ring of plain boxes with its implant and cut rows; returns its outer box."""
     for box in sides(inner, TAP).values():
-        for name in ("tap", "li1", "met1"):
+        for name in ("tap", "local", "metal1"):
             rect(cell, KIT, name, box)
     for box in sides(inner.enlarged(-IMPLANT, -IMPLANT), TAP + 2 * IMPLANT).values():
         rect(cell, KIT, implant, box)
@@ -95,15 +95,15 @@ def isolation(cell, hole, deep=True):
     for box in sides(hole, loop).values():
         rect(cell, KIT, "nwell", box)
     if deep:
-        rect(cell, KIT, "dnwell", hole.enlarged(WELL_INSIDE, WELL_INSIDE))
+        rect(cell, KIT, "isolation", hole.enlarged(WELL_INSIDE, WELL_INSIDE))
     margin = (loop - TAP) // 2
-    tap_ring(cell, hole.enlarged(margin, margin), "nsdm")
+    tap_ring(cell, hole.enlarged(margin, margin), "nplus")
     return hole.enlarged(loop, loop)
 
 
 def nwell_ring(cell, inner):
     """An n+ tap ring of plain boxes inside one n-well box that also covers its hole; returns the tap's outer box."""
-    outer = tap_ring(cell, inner, "nsdm")
+    outer = tap_ring(cell, inner, "nplus")
     rect(cell, KIT, "nwell", outer.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE))
     return outer
 

@@ -13,14 +13,14 @@ from wiscap.checks import IntentError, Outcome, LayoutError, check_cells, intent
 
 KINDS = {"gates": ("gate", "drain"), "mim": ("top",)}
 KEYS = ("cell", "name", "kind", "groups")
-OPTIONAL = ("units",)
+OPTIONAL_KEYS = ("units",)
 NOUNS = {"gates": "gate", "mim": "top plate"}
-NEEDED = {"gates": ("poly", "diff"), "mim": ("capm", "met3", "via3", "met4")}
-METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
-WIRES = (("li1", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met4", "via4", "met5"))
-LAYERS = ("diff", "tap", "poly", "licon", "mcon", "via1", "via2", "via3", "via4", "capm", *METALS)
-
-# Layers that a kit's own table lacks, by kit
+NEEDED = {"gates": ("poly", "active"), "mim": ("mim", "metal3", "via3", "metal4")}
+METALS = ("local", "metal1", "metal2", "metal3", "metal4", "metal5")
+WIRES = (("local", "local_cut", "metal1"), ("metal1", "via1", "metal2"), ("metal2", "via2", "metal3"), ("metal4", "via4", "metal5"))
+LAYERS = ("active", "tap", "poly", "contact", "local_cut", "via1", "via2", "via3", "via4", "mim", *METALS)
+# Roles that a kit without local interconnect lacks, where the contact lands on metal 1
+OPTIONAL = ("local", "local_cut")
 
 # List only this many odd units by place; the count says the rest
 MOST_LISTED = 3
@@ -97,7 +97,7 @@ def report(text):
 def read_intent(path):
     """The [[match]] entries of an intent file, checked for form."""
     sets = []
-    for where, entry in intent_entries(path, "match", KEYS, OPTIONAL):
+    for where, entry in intent_entries(path, "match", KEYS, OPTIONAL_KEYS):
         wrong = [key for key in ("cell", "name", "kind") if not word(entry[key])]
         if wrong:
             raise IntentError(f"{where}: {', '.join(wrong)} must be a word in quotes")
@@ -150,15 +150,17 @@ def validate(sets, source):
 # Layout
 
 def layer_table(kit):
-    """GDS layer of every conductor, and of the pin layer that labels each metal."""
+    """GDS layer of every conductor, and of the text layer that labels each metal."""
     shapes, pins = {}, {}
-    for name in LAYERS:
+    wanted = [name for name in LAYERS if name in kit.layers or name not in OPTIONAL]
+    for name in wanted:
         if name in kit.layers:
             shapes[name] = tuple(kit.layers[name])
     for name in METALS:
-        if name in kit.pin_layers:
-            pins[name] = tuple(kit.pin_layers[name])
-    unknown = [name for name in LAYERS if name not in shapes] + [f"{name} pin" for name in METALS if name not in pins]
+        if name in kit.text_layers:
+            pins[name] = tuple(kit.text_layers[name])
+    unknown = [name for name in wanted if name not in shapes]
+    unknown += [f"{name} pin" for name in METALS if name in shapes and name not in pins]
     if unknown:
         raise LayoutError(f"kit {kit.name} has no layer {', '.join(unknown)}")
     return shapes, pins
@@ -212,39 +214,41 @@ class Trace:
 
         # Read the flat shapes that units are made of
         self.flat = {name: db.Region(self.top.begin_shapes_rec(layout.layer(*shapes[name]))).merged(True, 0)
-                     for name in ("poly", "diff", "capm", "met3", "via3", "met4")}
+                     for name in ("poly", "active", "mim", "metal3", "via3", "metal4")}
 
         # Collect conductors and labels
         extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, self.top, []))
         self.extractor = extractor
         layers = {name: extractor.make_polygon_layer(layout.layer(*number), name) for name, number in shapes.items()}
         labels = {name: extractor.make_text_layer(layout.layer(*number), f"{name}_pin") for name, number in pins.items()}
-        strips = layers["diff"] - layers["poly"]
+        strips = layers["active"] - layers["poly"]
         extractor.register(strips, "strips")
 
         # Split via3 into cuts on a MIM top plate and cuts between met3 and met4. A cut on a plate also lies over
         # met3, the bottom plate, and must not join it.
-        plate_cuts = layers["via3"].interacting(layers["capm"])
+        plate_cuts = layers["via3"].interacting(layers["mim"])
         wire_cuts = layers["via3"] - plate_cuts
         extractor.register(plate_cuts, "via3_plate")
         extractor.register(wire_cuts, "via3_wire")
         self.layers = dict(layers, strips=strips)
 
         # Connect from diffusion and poly up to met5
-        conductors = [strips, layers["poly"], layers["tap"], layers["licon"], layers["capm"], plate_cuts, wire_cuts]
-        conductors += [layers[name] for name in METALS + ("mcon", "via1", "via2", "via4")]
+        conductors = [strips, layers["poly"], layers["tap"], layers["contact"], layers["mim"], plate_cuts, wire_cuts]
+        conductors += [layers[name] for name in METALS + ("local_cut", "via1", "via2", "via4") if name in layers]
         for conductor in conductors:
             extractor.connect(conductor)
         for lower in (strips, layers["poly"], layers["tap"]):
-            extractor.connect(lower, layers["licon"])
-        extractor.connect(layers["licon"], layers["li1"])
+            extractor.connect(lower, layers["contact"])
+        extractor.connect(layers["contact"], layers["local" if "local" in layers else "metal1"])
         for lower, cut, upper in WIRES:
+            if cut not in layers:
+                continue
             extractor.connect(layers[lower], layers[cut])
             extractor.connect(layers[cut], layers[upper])
-        for lower, cuts in (("capm", plate_cuts), ("met3", wire_cuts)):
+        for lower, cuts in (("mim", plate_cuts), ("metal3", wire_cuts)):
             extractor.connect(layers[lower], cuts)
-            extractor.connect(cuts, layers["met4"])
-        for name in METALS:
+            extractor.connect(cuts, layers["metal4"])
+        for name in labels:
             extractor.connect(layers[name], labels[name])
         extractor.extract_netlist()
         self._gates = None
@@ -258,12 +262,12 @@ class Trace:
 
     def layer_text(self, name):
         number, datatype = self.numbers[name]
-        return f"{name} ({number}/{datatype})"
+        return f"{self.kit.names[name]} ({number}/{datatype})"
 
     def gates(self):
         """Every gate (poly over diff), with the net of its poly and the nets of the strips beside it."""
         if self._gates is None:
-            poly, diff = self.flat["poly"], self.flat["diff"]
+            poly, diff = self.flat["poly"], self.flat["active"]
             strips = (diff - poly).merged(True, 0)
             self._gates = []
             for polygon in pieces(poly & diff):
@@ -276,14 +280,14 @@ class Trace:
         """Every MIM capacitor, where its top plate lies over met3, with the net that its via3 cuts reach."""
         if self._plates is None:
             self._plates = []
-            for polygon in pieces(self.flat["capm"]):
-                overlap = pieces(db.Region(polygon) & self.flat["met3"])
+            for polygon in pieces(self.flat["mim"]):
+                overlap = pieces(db.Region(polygon) & self.flat["metal3"])
                 if not overlap:
                     centre_point = polygon.bbox().center()
                     raise LayoutError(f"the top plate at ({float(centre_point.x * self.dbu):.3f}, "
                                       f"{float(centre_point.y * self.dbu):.3f}) has no met3 under it")
                 largest = max(overlap, key=lambda piece: piece.area())
-                self._plates.append(Plate(largest, self.net("capm", polygon)))
+                self._plates.append(Plate(largest, self.net("mim", polygon)))
         return self._plates
 
     def judge(self, match):

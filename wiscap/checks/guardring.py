@@ -12,12 +12,14 @@ from wiscap.checks import IntentError, Outcome, LayoutError, check_cells, intent
 KINDS = ("substrate", "nwell", "isolation")
 BASES = ("gates", "plates")
 KEYS = ("cell", "name", "kind", "net", "protects")
-IMPLANTS = {"substrate": "psdm", "nwell": "nsdm", "isolation": "nsdm"}
-TAPS = {"psdm": "p+ tap", "nsdm": "n+ tap"}
-WELLS = {"substrate": (), "nwell": ("nwell",), "isolation": ("nwell", "dnwell")}
-METALS = ("li1", "met1")
-CUTS = ("licon", "mcon")
-MIN_WIDTHS = {"tap": "tap.min_width", "li1": "li1.width", "met1": "met1.width"}
+IMPLANTS = {"substrate": "pplus", "nwell": "nplus", "isolation": "nplus"}
+TAPS = {"pplus": "p+ tap", "nplus": "n+ tap"}
+WELLS = {"substrate": (), "nwell": ("nwell",), "isolation": ("nwell", "isolation")}
+METALS = ("local", "metal1")
+CUTS = ("contact", "local_cut")
+# Roles that a kit without local interconnect lacks, where the contact lands on metal 1
+OPTIONAL = ("local", "local_cut")
+MIN_WIDTHS = {"tap": "tap.min_width", "local": "local.width", "metal1": "metal1.width"}
 
 # Try every way of giving loops to rings, but only up to this many; a cell holds a handful of rings
 MOST_ASSIGNMENTS = 100_000
@@ -111,11 +113,11 @@ def validate(rings, source):
             inner = declared[(ring.cell, inner)].inner
 
 
-def needed_layers(rings):
-    names = {"poly", "diff", "tap", *METALS, *CUTS}
+def needed_layers(rings, kit):
+    names = {"poly", "active", "tap", *METALS, *CUTS} - {name for name in OPTIONAL if name not in kit.layers}
     for ring in rings:
         if ring.protects == "plates":
-            names.add("capm")
+            names.add("mim")
         names.add(IMPLANTS[ring.kind])
         names.update(WELLS[ring.kind])
     return sorted(names)
@@ -162,7 +164,7 @@ def check(kit, gds_path, rings):
         raise IntentError(f"{gds_path}: rings of several cells given at once: {', '.join(cells)}")
     validate(rings, "rings to check")
     try:
-        regions = load(kit, gds_path, cells[0], needed_layers(rings))
+        regions = load(kit, gds_path, cells[0], needed_layers(rings, kit))
     except LayoutError as error:
         return [Result(ring, [str(error)]) for ring in rings]
     return CellCheck(kit, rings, regions).results()
@@ -178,14 +180,14 @@ class CellCheck:
         self.regions = regions
         base = next((ring.protects for ring in rings if ring.inner is None), "gates")
         self.base = base
-        self.gates = (regions["poly"] & regions["diff"] if base == "gates" else regions["capm"]).merged(True, 0)
+        self.gates = (regions["poly"] & regions["active"] if base == "gates" else regions["mim"]).merged(True, 0)
         self.loops = {implant: pieces(regions["tap"] & regions[implant])
                       for implant in {IMPLANTS[ring.kind] for ring in rings}}
         self.footprints = {}
 
     def layer_text(self, name):
         number, datatype = self.kit.layers[name]
-        return f"{name} ({number}/{datatype})"
+        return f"{self.kit.names[name]} ({number}/{datatype})"
 
     def absent(self, name):
         if self.regions[name].is_empty():
@@ -211,7 +213,7 @@ class CellCheck:
                 for well in pieces(self.regions["nwell"].interacting(db.Region(loop))):
                     area += filled(well)
             if ring.kind == "isolation":
-                area += self.regions["dnwell"].interacting(area)
+                area += self.regions["isolation"].interacting(area)
             self.footprints[key] = area.merged(True, 0)
         return self.footprints[key]
 
@@ -272,8 +274,8 @@ class CellCheck:
 
     def results(self):
         if self.gates.is_empty():
-            shapes = (f"{self.layer_text('poly')} over {self.layer_text('diff')}" if self.base == "gates"
-                      else self.layer_text("capm"))
+            shapes = (f"{self.layer_text('poly')} over {self.layer_text('active')}" if self.base == "gates"
+                      else self.layer_text("mim"))
             reason = f"has nothing to enclose: the cell has no {self.base} ({shapes})"
             return [Result(ring, [reason]) for ring in self.order]
         assignment = self.assign()
@@ -355,12 +357,15 @@ class CellCheck:
         """Metals closed over the whole ring and cuts on each of its four sides."""
         # Close each metal
         reasons = []
+        names = self.kit.names
         for name in METALS:
+            if name not in self.regions:
+                continue
             metal = self.regions[name] & band
             if not (hole - holes(pieces(metal))).is_empty():
-                reasons.append(f"{name} is open{self.absent(name)}")
+                reasons.append(f"{names[name]} is open{self.absent(name)}")
             elif self.narrow(metal, name):
-                reasons.append(f"{name} is open: {self.narrow(metal, name)}")
+                reasons.append(f"{names[name]} is open: {self.narrow(metal, name)}")
 
         # Count cuts per side
         inner, outer = hole.bbox(), band.bbox()
@@ -371,12 +376,14 @@ class CellCheck:
             "top": db.Box(outer.left, inner.top, outer.right, outer.top),
         }
         for name in CUTS:
+            if name not in self.regions:
+                continue
             cuts = self.regions[name].inside(band)
             bare = [side for side, box in sides.items() if (cuts & db.Region(box)).is_empty()]
             if len(bare) == len(sides):
-                reasons.append(f"{name} is open on every side{self.absent(name)}")
+                reasons.append(f"{names[name]} is open on every side{self.absent(name)}")
             elif bare:
-                reasons.append(f"{name} is open on the {' and '.join(bare)} side{'s' if len(bare) > 1 else ''}")
+                reasons.append(f"{names[name]} is open on the {' and '.join(bare)} side{'s' if len(bare) > 1 else ''}")
         return reasons
 
     def nwell(self, band):
@@ -412,9 +419,9 @@ class CellCheck:
             reasons.append("n+ tap reaches outside its n-well ring")
 
         # Grow by one database unit, so that an edge on the loop's edge is not taken as under it
-        deep = self.regions["dnwell"].interacting(hull)
+        deep = self.regions["isolation"].interacting(hull)
         if (deep & hole).is_empty():
-            reasons.append(f"has no deep n-well under its hole{self.absent('dnwell')}")
+            reasons.append(f"has no deep n-well under its hole{self.absent('isolation')}")
         elif not (hole - deep).is_empty():
             reasons.append("has no deep n-well under part of its hole")
         elif not (hole.sized(1) - deep).is_empty():

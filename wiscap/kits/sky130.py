@@ -13,75 +13,83 @@ import klayout.db as db
 
 from wiscap.kits import DeviceSizeError, GeneratorError
 
+# Kit layers of each role that primitives and checks name
 LAYERS = {
-    "diff": (65, 20),
+    "active": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
+    "contact": (66, 44),
+    "local": (67, 20),
+    "local_cut": (67, 44),
+    "metal1": (68, 20),
     "via1": (68, 44),
-    "met2": (69, 20),
+    "metal2": (69, 20),
     "via2": (69, 44),
-    "met3": (70, 20),
+    "metal3": (70, 20),
     "via3": (70, 44),
-    "met4": (71, 20),
+    "metal4": (71, 20),
     "via4": (71, 44),
-    "met5": (72, 20),
-    "capm": (89, 44),
+    "metal5": (72, 20),
+    "mim": (89, 44),
     "nwell": (64, 20),
-    "dnwell": (64, 18),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "npc": (95, 20),
+    "isolation": (64, 18),
+    "nplus": (93, 44),
+    "pplus": (94, 20),
+}
+
+# The kit's own name of each role, for messages
+NAMES = {
+    "active": "diff", "tap": "tap", "poly": "poly", "contact": "licon", "local": "li1", "local_cut": "mcon",
+    "metal1": "met1", "via1": "via", "metal2": "met2", "via2": "via2", "metal3": "met3", "via3": "via3",
+    "metal4": "met4", "via4": "via4", "metal5": "met5", "mim": "capm", "nwell": "nwell", "isolation": "dnwell",
+    "nplus": "nsdm", "pplus": "psdm",
 }
 
 PIN_LAYERS = {
-    "li1": (67, 16),
-    "met1": (68, 16),
-    "met2": (69, 16),
-    "met3": (70, 16),
-    "met4": (71, 16),
-    "met5": (72, 16),
+    "local": (67, 16),
+    "metal1": (68, 16),
+    "metal2": (69, 16),
+    "metal3": (70, 16),
+    "metal4": (71, 16),
+    "metal5": (72, 16),
 }
 
 # Rules that placement needs, in um
 RULES = {
     "grid": 0.005,
-    "met1.width": 0.14,
-    "met1.space": 0.14,
-    "met2.width": 0.14,
-    "met2.space": 0.14,
+    "metal1.width": 0.14,
+    "metal1.space": 0.14,
+    "metal2.width": 0.14,
+    "metal2.space": 0.14,
     # Metal 2 wider than this needs 0.28 um of space (met2.3b)
-    "met2.wide": 3.0,
-    "li1.width": 0.17,
-    "li1.space": 0.17,
-    "licon.size": 0.17,
-    "licon.space": 0.17,
-    "licon.tap_enclosure": 0.12,
-    "mcon.size": 0.17,
-    "mcon.space": 0.19,
-    "mcon.met1_enclosure": 0.06,
+    "metal2.wide": 3.0,
+    "local.width": 0.17,
+    "local.space": 0.17,
+    "contact.size": 0.17,
+    "contact.space": 0.17,
+    "contact.tap_enclosure": 0.12,
+    "local_cut.size": 0.17,
+    "local_cut.space": 0.19,
+    "local_cut.metal1_enclosure": 0.06,
     "via1.size": 0.15,
     "via1.space": 0.17,
     "via1.enclosure": 0.055,
     "via1.end_enclosure": 0.085,
     "via4.size": 0.8,
-    "via4.met4_enclosure": 0.19,
-    "via4.met5_enclosure": 0.31,
-    "met4.width": 0.3,
-    "met4.space": 0.3,
-    "met5.width": 1.6,
-    "met5.space": 1.6,
+    "via4.metal4_enclosure": 0.19,
+    "via4.metal5_enclosure": 0.31,
+    "metal4.width": 0.3,
+    "metal4.space": 0.3,
+    "metal5.width": 1.6,
+    "metal5.space": 1.6,
     "mim.plate_space": 1.2,
     "tap.width": 0.41,
     # Smallest width of diffusion and tap (difftap.1), which a ring may not narrow to
     "tap.min_width": 0.15,
     "implant.tap_enclosure": 0.125,
     "nwell.tap_enclosure": 0.18,
-    "nwell.dnwell_inside": 1.03,
-    "nwell.dnwell_outside": 0.4,
+    "nwell.isolation_inside": 1.03,
+    "nwell.isolation_outside": 0.4,
     "ring.clearance": 0.5,
 }
 
@@ -90,8 +98,8 @@ RULES = {
 # most 20 um long, the longest run through sign-off here. Below paired_contacts (the generator's
 # min_allc) a device of several fingers gets its gate contacts on alternate sides, one a finger.
 TRANSISTORS = {
-    "nfet_01v8": {"wmin": 0.42, "lmin": 0.15, "wmax": 30.0, "lmax": 20.0, "paired_contacts": 0.26},
-    "pfet_01v8": {"wmin": 0.42, "lmin": 0.15, "wmax": 30.0, "lmax": 20.0, "paired_contacts": 0.26},
+    "nfet_01v8": {"polarity": "n", "wmin": 0.42, "lmin": 0.15, "wmax": 30.0, "lmax": 20.0, "paired_contacts": 0.26},
+    "pfet_01v8": {"polarity": "p", "wmin": 0.42, "lmin": 0.15, "wmax": 30.0, "lmax": 20.0, "paired_contacts": 0.26},
 }
 
 # Magic's generator centres diffusion and gate on the origin in 5 nm steps, so it draws a finger
@@ -127,7 +135,10 @@ class Sky130:
     name = "sky130"
     dbu = 0.001
     layers = LAYERS
+    names = NAMES
     pin_layers = PIN_LAYERS
+    # Port texts share the pin layer
+    text_layers = PIN_LAYERS
     rules = RULES
     transistors = TRANSISTORS
     xschemrc = XSCHEMRC

@@ -34,7 +34,7 @@ def _unit_geometry(layout, kit, cell):
             return []
         return [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(index)).merged().each()]
 
-    plates, capm, metal = boxes("met3"), boxes("capm"), boxes("met4")
+    plates, capm, metal = boxes("metal3"), boxes("mim"), boxes("metal4")
     if len(plates) != 1 or len(capm) != 1 or len(metal) != 2:
         raise PatternError(f"{cell.name}: expected one met3 plate, one capm and two met4 contacts")
     top = next(box for box in metal if box.overlaps(capm[0]))
@@ -188,11 +188,11 @@ class CapArray:
         for (row, column), net in sites.items():
             if net != self.dummy:
                 continue
-            rect(cell, kit, "met4", moved(bridge, row, column))
+            rect(cell, kit, "metal4", moved(bridge, row, column))
             if row != 1 and sites.get((row, column + 1), "") == self.dummy:
                 first = moved(unit.plate, row, column)
                 second = moved(unit.plate, row, column + 1)
-                rect(cell, kit, "met3", db.Box(first.right, first.bottom, second.left, first.top))
+                rect(cell, kit, "metal3", db.Box(first.right, first.bottom, second.left, first.top))
 
         # Join the groups' bottom plates with a narrow spine along the row, through any empty site
         first_plate = moved(unit.plate, 1, 1)
@@ -200,20 +200,20 @@ class CapArray:
         centre_y = first_plate.center().y
         reach = unit.plate.width() + gap - um(rules["mim.plate_space"]) - unit.plate.width()
         spine = db.Box(first_plate.left - reach, centre_y - um(0.5), last_plate.right + reach, centre_y + um(0.5))
-        rect(cell, kit, "met3", spine)
+        rect(cell, kit, "metal3", spine)
 
         # Size vias, straps and tracks
         cut = um(rules["via4.size"])
-        lower = cut + 2 * um(rules["via4.met4_enclosure"])
-        strap = um(rules["met5.width"])
-        upper = max(cut + 2 * um(rules["via4.met5_enclosure"]), strap)
+        lower = cut + 2 * um(rules["via4.metal4_enclosure"])
+        strap = um(rules["metal5.width"])
+        upper = max(cut + 2 * um(rules["via4.metal5_enclosure"]), strap)
         track = lower + um(0.02)
         track_space = um(0.6)
 
         def via4(x, y):
             rect(cell, kit, "via4", centred_box(x, y, cut, cut))
-            rect(cell, kit, "met4", centred_box(x, y, lower, lower))
-            rect(cell, kit, "met5", centred_box(x, y, upper, upper))
+            rect(cell, kit, "metal4", centred_box(x, y, lower, lower))
+            rect(cell, kit, "metal5", centred_box(x, y, upper, upper))
 
         # Land each via4 on a top plate in its middle, or where the plate is too small for that, flush
         # with the plate's left edge and with its edge toward the strap's end, so that the pad leaves
@@ -234,9 +234,9 @@ class CapArray:
         double = channels["up"][1:-2]
         columns = 4 if double else 2
         pitch = 2 * strap
-        inner = moved(unit.plate, 0, 0).left - um(rules["met5.space"]) - upper // 2
+        inner = moved(unit.plate, 0, 0).left - um(rules["metal5.space"]) - upper // 2
         left = inner - (columns - 1) * pitch - upper // 2
-        inner_right = moved(unit.plate, 0, self.columns - 1).right + um(rules["met5.space"]) + upper // 2
+        inner_right = moved(unit.plate, 0, self.columns - 1).right + um(rules["metal5.space"]) + upper // 2
         right = inner_right + (columns - 1) * pitch + upper // 2
         step = track + track_space
         lanes = {}
@@ -246,14 +246,14 @@ class CapArray:
             for index, net in enumerate(channels[side]):
                 y = start + sign * index * step
                 box = db.Box(left, y - track // 2, right, y + track - track // 2)
-                rect(cell, kit, "met4", box)
+                rect(cell, kit, "metal4", box)
                 lanes.setdefault(side, []).append((net, box))
 
         def column_x(index, end):
             return (inner - index * pitch) if end == "left" else (inner_right + index * pitch)
 
         def vertical(x, low, high):
-            rect(cell, kit, "met5", db.Box(x - upper // 2, low - upper // 2, x + upper - upper // 2,
+            rect(cell, kit, "metal5", db.Box(x - upper // 2, low - upper // 2, x + upper - upper // 2,
                                            high + upper - upper // 2))
 
         # Tie the inner shields, the larger group's tracks and the outer shields from inside out. The two
@@ -286,7 +286,7 @@ class CapArray:
                 plate = moved(unit.top, row, column)
                 x = plate.center().x
                 low, high = (plate.top - lower, shield.top) if side == "up" else (shield.bottom, plate.bottom + lower)
-                rect(cell, kit, "met4", db.Box(x - lower // 2, low, x + lower - lower // 2, high))
+                rect(cell, kit, "metal4", db.Box(x - lower // 2, low, x + lower - lower // 2, high))
 
         # Run each strap over every signal track of its channel and drop a via on its own
         signal = {side: [box for net, box in lanes[side][1:-1]] for side in lanes}
@@ -298,7 +298,7 @@ class CapArray:
             side = direction[position]
             x, y = landed(1, column, side)
             via4(x, y)
-            rect(cell, kit, "met5", db.Box(x - strap // 2, min(y, ends[side]), x + strap - strap // 2,
+            rect(cell, kit, "metal5", db.Box(x - strap // 2, min(y, ends[side]), x + strap - strap // 2,
                                            max(y, ends[side])))
             own = next(box for name, box in lanes[side] if name == net)
             via4(x, own.center().y)
@@ -311,17 +311,17 @@ class CapArray:
             _, end = landed(2, column, "down") if side == "up" else landed(0, column, "up")
             via4(x, y)
             via4(x, end)
-            rect(cell, kit, "met5", db.Box(x - strap // 2, min(y, end), x + strap - strap // 2, max(y, end)))
+            rect(cell, kit, "metal5", db.Box(x - strap // 2, min(y, end), x + strap - strap // 2, max(y, end)))
 
         # Label each net once
         pins = {}
         for side in ("up", "down"):
             for net, box in lanes[side][1:-1]:
                 if net not in pins:
-                    pins[net] = ("met4", centred_box(box.center().x, box.center().y, lower, box.height()))
-        pins[self.bottom] = ("met3", centred_box(spine.center().x, spine.center().y, lower, spine.height()))
+                    pins[net] = ("metal4", centred_box(box.center().x, box.center().y, lower, box.height()))
+        pins[self.bottom] = ("metal3", centred_box(spine.center().x, spine.center().y, lower, spine.height()))
         corner = moved(unit.top, 2, 0)
-        pins[self.dummy] = ("met4", centred_box(corner.center().x, corner.center().y, lower, lower))
+        pins[self.dummy] = ("metal4", centred_box(corner.center().x, corner.center().y, lower, lower))
         for net, (metal, box) in pins.items():
             geometry.pin(cell, kit, net, metal, box)
 

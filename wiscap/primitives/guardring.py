@@ -20,18 +20,22 @@ def sides(inner, width):
 
 
 def _tap_ring(cell, kit, inner, implant_layer):
-    """Tap, contacts, li1 and met1 of one closed ring around inner, under its implant."""
+    """Tap, contacts and metal 1 of one closed ring around inner, under its implant."""
     rules = kit.rules
     width = um(rules["tap.width"])
     implant = um(rules["implant.tap_enclosure"])
+    local = "local" in kit.layers
 
-    # Draw tap, li1 and met1 on the same four sides
+    # Draw tap, local interconnect where the kit has it, and metal 1 on the same four sides
     boxes = sides(inner, width)
     for box in boxes:
-        for name in ("tap", "li1", "met1"):
+        for name in ("tap", "local", "metal1") if local else ("tap", "metal1"):
             rect(cell, kit, name, box)
-    for box in sides(inner.enlarged(-implant, -implant), width + 2 * implant):
-        rect(cell, kit, implant_layer, box)
+
+    # Skip an implant that the kit does not draw, as SG13G2 makes n+ wherever p+ is not drawn
+    if implant_layer in kit.layers or implant_layer != "nplus":
+        for box in sides(inner.enlarged(-implant, -implant), width + 2 * implant):
+            rect(cell, kit, implant_layer, box)
 
     # Keep cuts out of the corner squares, where two rows would meet too closely
     for box in boxes:
@@ -39,8 +43,10 @@ def _tap_ring(cell, kit, inner, implant_layer):
             along = db.Box(box.left, inner.bottom, box.right, inner.top)
         else:
             along = box
-        cut_row(cell, kit, "licon", along, rules["licon.size"], rules["licon.space"], rules["licon.space"])
-        cut_row(cell, kit, "mcon", along, rules["mcon.size"], rules["mcon.space"], rules["mcon.space"])
+        cut_row(cell, kit, "contact", along, rules["contact.size"], rules["contact.space"], rules["contact.space"])
+        if local:
+            cut_row(cell, kit, "local_cut", along, rules["local_cut.size"], rules["local_cut.space"],
+                    rules["local_cut.space"])
     return inner.enlarged(width, width)
 
 
@@ -50,23 +56,23 @@ def draw(cell, kit, inner, net, kind="substrate"):
         raise ValueError(f"unknown guard ring kind '{kind}': {kit.name} rings are {', '.join(KINDS)}")
     rules = kit.rules
     if kind == "substrate":
-        return Ring(kind, net, _tap_ring(cell, kit, inner, "psdm"), inner, inner)
+        return Ring(kind, net, _tap_ring(cell, kit, inner, "pplus"), inner, inner)
     if kind == "nwell":
-        outer = _tap_ring(cell, kit, inner, "nsdm")
+        outer = _tap_ring(cell, kit, inner, "nplus")
         enclosure = um(rules["nwell.tap_enclosure"])
         rect(cell, kit, "nwell", outer.enlarged(enclosure, enclosure))
         return Ring(kind, net, outer, inner, inner)
 
     # Close the deep n-well under an n-well loop that overlaps its edge on both sides
-    inside = um(rules["nwell.dnwell_inside"])
-    outside = um(rules["nwell.dnwell_outside"])
+    inside = um(rules["nwell.isolation_inside"])
+    outside = um(rules["nwell.isolation_outside"])
     loop = inside + outside
     outer = inner.enlarged(loop, loop)
     for box in sides(inner, loop):
         rect(cell, kit, "nwell", box)
-    rect(cell, kit, "dnwell", inner.enlarged(inside, inside))
+    rect(cell, kit, "isolation", inner.enlarged(inside, inside))
     margin = (loop - um(rules["tap.width"])) // 2
-    _tap_ring(cell, kit, inner.enlarged(margin, margin), "nsdm")
+    _tap_ring(cell, kit, inner.enlarged(margin, margin), "nplus")
     return Ring(kind, net, outer, inner, inner.enlarged(margin, margin))
 
 
@@ -83,6 +89,6 @@ def surround(block, kit, kind, net, clearance=None):
         width = um(rules["via1.size"] + 2 * rules["via1.enclosure"])
         centre = side.center()
         box = db.Box(centre.x - width // 2, side.bottom, centre.x + width - width // 2, side.top)
-        block.pins[net] = ("met1", box)
-        pin(cell, kit, net, "met1", box)
+        block.pins[net] = ("metal1", box)
+        pin(cell, kit, net, "metal1", box)
     return ring

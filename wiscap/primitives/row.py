@@ -73,12 +73,12 @@ def _geometry(layout, kit, device_cell, fingers):
         region = db.Region(device_cell.begin_shapes_rec(index)).merged()
         return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: (box.left, box.bottom))
 
-    diffusion = boxes("diff")
+    diffusion = boxes("active")
     if len(diffusion) != 1:
         raise PatternError(f"{device_cell.name}: expected one diffusion, found {len(diffusion)}")
     diffusion = diffusion[0]
     gates = boxes("poly")
-    metal = boxes("met1")
+    metal = boxes("metal1")
     strips = [box for box in metal if box.bottom >= diffusion.bottom - 1 and box.top <= diffusion.top + 1
               and box.height() > box.width()]
     top = [box for box in metal if box.bottom > diffusion.top]
@@ -211,7 +211,7 @@ class Row:
         pitch = bar + space
 
         # Keep bars narrower than wide metal 2, which needs more space, and spread them over the fingers
-        widest = um(rules["met2.wide"]) - step
+        widest = um(rules["metal2.wide"]) - step
         if bar > widest and len(order) > 1:
             bar = widest
             pitch = (height - bar) // (len(order) - 1)
@@ -240,7 +240,7 @@ class Row:
         grown_bottom = [db.Box(pad.left, min(pad.bottom, pad.top - pad_height), pad.right, pad.top)
                         for pad in bottom_pads]
         for pad in grown_top + grown_bottom:
-            rect(cell, kit, "met1", pad)
+            rect(cell, kit, "metal1", pad)
         gate_y = {}
         gate_spans = {}
         for side, net in zip(("top", "bottom"), gate_nets):
@@ -257,7 +257,7 @@ class Row:
                 gate_spans[net] = (min(low, x), max(high, x))
 
         # Reach a gate net's own drain bar through end connectors over the pad row
-        reach = pad_width // 2 + um(rules["met2.space"]) + pad_width // 2
+        reach = pad_width // 2 + um(rules["metal2.space"]) + pad_width // 2
         ends = (strip_x[0] - reach, strip_x[-1] + reach)
         connectors = []
         for side, net in zip(("top", "bottom"), gate_nets):
@@ -271,7 +271,7 @@ class Row:
             spans[net] = ends
             gate_spans[net] = ends
         for box in connectors:
-            rect(cell, kit, "met2", box)
+            rect(cell, kit, "metal2", box)
 
         bars = {}
         for net, (low, high) in spans.items():
@@ -286,7 +286,7 @@ class Row:
         for box in list(bars.values()) + list(gate_bars.values()):
             inside += box
         clearance = um(rules["ring.clearance"])
-        kind = "nwell" if device.model.startswith("pfet") else "substrate"
+        kind = "nwell" if kit.transistors[device.model]["polarity"] == "p" else "substrate"
         ring = guardring.draw(cell, kit, inside.enlarged(clearance, clearance), self.ring_net, kind)
 
         # Tie dummy gates to the ring from their top pads
@@ -296,9 +296,9 @@ class Row:
             if finger.gate != self.ring_net:
                 raise PatternError(f"{self.name}: dummy {finger.device} gate must be on {self.ring_net}")
             if pad.center().x < diffusion.center().x:
-                rect(cell, kit, "met1", db.Box(ring.inner.left, pad.bottom, pad.right, pad.top))
+                rect(cell, kit, "metal1", db.Box(ring.inner.left, pad.bottom, pad.right, pad.top))
             else:
-                rect(cell, kit, "met1", db.Box(pad.left, pad.bottom, ring.inner.right, pad.top))
+                rect(cell, kit, "metal1", db.Box(pad.left, pad.bottom, ring.inner.right, pad.top))
 
         # Run a source bar on the ring's net out to the ring at both ends
         if self.source == self.ring_net:
@@ -308,7 +308,7 @@ class Row:
             bars[self.source] = db.Box(ring.outer.left, box.bottom, ring.outer.right, box.top)
 
         for box in list(bars.values()) + list(gate_bars.values()):
-            rect(cell, kit, "met2", box)
+            rect(cell, kit, "metal2", box)
 
         # Label each net once, at the middle of its bar
         pins = {}
@@ -316,11 +316,11 @@ class Row:
             if net in pins:
                 continue
             centre = box.center()
-            pins[net] = ("met2", centred_box(centre.x, centre.y, pad_width, box.height()))
+            pins[net] = ("metal2", centred_box(centre.x, centre.y, pad_width, box.height()))
         if self.ring_net not in pins:
             side = db.Box(ring.inner.left, ring.outer.bottom, ring.inner.right, ring.inner.bottom)
             centre = side.center()
-            pins[self.ring_net] = ("met1", centred_box(centre.x, centre.y, pad_width, side.height()))
+            pins[self.ring_net] = ("metal1", centred_box(centre.x, centre.y, pad_width, side.height()))
         for net, (metal, box) in pins.items():
             geometry.pin(cell, kit, net, metal, box)
 
