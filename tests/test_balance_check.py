@@ -10,7 +10,7 @@ import pytest
 from conftest import CASES, PROJECT
 from wiscap.checks import balance
 from wiscap.checks.balance import BalanceSet
-from wiscap.cli import load_design
+from wiscap.cli import kit_cells, load_design
 
 import balance_plate  # noqa: E402
 
@@ -354,7 +354,7 @@ def test_sets_of_several_cells_at_once_are_refused(tmp_path):
 
 def test_extracted_primitives_pass(extracted, capsys):
     print(f"checking every [[balance]] of the primitives extracted in {extracted.root}")
-    cells = load_design(extracted.root, "primitives").CELLS
+    cells = kit_cells(load_design(extracted.root, "primitives"), "sky130")
     passed, stderr = design_check(extracted.root, capsys, cells, design="primitives")
 
     # Record what the pair gives

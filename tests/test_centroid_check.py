@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from wiscap.checks import centroid
-from wiscap.cli import load_design
+from wiscap.cli import kit_cells, load_design
 from wiscap.geometry import um
 
 import centroid_cases as cases
@@ -348,7 +348,7 @@ def test_check_refuses_an_unknown_kind():
 
 def test_built_primitives_pass(built, capsys):
     print(f"checking every matched set of the primitives built in {built.root}")
-    cells = load_design(built.root, "primitives").CELLS
+    cells = kit_cells(load_design(built.root, "primitives"), "sky130")
     passed = centroid.check_design(built.root, "primitives", "sky130", cells)
     stderr = capsys.readouterr().err
     print(stderr)

@@ -6,7 +6,7 @@ import pytest
 
 from conftest import run_cli
 from wiscap.checks import guardring
-from wiscap.cli import load_design
+from wiscap.cli import kit_cells, load_design
 from wiscap.geometry import rect, um
 
 import ring_cases as cases
@@ -471,7 +471,7 @@ def test_unknown_kit_fails(tmp_path, capsys):
 
 def test_built_primitives_pass(built, capsys):
     print(f"checking every ring of the primitives built in {built.root}")
-    cells = load_design(built.root, "primitives").CELLS
+    cells = kit_cells(load_design(built.root, "primitives"), "sky130")
     passed = guardring.check_design(built.root, "primitives", "sky130", cells)
     stderr = capsys.readouterr().err
     print(stderr)

@@ -11,7 +11,7 @@ import pytest
 from conftest import PROJECT, extract, require_tools, run_cli
 from wiscap.checks import extracted as extracted_netlist
 from wiscap.checks import sizes
-from wiscap.cli import CHECKS, load_design
+from wiscap.cli import CHECKS, kit_cells, load_design
 
 from size_check_cases import (CAPS, CAPS_CELL, CAPS_PORTS, DRAWN_CAPS, DRAWN_PAIR, NFET, PAIR, PAIR_CELL, PAIR_PORTS,  # noqa: E402
                         Finger, drawn, schematic, write)
@@ -526,7 +526,7 @@ def test_command_line_runs_sizes_alone(tmp_path):
 
 def test_extracted_primitives_pass(extracted, capsys):
     print(f"checking every cell of the primitives built and extracted in {extracted.root}")
-    cells = load_design(extracted.root, "primitives").CELLS
+    cells = kit_cells(load_design(extracted.root, "primitives"), "sky130")
     assert len(cells) == 5
     passed, stderr = design_check(extracted.root, capsys, cells, design="primitives")
     assert passed

@@ -26,6 +26,16 @@ def load_design(root, design):
     return module
 
 
+def kit_cells(module, kit_name):
+    """The cells that a design draws on one kit, from its CELLS: a tuple for every kit, or a dict by kit."""
+    cells = module.CELLS
+    if isinstance(cells, dict):
+        if kit_name not in cells:
+            raise ValueError(f"the design draws nothing on {kit_name}, only on {', '.join(cells)}")
+        return tuple(cells[kit_name])
+    return tuple(cells)
+
+
 def write_gds(layout, cell, path):
     """Write one cell and its tree, with no timestamps, through a temporary file."""
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -44,7 +54,7 @@ def build(root, design, kit_name):
     schematics = root / "designs" / design / kit_name
     netlist_dir = root / "build" / kit_name / "netlist"
     gds_dir = root / "build" / kit_name / "gds"
-    for cell in module.CELLS:
+    for cell in kit_cells(module, kit_name):
         progress(f"netlisting {design}/{kit_name}/{cell}.sch")
         path = netlist.write(schematics / f"{cell}.sch", kit, netlist_dir)
         circuit = netlist.read_cell(path, cell)
@@ -62,7 +72,7 @@ CHECKS = {"guardring": guardring, "centroid": centroid, "balance": balance, "siz
 
 def check(root, design, kit_name, only=None):
     kits.get(kit_name, root / "build")
-    cells = load_design(root, design).CELLS
+    cells = kit_cells(load_design(root, design), kit_name)
     names = list(CHECKS) if only is None else [only]
     failed = [name for name in names if not CHECKS[name].check_design(root, design, kit_name, cells)]
     if failed:

@@ -5,7 +5,10 @@ from wiscap.primitives.caparray import CapArray
 from wiscap.primitives.diffpair import DiffPair
 from wiscap.primitives.mirror import Mirror
 
-CELLS = ("diffpair", "mirror", "ring_nwell", "ring_dnw", "caparray")
+CELLS = {
+    "sky130": ("diffpair", "mirror", "ring_nwell", "ring_dnw", "caparray"),
+    "sg13g2": ("diffpair", "mirror"),
+}
 
 
 def draw(kit, cell, circuit, layout):

@@ -94,6 +94,24 @@ def intent_entries(path, table, keys, optional=()):
     return checked
 
 
+def other_kits(root, design, kit_name):
+    """Cells that the design draws on other kits and not on this one, with those kits' names."""
+    script = Path(root) / "designs" / design / "layout.py"
+    if not script.is_file():
+        return {}
+    from wiscap.cli import load_design
+    cells = load_design(Path(root), design).CELLS
+    if not isinstance(cells, dict):
+        return {}
+    here = set(cells.get(kit_name, ()))
+    elsewhere = {}
+    for kit, drawn in cells.items():
+        for cell in drawn:
+            if kit != kit_name and cell not in here:
+                elsewhere.setdefault(cell, []).append(kit)
+    return elsewhere
+
+
 def check_cells(root, design, kit_name, cells, table, noun, read_intent, judge, report, required=False):
     """Run one check over every entry of designs/DESIGN/intent.toml; True only when all pass.
 
@@ -117,7 +135,12 @@ def check_cells(root, design, kit_name, cells, table, noun, read_intent, judge, 
     passed = True
     without = []
     if cells is not None:
+        elsewhere = other_kits(root, design, kit_name)
         for cell in sorted(set(by_cell) - set(cells)):
+            if cell in elsewhere:
+                report(f"{cell} is not drawn on {kit_name}, so its [[{table}]] entries wait for it "
+                       f"(drawn on {', '.join(elsewhere[cell])})")
+                continue
             report(f"FAIL {intent}: declares [[{table}]] for cell {cell}, which {design} does not draw")
             passed = False
         for cell in cells:

@@ -380,8 +380,8 @@ def check_design(root, design, kit_name, cells=None):
     try:
         kits.get(kit_name, root / "build")
         if cells is None:
-            from wiscap.cli import load_design
-            cells = load_design(root, design).CELLS
+            from wiscap.cli import kit_cells, load_design
+            cells = kit_cells(load_design(root, design), kit_name)
     except (kits.UnknownKit, FileNotFoundError) as error:
         report(f"FAIL {error}")
         return False
