@@ -3,8 +3,7 @@
 PYTHON ?= python3
 # Import the package from this folder, so that a patched copy runs its own code
 WISCAP = PYTHONPATH=$(CURDIR) $(PYTHON) -m wiscap.cli
-KITS = sky130
-CONFIGS = primitives_sky130
+KITS = sky130 sg13g2
 
 .PHONY: all build extract check signoff test
 
@@ -13,8 +12,9 @@ all: build extract check signoff
 build:
 	for kit in $(KITS); do $(WISCAP) build primitives --kit $$kit || exit 1; done
 
+# Each kit's extraction goes to its own folder, since both kits draw cells of the same names
 extract:
-	for config in $(CONFIGS); do signoff extract signoff/$$config.toml || exit 1; done
+	for kit in $(KITS); do signoff extract signoff/primitives_$$kit.toml --to build/$$kit/extracted || exit 1; done
 
 # ONLY=guardring (or centroid, balance, sizes) runs one check alone
 check:
@@ -22,7 +22,7 @@ check:
 
 # Run the configurations one after another, since each spreads over every core
 signoff:
-	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
+	for kit in $(KITS); do signoff run signoff/primitives_$$kit.toml || exit 1; done
 
 test:
 	$(PYTHON) -m pytest tests

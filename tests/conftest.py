@@ -66,7 +66,7 @@ def extract(root, *cells):
     assert shutil.which("signoff"), "signoff is not on PATH"
     shutil.copytree(PROJECT / "signoff", root / "signoff", dirs_exist_ok=True)
     print(f"extracting {', '.join(cells) or 'every cell'} in {root}")
-    extraction = subprocess.run(["signoff", "extract", "signoff/primitives_sky130.toml", *cells],
+    extraction = subprocess.run(["signoff", "extract", "signoff/primitives_sky130.toml", *cells, "--to", "build/sky130/extracted"],
                                 cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
     assert extraction.returncode == 0, f"signoff extract failed:\n{extraction.stdout}{extraction.stderr}"
     return extraction

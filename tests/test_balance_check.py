@@ -82,7 +82,7 @@ def write_design(root, intent, netlist=None):
     folder = root / "designs" / DESIGN
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "intent.toml").write_text(intent)
-    path = root / "build" / "extracted" / f"{CELL}.spice"
+    path = root / "build" / "sky130" / "extracted" / f"{CELL}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(spice(SYMMETRIC) if netlist is None else netlist)
     return path
@@ -358,7 +358,7 @@ def test_extracted_primitives_pass(extracted, capsys):
     passed, stderr = design_check(extracted.root, capsys, cells, design="primitives")
 
     # Record what the pair gives
-    netlist = balance.read_netlist(extracted.root / "build" / "extracted" / "diffpair.spice", "diffpair")
+    netlist = balance.read_netlist(extracted.root / "build" / "sky130" / "extracted" / "diffpair.spice", "diffpair")
     partner = balance.partner_map(PARTNERS)
     for first, second in PARTNERS:
         for pair in balance.comparisons(netlist, first, second, partner):
@@ -371,7 +371,7 @@ def test_extracted_primitives_pass(extracted, capsys):
 
 
 def test_extracted_mirror_is_not_a_pair(extracted):
-    path = extracted.root / "build" / "extracted" / "mirror.spice"
+    path = extracted.root / "build" / "sky130" / "extracted" / "mirror.spice"
     print("checking the mirror's IN and OUT as if they were partners, to record why its intent names none")
     [result] = balance.check(path, [BalanceSet("mirror", "in_out", (("IN", "OUT"),), LIMIT)])
     print(result.line)
@@ -414,11 +414,12 @@ def test_plate_coupling_matches_hand_calculation(tmp_path):
     assert shutil.which("signoff"), "signoff is not on PATH"
     print(f"drawing a {balance_plate.SIDE_UM} um met2 plate over a met1 plate in {tmp_path}")
     config = balance_plate.main(tmp_path)
-    extraction = subprocess.run(["signoff", "extract", str(config.relative_to(tmp_path)), balance_plate.CELL],
+    extraction = subprocess.run(["signoff", "extract", str(config.relative_to(tmp_path)), balance_plate.CELL,
+                                 "--to", "build/sky130/extracted"],
                                 cwd=tmp_path, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
     print(extraction.stdout + extraction.stderr)
     assert extraction.returncode == 0, "signoff extract failed on the plate"
-    path = tmp_path / "build" / "extracted" / f"{balance_plate.CELL}.spice"
+    path = tmp_path / "build" / "sky130" / "extracted" / f"{balance_plate.CELL}.spice"
     print(path.read_text())
 
     # Work out eps0 * eps_r * area / d

@@ -105,10 +105,11 @@ def extracted_caparray(built):
     assert shutil.which("signoff"), "signoff is not on PATH"
     shutil.copytree(PROJECT / "signoff", built.root / "signoff", dirs_exist_ok=True)
     print(f"extracting caparray in {built.root}")
-    extraction = subprocess.run(["signoff", "extract", "signoff/primitives_sky130.toml", CELL],
+    extraction = subprocess.run(["signoff", "extract", "signoff/primitives_sky130.toml", CELL,
+                                 "--to", "build/sky130/extracted"],
                                 cwd=built.root, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
     assert extraction.returncode == 0, f"signoff extract failed:\n{extraction.stdout}{extraction.stderr}"
-    path = built.root / "build" / "extracted" / f"{CELL}.spice"
+    path = built.root / "build" / "sky130" / "extracted" / f"{CELL}.spice"
     assert path.is_file(), f"signoff extract wrote no {path}"
     return path
 

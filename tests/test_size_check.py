@@ -204,7 +204,7 @@ def test_two_dummies_with_identical_terminals_merge(tmp_path):
 def test_dummy_on_other_nets_fails(tmp_path):
     print("drawing the right-hand dummy with its gate on TAIL instead of VSS")
     result = run(tmp_path, elements=with_finger(DRAWN_PAIR, 5, gate="TAIL"))
-    path = tmp_path / "build" / "extracted" / f"{PAIR_CELL}.spice"
+    path = tmp_path / "build" / "sky130" / "extracted" / f"{PAIR_CELL}.spice"
     assert result.reasons == [
         "XD1, XD2: 2 fingers in the schematic, 1 drawn: 1 finger of W 2000 nm and L 500 nm not drawn",
         f"{path} line {line_of(path, 'X5')} (X5) (nfet_01v8 with gate TAIL, drain and source both TAIL, body VSS): "
@@ -240,7 +240,7 @@ def test_piece_of_another_net_fails(tmp_path):
 def test_unnamed_net_fails(tmp_path):
     print("drawing XMB's first finger with its drain on a net that Magic named")
     result = run(tmp_path, elements=with_finger(DRAWN_PAIR, 2, drain="a_n120_330#"))
-    path = tmp_path / "build" / "extracted" / f"{PAIR_CELL}.spice"
+    path = tmp_path / "build" / "sky130" / "extracted" / f"{PAIR_CELL}.spice"
     assert result.reasons == [f"{path} line {line_of(path, 'X2')}: X2: its drain is on net a_n120_330#, "
                               "which has no name in the schematic"]
 
@@ -265,7 +265,7 @@ def test_device_not_drawn_fails(tmp_path):
 def test_device_not_in_schematic_fails(tmp_path):
     print("drawing a device that the schematic lacks")
     result = run(tmp_path, elements=DRAWN_PAIR + (Finger("DP", "INN", "DN"), Finger("DN", "INN", "DP")))
-    path = tmp_path / "build" / "extracted" / f"{PAIR_CELL}.spice"
+    path = tmp_path / "build" / "sky130" / "extracted" / f"{PAIR_CELL}.spice"
     assert result.reasons == [f"{path} lines {line_of(path, 'X6')}, {line_of(path, 'X7')} (X6, X7) (nfet_01v8 with "
                               "gate INN, drain and source DN and DP, body VSS): 2 fingers of W 2000 nm and L 500 nm "
                               "drawn, which no schematic device has on these nets"]
@@ -337,7 +337,7 @@ def test_wrong_cell_in_schematic_fails(tmp_path):
 def test_wrong_cell_in_extraction_fails(tmp_path):
     print("checking an extraction that holds another cell")
     result = run(tmp_path, drawn_text=drawn(DRAWN_PAIR, cell="other_pair"))
-    path = tmp_path / "build" / "extracted" / f"{PAIR_CELL}.spice"
+    path = tmp_path / "build" / "sky130" / "extracted" / f"{PAIR_CELL}.spice"
     assert result.reasons == [f"{path} line 2: .subckt other_pair INP INN DP DN TAIL VSS is not the one flat "
                               f".subckt {PAIR_CELL}"]
 
@@ -366,7 +366,7 @@ GOOD = drawn(DRAWN_PAIR)
 def test_garbled_extraction_fails(tmp_path, text, words):
     print(f"checking an extraction that should fail with '{words}'")
     result = run(tmp_path, drawn_text=text)
-    path = tmp_path / "build" / "extracted" / f"{PAIR_CELL}.spice"
+    path = tmp_path / "build" / "sky130" / "extracted" / f"{PAIR_CELL}.spice"
     assert not result.passed
     assert len(result.reasons) == 1
     assert words in result.reasons[0]
@@ -405,7 +405,7 @@ def test_unknown_model_in_extraction_fails(tmp_path, model):
     print(f"drawing a device of {model}")
     extra = [f"X9 DP__label2xt0 VSS {model} w=1 l=2"]
     result = run(tmp_path, drawn_text=drawn(DRAWN_PAIR, extra=extra))
-    path = tmp_path / "build" / "extracted" / f"{PAIR_CELL}.spice"
+    path = tmp_path / "build" / "sky130" / "extracted" / f"{PAIR_CELL}.spice"
     assert result.reasons == [f"{path} line {line_of(path, 'X9')}: X9 is {model}, an unknown model (the size check "
                               "knows the nfet, pfet and cap_mim devices of sky130_fd_pr__)"]
 
@@ -555,7 +555,7 @@ def test_length_that_lvs_accepts_fails(tmp_path):
     extract(root, "mirror")
 
     result = sizes.compare(root / "build" / "sky130" / "netlist" / "mirror.spice",
-                           root / "build" / "extracted" / "mirror.spice", "mirror")
+                           root / "build" / "sky130" / "extracted" / "mirror.spice", "mirror")
     print(result.line)
     assert result.reasons == [f"{names}: fingers L 1015 nm in the schematic, 1020 nm drawn (drawn 5 nm longer)"
                               for names in ("XD1, XD2", "XMR", "XMO")]

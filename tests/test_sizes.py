@@ -52,7 +52,7 @@ def signed(tmp_path_factory):
             items[f"{check}:{item['name']}"] = item
 
     print("extracting the size cases for the size check", flush=True)
-    run = subprocess.run(["signoff", "extract", str(config.relative_to(root))],
+    run = subprocess.run(["signoff", "extract", str(config.relative_to(root)), "--to", "build/sky130/extracted"],
                          cwd=root, capture_output=True, text=True, timeout=1800)
     assert run.returncode == 0, f"signoff extract failed:\n{run.stdout}\n{run.stderr}"
     return Signed(root, items)
@@ -119,6 +119,6 @@ def test_drawn_case_is_clean(signed, case, check):
 def test_drawn_sizes_equal_the_schematic(signed, case):
     cell = size_cases.cell_name(case)
     result = sizes.compare(signed.root / size_cases.FOLDER / "netlist" / f"{cell}.spice",
-                           signed.root / "build" / "extracted" / f"{cell}.spice", cell)
+                           signed.root / "build" / "sky130" / "extracted" / f"{cell}.spice", cell)
     print(result.line)
     assert result.passed, result.line

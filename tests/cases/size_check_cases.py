@@ -116,7 +116,7 @@ def drawn(elements, cell=PAIR_CELL, ports=PAIR_PORTS, pieces=True, extra=()):
 def write(folder, schematic_text, drawn_text, cell=PAIR_CELL):
     """Both netlists of one cell as a build folder holds them; returns their paths."""
     paths = (folder / "build" / "sky130" / "netlist" / f"{cell}.spice",
-             folder / "build" / "extracted" / f"{cell}.spice")
+             folder / "build" / "sky130" / "extracted" / f"{cell}.spice")
     for path, text in zip(paths, (schematic_text, drawn_text)):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

@@ -241,6 +241,6 @@ def check_design(root, design, kit_name, cells=None):
     """Check every [[balance]] of designs/DESIGN/intent.toml on the extracted netlists; True only when all pass."""
 
     def judge(kit, root, cell, sets):
-        return check(root / "build" / "extracted" / f"{cell}.spice", sets)
+        return check(root / "build" / kit_name / "extracted" / f"{cell}.spice", sets)
 
     return check_cells(root, design, kit_name, cells, "balance", "sets", read_intent, judge, report)

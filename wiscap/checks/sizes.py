@@ -373,7 +373,7 @@ def compare(schematic, extracted_path, cell):
 def check_design(root, design, kit_name, cells=None):
     """Compare every cell's schematic sizes with its extraction; True only when every cell passes.
 
-    The schematic is build/KIT/netlist/CELL.spice and the extraction build/extracted/CELL.spice. With cells
+    The schematic is build/KIT/netlist/CELL.spice and the extraction build/KIT/extracted/CELL.spice. With cells
     None, the cells are those that designs/DESIGN/layout.py lists. No intent entry is needed.
     """
     root = Path(root)
@@ -388,7 +388,7 @@ def check_design(root, design, kit_name, cells=None):
     results = []
     for cell in cells:
         result = compare(root / "build" / kit_name / "netlist" / f"{cell}.spice",
-                         root / "build" / "extracted" / f"{cell}.spice", cell)
+                         root / "build" / kit_name / "extracted" / f"{cell}.spice", cell)
         report(result.line)
         results.append(result)
     passes = sum(result.passed for result in results)

@@ -68,8 +68,8 @@ The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads t
 | --- | --- | --- |
 | guard ring | `[[ring]]`: kind, net and what the ring protects | the ring is found from the layout's shapes on every layer of its kind, forms one closed loop no narrower anywhere than the layer's minimum width, and encloses its gates, its MIM top plates or the inner ring it names |
 | centroid | `[[match]]`: groups, each named by its gate and drain nets (or its top-plate net for MIM units), and the unit counts | the area-weighted centroids of all groups lie within 5 nm of each other, with no unit missing and none of another size; a MIM unit counts where its top plate lies over metal 3 |
-| wiring balance | `[[balance]]`: partner nets and the design's limit in fF | C(A, X) equals C(B, X') within the limit for every partner pair (A, B) in `build/extracted/CELL.spice`, where X' is the partner of X or X itself for a shared net |
-| sizes | none | every device of `build/KIT/netlist/CELL.spice` is drawn in `build/extracted/CELL.spice`: grouped by model, gate, drain and source in either order, and body (or top and bottom plate), each group's fingers (W/nf, nf times, and L) or MIM units (W and L) are the same multiset in whole nm on both sides, with no device on either side that the other lacks |
+| wiring balance | `[[balance]]`: partner nets and the design's limit in fF | C(A, X) equals C(B, X') within the limit for every partner pair (A, B) in `build/KIT/extracted/CELL.spice`, where X' is the partner of X or X itself for a shared net |
+| sizes | none | every device of `build/KIT/netlist/CELL.spice` is drawn in `build/KIT/extracted/CELL.spice`: grouped by model, gate, drain and source in either order, and body (or top and bottom plate), each group's fingers (W/nf, nf times, and L) or MIM units (W and L) are the same multiset in whole nm on both sides, with no device on either side that the other lacks |
 
 signoff's LVS accepts sizes within 1 %, so the size check is the one that catches a generator's rounding. The kit refuses such sizes before drawing, and the fault `rounded_length` (`tests/faults/rounded_length.patch`) takes that refusal away and draws the mirror from L = 1.015 um. Its fingers come out 1.02 um long, LVS passes them, and the size check reports `XMR: fingers L 1015 nm in the schematic, 1020 nm drawn (drawn 5 nm longer)`, both in `tests/test_size_check.py` and as a `[[fault]]` of `signoff/primitives_sky130.toml`. The check compares nets by name, so a net that the schematic leaves unnamed fails it.
 
