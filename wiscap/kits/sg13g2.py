@@ -33,6 +33,13 @@ LAYERS = {
     "pplus": (14, 0),
 }
 
+# The kit's own name of each role, for messages
+NAMES = {
+    "active": "Activ", "tap": "Activ", "poly": "GatPoly", "contact": "Cont", "metal1": "Metal1", "via1": "Via1",
+    "metal2": "Metal2", "via2": "Via2", "metal3": "Metal3", "via3": "Via3", "metal4": "Metal4", "via4": "Via4",
+    "metal5": "Metal5", "mim": "MIM", "nwell": "NWell", "isolation": "nBuLay", "pplus": "pSD",
+}
+
 METALS = {"metal1": 8, "metal2": 10, "metal3": 30, "metal4": 50, "metal5": 67}
 
 # Pin shapes go on datatype 2 of each metal, and the port texts on datatype 25, which the kit's LVS reads
@@ -61,12 +68,12 @@ RULES = {
     "metal1.space": 0.18,  # M1.b
     "metal1.area": 0.09,  # M1.d
     # Via1 on one landing pad for both metals: Metal1's 0.01 (V1.c) over Metal2's 0.005 (M2.c) on the
-    # sides. The ends reach past the 0.05 endcap (V1.c1, M2.c1) to 0.25, so that a lone 0.21 by 0.69 um
-    # pad meets Metal2's minimum area.
+    # sides, and the 0.05 endcap of both (V1.c1, M2.c1). Every pad lands on a longer wire, which meets
+    # the metals' minimum areas.
     "via1.size": 0.19,  # V1.a
     "via1.space": 0.22,  # V1.b
     "via1.enclosure": 0.01,
-    "via1.end_enclosure": 0.25,
+    "via1.end_enclosure": 0.05,
     # Metal2 to Metal5
     "metal2.width": 0.2,  # M2.a
     "metal2.space": 0.21,  # M2.b
@@ -156,6 +163,7 @@ class Sg13g2:
     name = "sg13g2"
     dbu = 0.001
     layers = LAYERS
+    names = NAMES
     pin_layers = PIN_LAYERS
     text_layers = TEXT_LAYERS
     rules = RULES

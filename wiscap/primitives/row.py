@@ -8,7 +8,7 @@ from wiscap import geometry
 from wiscap.geometry import centred_box, rect, um, via
 from wiscap.primitives import Block, PatternError, guardring
 
-# Space between strip bars, in dbu
+# Least space between strip bars, in dbu
 BAR_SPACE = 200
 
 
@@ -135,7 +135,7 @@ class Row:
 
         # Refuse fingers too narrow for a strip bar of every net
         bars = len(self.bar_nets())
-        narrowest = bars * self.bar_height() + (bars - 1) * BAR_SPACE
+        narrowest = bars * self.bar_height() + (bars - 1) * self.bar_space()
         finger_width = first.width / first.fingers
         if um(finger_width) < narrowest:
             raise PatternError(
@@ -145,6 +145,9 @@ class Row:
     def bar_height(self):
         rules = self.kit.rules
         return um(rules["via1.size"] + 2 * rules["via1.end_enclosure"])
+
+    def bar_space(self):
+        return max(BAR_SPACE, um(self.kit.rules["metal2.space"]))
 
     def bar_nets(self):
         """Nets of the strip bars from top to bottom: the first group's drain, the source, the other drains."""
@@ -203,8 +206,12 @@ class Row:
             raise PatternError(f"{self.name}: strips on nets {extra} have no bar")
         pad_height = self.bar_height()
         pad_width = um(rules["via1.size"] + 2 * rules["via1.enclosure"])
-        space = BAR_SPACE
-        height = diffusion.height()
+        space = self.bar_space()
+        # Keep bars a metal 2 space clear of the gate pads on both sides, which carry the gate bars
+        clear = um(rules["metal2.space"])
+        high = min([diffusion.top] + [pad.bottom - clear for pad in top_pads])
+        low = max([diffusion.bottom] + [pad.top + clear for pad in bottom_pads])
+        height = high - low
         step = 2 * um(rules["grid"])
         bar = (height - (len(order) - 1) * space) // len(order)
         bar -= bar % step
@@ -216,7 +223,7 @@ class Row:
             bar = widest
             pitch = (height - bar) // (len(order) - 1)
             pitch -= pitch % step
-        first = diffusion.top - bar // 2
+        first = high - bar // 2
         bar_y = {net: first - index * pitch for index, net in enumerate(order)}
 
         # Join every strip to its net's bar
