@@ -83,3 +83,73 @@ The centroid check counts one gate as a unit, so the pair's intent has eight uni
 | `benches/sky130/mirror_dc.sp` | `ratio_error_pct`, the output current against twice the input current | 10 uA into IN, OUT held at the voltage of IN |
 
 A positive offset means that the INP side needs the higher gate voltage. On the schematic a pair with its INP device 0.1 % wider gives -53.6 uV and one with the INN device wider gives +53.6 uV, which is the expected shift of 0.1 % over a gm/ID of about 19 per volt. These runs are part of `tests/test_cases.py`.
+
+## Random mismatch
+
+The rows of the specification hold the offset and the ratio error that the drawn layout gives without mismatch. Every pair and mirror of these sizes also carries a random part, which is given here as the sigma of 30 mismatch samples with fixed seeds at tt, beside a Pelgrom hand calculation from the kit's own mismatch terms.
+
+### Kit mismatch terms
+
+Each instance of a transistor draws its own values, with a sigma that falls as one over the square root of its W times L.
+
+| Kit | Device | A_VT of one device | A_beta of one device | Terms not scaled with area | Where the kit defines them |
+| --- | --- | --- | --- | --- | --- |
+| SKY130 | `nfet_01v8` | 3.356 mV um (`sw_mm_vth0_sky130_fd_pr__nfet_01v8`), times the size factor below | none | none | `models_global.spice` and the subcircuit in `models_fet.spice` of `libs.tech/combined/continuous` |
+| SG13G2 | `sg13_lv_nmos` | 3.9 mV um (`sg13g2_lv_nmos_delvto_mm`) | 0.5 % um (`sg13g2_lv_nmos_factuo_mm`, on the mobility) | 4 nm of W and 2 nm of L (`sg13g2_lv_nmos_dw_mm`, `sg13g2_lv_nmos_dl_mm`) | `sg13g2_moslv_mismatch.lib` and the subcircuit in `sg13g2_moslv_mod_mismatch.lib` |
+
+For two equal devices, A_VT in Pelgrom's sense is the square root of 2 times the figure of one device (4.746 mV um on SKY130, 5.515 mV um on SG13G2). signoff's decks include the combined continuous models of SKY130, in which the oxide term is commented out, so `nfet_01v8` draws a threshold shift alone. The older library under `libs.tech/ngspice` also varies `voff` and `toxe`, and no run here uses it.
+
+The SKY130 threshold term passes through the same size factor as the corner shift, (0.008·8/L + 0.992)(0.035·7/W + 0.965)(0.001·56/(W L) + 0.999) with W and L in um, and the factor is evaluated for each instance. The schematic holds each side as one instance of W = 16 um, and the extracted netlist holds one instance per finger of W = 2 um. By the model alone, the extracted pair therefore carries 16 % more random offset than its schematic and the mirror 12 % more, so both netlists have a hand figure of their own.
+
+### Hand calculation
+
+A side's threshold sigma is A_VT over the square root of W L (times the size factor on SKY130), and its gain sigma adds A_beta over the square root of W L and the drawn width and length terms. The pair's offset sigma is the square root of the sum of both sides' threshold variances plus both sides' gain variances over (gm/ID)². The mirror's error sigma is the square root of (gm/ID)² times the sum of both threshold variances, plus both gain variances. Where a side is split into one instance per finger, each finger is computed alone and the side's sigma is the finger's over the square root of the finger count.
+
+gm/ID comes from an operating-point run on the schematic at tt, which printed the gm and the drain current of `MA` at 10 uA a side and of `MR` at 10 uA in (`@m[gm]` and `@m[id]` on SKY130, `@n[gm]` and `@n[ids]` of the PSP model on SG13G2).
+
+| Kit | Pair (`MA`, `MB`) | gm/ID of `MA` | Mirror (`MR`, `MO`) | gm/ID of `MR` |
+| --- | --- | --- | --- | --- |
+| SKY130 | W = 16 um in 8 fingers, L = 0.5 um | 20.33 per volt | W = 8 and 16 um in 4 and 8 fingers, L = 1 um | 15.59 per volt |
+| SG13G2 | W = 16 um in 8 fingers, L = 2 um | 17.00 per volt | W = 8 and 16 um in 4 and 8 fingers, L = 2 um | 13.42 per volt |
+
+`doc/mismatch.py` reads the terms from the kit's files and the sizes from the schematics, and fails with the file and the term it cannot read. It also fails if the kit's subcircuit holds a random term other than those in the table above. Given the `spec/values.csv` of a sample run, it prints the sigma and the mean of each row beside the hand figure, and fails on a sample that is missing, repeated or not a number. Add `--per-finger` for an extracted netlist and `--schematics FOLDER` for schematics outside `designs/primitives/KIT`.
+
+```
+python doc/mismatch.py --kit sky130 --pair-gm-id 20.33 --mirror-gm-id 15.59 --per-finger \
+    --values build/mismatch/extracted/spec/values.csv
+```
+
+### Figures
+
+The pair's figure is its input offset (`pair_dc.offset_uv`) and the mirror's is its ratio error (`mirror_dc.ratio_error_pct`), in the benches described above. The runs used a configuration of their own, not kept in the project, with the two rows below and the pair's sweep widened to ±30 mV in 10 uV steps, because the random offset reaches several mV. Without `statistic`, `spec/values.csv` (under the folder given with `--out`) holds one line for each sample, named `tt sample N`, and that is what the script reads.
+
+```toml
+[[spec]]
+name = "pair_offset_random"
+figure = "pair_dc.offset_uv"
+samples = 30
+stretch = true
+unit = "uV"
+
+[[spec]]
+name = "mirror_error_random"
+figure = "mirror_dc.ratio_error_pct"
+samples = 30
+stretch = true
+unit = "%"
+```
+
+Every one of the 30 samples of every run found its crossing. These figures come from `signoff sim CONFIG pair_dc mirror_dc --samples 30 --corner tt` on 2026-12-21, with `--schematic` for the schematic rows. The SG13G2 schematics were netlisted with xschem and the kit's settings.
+
+| Kit | Cell | Netlist | Sigma of 30 samples | Mean | Hand calculation | Sigma over hand |
+| --- | --- | --- | --- | --- | --- | --- |
+| SKY130 | pair | schematic | 2035 uV | -197 uV | 1853 uV | 1.10 |
+| SKY130 | pair | extracted, `rc` | 2124 uV | -41 uV | 2156 uV (a finger an instance) | 0.99 |
+| SKY130 | mirror | schematic | 2.70 % | -0.31 % | 2.38 % | 1.13 |
+| SKY130 | mirror | extracted, `rc` | 2.80 % | -0.45 % | 2.67 % (a finger an instance) | 1.05 |
+| SG13G2 | pair | schematic | 1026 uV | 97 uV | 982 uV | 1.05 |
+| SG13G2 | pair | extracted | not run yet, the layout is not built | | 982 uV, or 980 uV with a finger an instance | |
+| SG13G2 | mirror | schematic | 1.75 % | 0.21 % | 1.62 % | 1.08 |
+| SG13G2 | mirror | extracted | not run yet, the layout is not built | | 1.62 % either way | |
+
+A sigma taken from 30 samples has a standard error of about 13 %, and every ratio above lies within about one standard error of 1. Every mean lies within its own standard error (sigma over the square root of 30) of zero. The random offset of the pair is about a thousand times its systematic offset of 2 uV, so a circuit that needs an offset below a few mV needs trimming or chopping.
