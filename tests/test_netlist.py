@@ -1,11 +1,18 @@
 """Schematic netlisting and reading"""
 
+from pathlib import Path
+from types import SimpleNamespace
+
 import pytest
 
 from conftest import CASES, require_tools
 from wiscap import kits, netlist
 
 DEVICE = "XM1 D G VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 m=1\n"
+# xschem's LVS netlist of the SG13G2 symbols: M and C elements with SI sizes
+SG13G2_DEVICE = "MM1 D G VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=1\n"
+SG13G2_XSCHEMRC = SimpleNamespace(xschemrc="ihp-sg13g2/libs.tech/xschem/xschemrc")
+DESIGNS = Path(__file__).resolve().parents[1] / "designs"
 
 GARBLED = {
     "binary": b".subckt tiny D G VSS\n\xff\xfe\x00\x9cjunk\n.ends\n",
@@ -19,6 +26,15 @@ GARBLED = {
     # KLayout reads W=1,5 as W=1 and a call of a subcircuit ",5", which would drop the device
     "comma": (".subckt tiny D G VSS\nXM1 D G VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1,5 nf=2\n.ends\n").encode(),
     "twice": (".subckt tiny D G VSS\n" + DEVICE + DEVICE + ".ends\n").encode(),
+    "sg13g2_size": (".subckt tiny D G VSS\nMM1 D G VSS VSS sg13_lv_nmos w=4q l=0.5u ng=2 m=1\n.ends\n").encode(),
+    "sg13g2_comma": (".subckt tiny D G VSS\nMM1 D G VSS VSS sg13_lv_nmos w=1,5u l=0.5u ng=2 m=1\n.ends\n").encode(),
+    "sg13g2_fingers": (".subckt tiny D G VSS\nMM1 D G VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2x m=1\n.ends\n").encode(),
+    "sg13g2_expression": (".subckt tiny D G VSS\nMM1 D G VSS VSS sg13_lv_nmos w={-4u} l=0.5u ng=2 m=1\n.ends\n").encode(),
+    "sg13g2_no_length": (".subckt tiny D G VSS\nMM1 D G VSS VSS sg13_lv_nmos w=4u ng=2 m=1\n.ends\n").encode(),
+    "sg13g2_terminals": (".subckt tiny D G VSS\nMM1 D G VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=1\n.ends\n").encode(),
+    "sg13g2_capacitor_terminals": (".subckt tiny D G VSS\nCC1 D G VSS cap_cmim w=7u l=7u m=1\n.ends\n").encode(),
+    "sg13g2_called": (".subckt tiny D G VSS\nXM1 D G VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=1\n.ends\n").encode(),
+    "sg13g2_twice": (".subckt tiny D G VSS\n" + SG13G2_DEVICE + SG13G2_DEVICE + ".ends\n").encode(),
     "unknown_device": (".subckt tiny D G VSS\nXR1 D VSS sky130_fd_pr__res_xhigh_po_0p35 W=0.35 L=2\n.ends\n").encode(),
 }
 
@@ -105,3 +121,51 @@ def test_read_ordinary_spice_forms(tmp_path, case):
     device = netlist.read_cell(path, "tiny").device("XM1")
     assert device.nets == {"D": "D", "G": "G", "S": "VSS", "B": "VSS"}
     assert (device.width, device.length, device.fingers) == (4.0, 0.5, 2)
+
+
+def test_read_sg13g2_devices(tmp_path):
+    path = tmp_path / "tiny.spice"
+    path.write_text(".subckt tiny D G VSS\n" + SG13G2_DEVICE + "CC1 D VSS cap_cmim w=7.5u l=7.5u m=1\n.ends\n")
+    print("reading an SG13G2 transistor and MIM capacitor")
+    circuit = netlist.read_cell(path, "tiny")
+
+    # Check the transistor in um, with NG for its fingers
+    device = circuit.device("MM1")
+    assert device.model == "sg13_lv_nmos"
+    assert device.nets == {"D": "D", "G": "G", "S": "VSS", "B": "VSS"}
+    assert (device.width, device.length, device.fingers) == (4.0, 0.5, 2)
+    assert device.words == {"W": "4u", "L": "0.5u", "NG": "2", "M": "1"}
+
+    # Check the capacitor, top plate first
+    capacitor = circuit.device("CC1")
+    assert capacitor.model == "cap_cmim"
+    assert capacitor.nets == {"TOP": "D", "BOTTOM": "VSS"}
+    assert (capacitor.width, capacitor.length) == (7.5, 7.5)
+
+
+def test_device_by_schematic_name(tmp_path):
+    print("finding devices by their schematic names on both kits")
+    for kit, line, name in (("sky130", DEVICE, "XM1"), ("sg13g2", SG13G2_DEVICE, "MM1")):
+        path = tmp_path / f"{kit}.spice"
+        path.write_text(".subckt tiny D G VSS\n" + line + ".ends\n")
+        circuit = netlist.read_cell(path, "tiny")
+        assert circuit.device("M1").name == name
+        assert circuit.device(name.lower()).instance == "M1"
+
+
+@pytest.mark.parametrize("cell, ports, sizes", [
+    ("diffpair", ["INP", "INN", "DP", "DN", "TAIL", "VSS"],
+     {"MD1": (2.0, 2.0, 1), "MMA": (16.0, 2.0, 8), "MMB": (16.0, 2.0, 8), "MD2": (2.0, 2.0, 1)}),
+    ("mirror", ["IN", "OUT", "VSS"],
+     {"MD1": (2.0, 2.0, 1), "MMR": (8.0, 2.0, 4), "MMO": (16.0, 2.0, 8), "MD2": (2.0, 2.0, 1)}),
+])
+def test_sg13g2_schematics(tmp_path, cell, ports, sizes):
+    require_tools()
+    print(f"netlisting the SG13G2 {cell} with the kit's xschemrc")
+    path = netlist.write(DESIGNS / "primitives" / "sg13g2" / f"{cell}.sch", SG13G2_XSCHEMRC, tmp_path)
+    assert f".subckt {cell} {' '.join(ports)}" in path.read_text()
+    circuit = netlist.read_cell(path, cell)
+    assert circuit.ports == ports
+    assert {device.model for device in circuit.devices.values()} == {"sg13_lv_nmos"}
+    assert {name: (device.width, device.length, device.fingers)
+            for name, device in circuit.devices.items()} == sizes

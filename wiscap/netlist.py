@@ -1,6 +1,8 @@
 """Schematic netlists"""
 
+import math
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -9,11 +11,40 @@ from pathlib import Path
 
 import klayout.db as db
 
+# SKY130 names its devices with a prefix, SG13G2 by the plain model names of SG13G2_TERMINALS
 KIT_PREFIXES = ("sky130_fd_pr__",)
 
 
 class NetlistError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Convention:
+    """How xschem's LVS netlist writes one kit's devices."""
+    element: str
+    scale: float
+    fingers: str
+    # SPICE scale suffixes that a size may carry
+    suffixes: tuple = ()
+
+
+SI_SUFFIXES = ("meg", "t", "g", "k", "m", "u", "n", "p", "f", "a")
+# SKY130's models take sizes in um and its calls are subcircuits; SG13G2's take SI sizes and
+# its symbols write M and C elements, with NG for the fingers
+SKY130 = Convention("X", 1.0, "NF")
+SG13G2_TRANSISTOR = Convention("M", 1e6, "NG", SI_SUFFIXES)
+SG13G2_CAPACITOR = Convention("C", 1e6, "NG", SI_SUFFIXES)
+
+
+def convention(model):
+    """How a kit device is written, or None for a model of no kit."""
+    lower = model.lower()
+    if lower.startswith(KIT_PREFIXES):
+        return SKY130
+    if lower in SG13G2_TERMINALS:
+        return SG13G2_CAPACITOR if lower.startswith("cap_") else SG13G2_TRANSISTOR
+    return None
 
 
 @dataclass
@@ -25,18 +56,28 @@ class Device:
     # Where the device stands in its netlist, and its parameters as written there
     line: int = None
     words: dict = field(default_factory=dict)
+    written: Convention = SKY130
+
+    @property
+    def instance(self):
+        """The name in the schematic, without the element letter that the netlist adds."""
+        return self.name[1:]
+
+    def _um(self, key):
+        value = self.params[key]
+        return value if self.written.scale == 1 else round(value * self.written.scale, 6)
 
     @property
     def width(self):
-        return self.params["W"]
+        return self._um("W")
 
     @property
     def length(self):
-        return self.params["L"]
+        return self._um("L")
 
     @property
     def fingers(self):
-        return int(round(self.params.get("NF", 1)))
+        return int(round(self.params.get(self.written.fingers, 1)))
 
 
 @dataclass
@@ -46,17 +87,25 @@ class Circuit:
     devices: dict
 
     def device(self, name):
-        try:
-            return self.devices[name.upper()]
-        except KeyError:
-            raise NetlistError(f"{self.name}: the schematic has no device {name}") from None
+        """A device by its netlist name (XMA, MMA) or by its name in the schematic (MA)."""
+        key = name.upper()
+        if key in self.devices:
+            return self.devices[key]
+        for device in self.devices.values():
+            if device.instance == key:
+                return device
+        raise NetlistError(f"{self.name}: the schematic has no device {name}")
 
 
 TERMINALS = {"nfet": ("D", "G", "S", "B"), "pfet": ("D", "G", "S", "B"), "cap_mim": ("TOP", "BOTTOM")}
+SG13G2_TERMINALS = {"sg13_lv_nmos": ("D", "G", "S", "B"), "sg13_lv_pmos": ("D", "G", "S", "B"),
+                    "cap_cmim": ("TOP", "BOTTOM")}
 
 
 def terminals(model):
-    """The terminal names of a kit device, in the order of its subcircuit call."""
+    """The terminal names of a kit device, in the order of its call."""
+    if model.lower() in SG13G2_TERMINALS:
+        return SG13G2_TERMINALS[model.lower()]
     for kind, names in TERMINALS.items():
         if kind in model.lower():
             return names
@@ -64,7 +113,7 @@ def terminals(model):
 
 
 class _KitDevices(db.NetlistSpiceReaderDelegate):
-    """Reads calls of the kit's device subcircuits as devices."""
+    """Reads calls of the kit's device subcircuits, and SG13G2's M and C elements, as devices."""
 
     def __init__(self):
         super().__init__()
@@ -73,18 +122,32 @@ class _KitDevices(db.NetlistSpiceReaderDelegate):
     def wants_subcircuit(self, name):
         return name.lower().startswith(KIT_PREFIXES)
 
+    def parse_element(self, text, element):
+        # Read an SG13G2 element as nets, model and parameters, since KLayout wants a value on a C
+        # and adds default sizes to an M
+        if element == "X":
+            return super().parse_element(text, element)
+        parts = self.parse_element_components(text)
+        data = db.ParseElementData()
+        data.model_name = parts.strings[-1]
+        data.net_names = parts.strings[:-1]
+        data.parameters = parts.parameters
+        return data
+
     def element(self, circuit, element, name, model, value, nets, params):
-        if element != "X":
+        written = convention(model)
+        if written is None or element != written.element:
             raise NetlistError(f"{circuit.name}: element {element}{name} is not a kit device")
         model = model.lower()
         names = terminals(model)
         if len(nets) != len(names):
-            raise NetlistError(f"{circuit.name}: X{name} has {len(nets)} terminals, {model} needs {len(names)}")
+            raise NetlistError(f"{circuit.name}: {element}{name} has {len(nets)} terminals, {model} needs {len(names)}")
         for required in ("W", "L"):
             if required not in params:
-                raise NetlistError(f"{circuit.name}: X{name} has no {required}")
-        device = Device(f"X{name}".upper(), model.removeprefix("sky130_fd_pr__"),
-                        {terminal: net.name for terminal, net in zip(names, nets)}, dict(params))
+                raise NetlistError(f"{circuit.name}: {element}{name} has no {required}")
+        device = Device(f"{element}{name}".upper(), model.removeprefix("sky130_fd_pr__"),
+                        {terminal: net.name for terminal, net in zip(names, nets)}, dict(params),
+                        written=written)
         self.found.setdefault(circuit.name, {})[device.name] = device
         return True
 
@@ -111,6 +174,26 @@ def _statements(path, text):
     return statements
 
 
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?", re.IGNORECASE)
+
+
+def _check_words(where, given, written):
+    """Refuse a size that KLayout would read as its leading digits or as its own default."""
+    for key in ("W", "L"):
+        if key not in given:
+            raise NetlistError(f"{where} has no {key}")
+    for key in ("W", "L", written.fingers, "M"):
+        word = given.get(key)
+        if word is None or word[:1] in "{'\"":
+            continue
+        number = NUMBER.match(word)
+        rest = word[number.end():].lower() if number else word
+        allowed = written.suffixes if key in ("W", "L") else ()
+        if number is None or (rest and rest not in allowed):
+            suffixes = f" (suffixes {' '.join(allowed)})" if allowed else ""
+            raise NetlistError(f"{where} {key}={word} is not a number{suffixes}")
+
+
 def _scan(path):
     """Refuse lines that the SPICE reader would skip with no more than a warning.
 
@@ -133,26 +216,50 @@ def _scan(path):
             inside = words[1].upper()
         elif first == ".ends":
             inside = None
-        elif first[0] == "x":
-            model = next((word for word in reversed(words[1:]) if "=" not in word), None)
-            if model is None:
-                raise NetlistError(f"{path}:{number}: {words[0]} names no subcircuit")
-            called.append((number, model.lower()))
-            if inside is not None and model.lower().startswith(KIT_PREFIXES):
+        elif first[0] in "xmc":
+            position = max(index for index, word in enumerate(words) if "=" not in word)
+            if position == 0:
+                raise NetlistError(f"{path}:{number}: {words[0]} names no model")
+            model = words[position]
+            written = convention(model)
+            if first[0] == "x":
+                called.append((number, model.lower()))
+            elif written is None:
+                raise NetlistError(f"{path}:{number}: cannot read '{' '.join(words)}'")
+            if written is not None and first[0] != written.element.lower():
+                raise NetlistError(f"{path}:{number}: {words[0]} calls {model}, which the kit's netlist "
+                                   f"writes as element {written.element}")
+            if inside is not None and written is not None:
                 try:
-                    terminals(model)
+                    names = terminals(model)
                 except NetlistError as error:
                     raise NetlistError(f"{path}:{number}: {words[0]}: {error}") from None
+                nets = position - 1
+                if nets != len(names):
+                    raise NetlistError(f"{path}:{number}: {words[0]} has {nets} terminals, "
+                                       f"{model} needs {len(names)} ({' '.join(names)})")
                 if (inside, words[0].upper()) in kit_calls:
                     raise NetlistError(f"{path}:{number}: a second device {words[0]} in {inside}")
                 given = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-                kit_calls[(inside, words[0].upper())] = (number, {key.upper(): word for key, word in given.items()})
+                given = {key.upper(): word for key, word in given.items()}
+                # Check SG13G2's elements here, since they are parsed by this module, not KLayout
+                if written.element != "X":
+                    _check_words(f"{path}:{number}: {words[0]}", given, written)
+                kit_calls[(inside, words[0].upper())] = (number, given)
         elif first not in STATEMENTS:
             raise NetlistError(f"{path}:{number}: cannot read '{' '.join(words)}'")
     for number, model in called:
-        if model not in defined and not model.startswith(KIT_PREFIXES):
+        if model not in defined and convention(model) is None:
             raise NetlistError(f"{path}:{number}: {model} is neither a kit device nor defined here")
     return "\n".join(" ".join(words) for _, words in statements) + "\n", kit_calls
+
+
+def _check_values(where, device):
+    """Refuse a size whose expression gives no positive number."""
+    for key in ("W", "L"):
+        value = device.params.get(key)
+        if not isinstance(value, float) or not math.isfinite(value) or value <= 0:
+            raise NetlistError(f"{where} {key}={device.words.get(key, value)} is not a positive number")
 
 
 def read(path):
@@ -180,6 +287,8 @@ def read(path):
         if device is None:
             raise NetlistError(f"{path}:{number}: cannot read the device {name}; check its parameters")
         device.line, device.words = number, words
+        if device.written.element != "X":
+            _check_values(f"{path}:{number}: {name}", device)
     circuits = {}
     for circuit in netlist.each_circuit():
         ports = [pin.name() for pin in circuit.each_pin()]
