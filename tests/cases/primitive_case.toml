@@ -1,4 +1,4 @@
-# Primitive cases for signoff sim; choose them with -D case=NAME -D netlists=FOLDER
+# Primitive cases for signoff sim on SKY130; choose them with -D case=NAME -D netlists=FOLDER
 kind = "analog"
 kit = "sky130"
 
@@ -43,3 +43,22 @@ cell = "diffpair"
 name = "mirror_dc"
 deck = "benches/sky130/mirror_dc.sp"
 cell = "mirror"
+
+# Record the figures that the tests read from spec/values.csv; a stretch row gates nothing
+[[spec]]
+name = "pair_offset"
+figure = "pair_dc.offset_uv"
+unit = "uV"
+stretch = true
+
+[[spec]]
+name = "pair_gm_id"
+figure = "pair_dc.gm_id"
+unit = "1/V"
+stretch = true
+
+[[spec]]
+name = "mirror_error"
+figure = "mirror_dc.ratio_error_pct"
+unit = "%"
+stretch = true
