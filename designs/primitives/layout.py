@@ -15,9 +15,9 @@ def draw(kit, cell, circuit, layout):
         guardring.surround(block, kit, "substrate", "VSS")
         return block
     if cell in ("diffpair", "ring_dnw"):
-        block = DiffPair(kit, circuit, cell, pair=("XMA", "XMB"), dummies=("XD1", "XD2")).build(layout)
+        block = DiffPair(kit, circuit, cell, pair=("MA", "MB"), dummies=("D1", "D2")).build(layout)
     elif cell in ("mirror", "ring_nwell"):
-        block = Mirror(kit, circuit, cell, reference="XMR", outputs=("XMO",), dummies=("XD1", "XD2")).build(layout)
+        block = Mirror(kit, circuit, cell, reference="MR", outputs=("MO",), dummies=("D1", "D2")).build(layout)
     else:
         raise KeyError(cell)
 
