@@ -407,7 +407,8 @@ def test_unknown_model_in_extraction_fails(tmp_path, model):
     result = run(tmp_path, drawn_text=drawn(DRAWN_PAIR, extra=extra))
     path = tmp_path / "build" / "sky130" / "extracted" / f"{PAIR_CELL}.spice"
     assert result.reasons == [f"{path} line {line_of(path, 'X9')}: X9 is {model}, an unknown model (the size check "
-                              "knows the nfet, pfet and cap_mim devices of sky130_fd_pr__)"]
+                              "knows the nfet, pfet and cap_mim devices of sky130_fd_pr__, and "
+                              "cap_cmim, sg13_lv_nmos and sg13_lv_pmos)"]
 
 
 def test_unknown_element_model_fails(tmp_path):

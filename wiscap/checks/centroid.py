@@ -224,6 +224,10 @@ class Trace:
         strips = layers["active"] - layers["poly"]
         extractor.register(strips, "strips")
 
+        # Cut taps at the gates too, since on SG13G2 a tap is drawn on the same layer as the active area
+        taps = layers["tap"] - layers["poly"]
+        extractor.register(taps, "taps")
+
         # Split via3 into cuts on a MIM top plate and cuts between met3 and met4. A cut on a plate also lies over
         # met3, the bottom plate, and must not join it.
         plate_cuts = layers["via3"].interacting(layers["mim"])
@@ -233,11 +237,11 @@ class Trace:
         self.layers = dict(layers, strips=strips)
 
         # Connect from diffusion and poly up to met5
-        conductors = [strips, layers["poly"], layers["tap"], layers["contact"], layers["mim"], plate_cuts, wire_cuts]
+        conductors = [strips, layers["poly"], taps, layers["contact"], layers["mim"], plate_cuts, wire_cuts]
         conductors += [layers[name] for name in METALS + ("local_cut", "via1", "via2", "via4") if name in layers]
         for conductor in conductors:
             extractor.connect(conductor)
-        for lower in (strips, layers["poly"], layers["tap"]):
+        for lower in (strips, layers["poly"], taps):
             extractor.connect(lower, layers["contact"])
         extractor.connect(layers["contact"], layers["local" if "local" in layers else "metal1"])
         for lower, cut, upper in WIRES:

@@ -107,22 +107,29 @@ def whole(number):
     return int(number)
 
 
-def sizes_of(kind, get, where):
-    """The (W, L) in nm of each finger or unit of one device, from get(key) -> Decimal or None."""
+def sizes_of(kind, get, where, written=netlist.SKY130):
+    """The (W, L) in nm of each finger or unit of one device, from get(key) -> Decimal or None.
+
+    written is the kit's convention: its scale takes the sizes to um (SG13G2 writes them in metres), and it
+    names the finger count (NF on SKY130, NG on SG13G2).
+    """
     width, length = get("w"), get("l")
     for key, number in (("W", width), ("L", length)):
         if number is None:
             raise SizeError(f"{where} has no {key}")
+    scale = Decimal(repr(written.scale))
+    width, length = width * scale, length * scale
     repeat = get("m")
     count = 1 if repeat is None else whole(repeat)
     if count is None:
         raise SizeError(f"{where}: m={repeat} is not a positive whole number")
     fingers = 1
     if kind == "fet":
-        given = get("nf")
+        name = written.fingers.lower()
+        given = get(name)
         fingers = 1 if given is None else whole(given)
         if fingers is None:
-            raise SizeError(f"{where}: nf={given} is not a positive whole number of fingers")
+            raise SizeError(f"{where}: {name}={given} is not a positive whole number of fingers")
     finger_width, finger_length = nanometres(width, fingers), nanometres(length)
     if finger_width is None or finger_length is None:
         shown = "W" if finger_width is None else "L"
@@ -168,7 +175,7 @@ def read_schematic(path, cell):
             problems.append(f"{where} is {device.model}, which the size check does not compare")
             continue
         try:
-            fingers = sizes_of(kind, lambda key: schematic_number(path, device, key.upper()), where)
+            fingers = sizes_of(kind, lambda key: schematic_number(path, device, key.upper()), where, device.written)
         except SizeError as error:
             problems.append(str(error))
             continue
@@ -189,16 +196,18 @@ def read_schematic(path, cell):
 # Extraction
 
 def kit_model(model):
-    """A kit model without its kit prefix and its terminal names; None when wiscap does not know it."""
+    """A kit model without its kit prefix, its terminal names and how its kit writes it; None when unknown."""
     lower = model.lower()
-    prefix = next((prefix for prefix in netlist.KIT_PREFIXES if lower.startswith(prefix)), None)
-    if prefix is None:
+    written = netlist.convention(lower)
+    if written is None:
         return None
     try:
         terminals = netlist.terminals(lower)
     except netlist.NetlistError:
         return None
-    return (lower.removeprefix(prefix), terminals) if terminals in KINDS else None
+    for prefix in netlist.KIT_PREFIXES:
+        lower = lower.removeprefix(prefix)
+    return (lower, terminals, written) if terminals in KINDS else None
 
 
 def read_drawn(path, cell, schematic_nets):
@@ -213,10 +222,12 @@ def read_drawn(path, cell, schematic_nets):
         if known is None:
             prefixes = " or ".join(netlist.KIT_PREFIXES)
             kinds = [kind for kind, terminals in netlist.TERMINALS.items() if terminals in KINDS]
+            models = sorted(netlist.SG13G2_TERMINALS)
             problems.append(f"{where} is {element.model}, an unknown model (the size check knows the "
-                            f"{', '.join(kinds[:-1])} and {kinds[-1]} devices of {prefixes})")
+                            f"{', '.join(kinds[:-1])} and {kinds[-1]} devices of {prefixes}, and "
+                            f"{', '.join(models[:-1])} and {models[-1]})")
             continue
-        model, terminals = known
+        model, terminals, written = known
         if len(element.nodes) != len(terminals):
             problems.append(f"{where} has {len(element.nodes)} terminals, {model} needs {len(terminals)}")
             continue
@@ -245,7 +256,7 @@ def read_drawn(path, cell, schematic_nets):
 
         kind = KINDS[terminals]
         try:
-            fingers = sizes_of(kind, get, where)
+            fingers = sizes_of(kind, get, where, written)
         except SizeError as error:
             problems.append(str(error))
             continue
