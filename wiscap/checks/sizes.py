@@ -117,8 +117,9 @@ def sizes_of(kind, get, where, written=netlist.SKY130):
     for key, number in (("W", width), ("L", length)):
         if number is None:
             raise SizeError(f"{where} has no {key}")
-    scale = Decimal(repr(written.scale))
-    width, length = width * scale, length * scale
+    if written.scale != 1:
+        scale = Decimal(repr(written.scale))
+        width, length = width * scale, length * scale
     repeat = get("m")
     count = 1 if repeat is None else whole(repeat)
     if count is None:
