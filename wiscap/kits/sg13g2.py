@@ -92,6 +92,8 @@ RULES = {
     # Rings
     "tap.width": 0.3,  # Cnt.a and Cnt.c on both sides
     "ring.clearance": 0.5,
+    # Lift each finger's gate pad off the Activ past the S/D strips, which reach its edge, by a Metal1 space
+    "gate_pad.gap": 0.18,  # the larger of Cnt.e and M1.b
 }
 
 # Finger width and length of each device. A finger is at least 0.565 um wide, not the kit's 0.15 um,
@@ -286,8 +288,7 @@ def _gate_pads(cell, fingers):
     area = round(RULES["metal1.area"] * 1e6)
     metal_height = max(contact, -(-area // metal_width))
     metal_height = -(-metal_height // grid) * grid
-    # Lift the Cont past the S/D strips, which reach the Activ's edge, by a Metal1 space
-    lift = max(nm(RULES["contact.gate_space"]), nm(RULES["metal1.space"]))
+    lift = nm(RULES["gate_pad.gap"])
 
     layout = cell.layout()
     poly = layout.layer(*LAYERS["poly"])

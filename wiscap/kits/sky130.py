@@ -91,6 +91,8 @@ RULES = {
     "nwell.isolation_inside": 1.03,
     "nwell.isolation_outside": 0.4,
     "ring.clearance": 0.5,
+    # Gap from the diffusion to each finger's gate pad, as the generator draws it
+    "gate_pad.gap": 0.16,
 }
 
 # Finger width and length of each device. The smallest are the kit's Magic defaults. A finger

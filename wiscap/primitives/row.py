@@ -135,7 +135,7 @@ class Row:
 
         # Refuse fingers too narrow for a strip bar of every net
         bars = len(self.bar_nets())
-        narrowest = bars * self.bar_height() + (bars - 1) * self.bar_space()
+        narrowest = bars * self.bar_height() + (bars - 1) * self.bar_space() + 2 * self.pad_clearance()
         finger_width = first.width / first.fingers
         if um(finger_width) < narrowest:
             raise PatternError(
@@ -145,6 +145,11 @@ class Row:
     def bar_height(self):
         rules = self.kit.rules
         return um(rules["via1.size"] + 2 * rules["via1.end_enclosure"])
+
+    def pad_clearance(self):
+        """How far bars must stay inside the diffusion to keep a metal 2 space from the gate pads."""
+        rules = self.kit.rules
+        return max(0, um(rules["metal2.space"]) - um(rules["gate_pad.gap"]))
 
     def bar_space(self):
         return max(BAR_SPACE, um(self.kit.rules["metal2.space"]))
