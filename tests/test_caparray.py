@@ -8,7 +8,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from conftest import PROJECT
+from conftest import CASES, PROJECT
 from wiscap import kits, netlist
 from wiscap.checks import IntentError, centroid, guardring
 from wiscap.cli import load_design, write_gds
@@ -156,10 +156,16 @@ def test_missing_unit_leaves_its_site_empty(built, tmp_path):
 @pytest.mark.parametrize("drop, extra, changes, words", [
     (("XD22",), (), None, f"the dummy ring holds {RING} units; the schematic has 21"),
     ((), (unit("XD23", "DUM", "DUM"),), None, f"the dummy ring holds {RING} units; the schematic has 23"),
-    ((), (), {"XCB1": unit("XCB1", "CB", width=7.0)}, "XCB1 is another size than XCA1; units must be equal"),
+    ((), (), {"XCB1": unit("XCB1", "CB", width=7.0)},
+     "XCB1 differs from XCA1: W by L 7 by 7.6 um against 7.6 by 7.6 um; units must be equal"),
+    ((), (), {"XCA1": unit("XCA1", "CA", length=7.0)},
+     "XCA2 differs from XCA1: W by L 7.6 by 7.6 um against 7.6 by 7 um; units must be equal"),
+    ((), (), {"XCB1": unit("XCB1", "CB").replace(MODEL, "cap_mim_m4_2")},
+     "XCB1 differs from XCA1: model cap_mim_m4_2 against cap_mim_m3_1; units must be equal"),
     ((), (), {"XCA2": unit("XCA2", "BOT", "CA")}, "XCA2 joins BOT and CA, which no group or dummy does"),
     ((), (unit("XCA3", "CA"),), None, "the schematic has 3 units on CA, the array 2"),
-], ids=["21_dummies", "23_dummies", "unequal_size", "top_on_bot", "3_on_ca"])
+], ids=["21_dummies", "23_dummies", "unequal_size", "unequal_size_first", "other_model", "top_on_bot",
+        "3_on_ca"])
 def test_schematic_refused(built, tmp_path, drop, extra, changes, words):
     print(f"building the caparray from a netlist that should fail with '{words}'")
     circuit = write_netlist(built, tmp_path / f"{CELL}.spice", drop, extra, changes)
@@ -167,6 +173,23 @@ def test_schematic_refused(built, tmp_path, drop, extra, changes, words):
         CapArray(KIT, circuit, CELL, GROUPS, bottom="BOT", dummy="DUM")
     print(caught.value)
     assert str(caught.value) == f"{CELL}: {words}"
+
+
+def test_device_not_placed_is_refused(tmp_path):
+    path = CASES / "unplaced_devices.spice"
+    print(f"building array_extra of {path.name}, which holds a transistor beside its MIM units")
+    circuit = netlist.read_cell(path, "array_extra")
+    kit = kits.get("sky130", tmp_path)
+    with pytest.raises(PatternError) as caught:
+        CapArray(kit, circuit, "array_extra", {"CA": 2, "CB": 2}, bottom="BOT", dummy="DUM")
+    print(caught.value)
+    assert str(caught.value) == ("array_extra: the schematic holds XM1 (nfet_01v8), which the layout does not place; "
+                                 "the array places MIM units only")
+
+    print("building it again without the transistor, which must be taken")
+    del circuit.devices["XM1"]
+    CapArray(kit, circuit, "array_extra", {"CA": 2, "CB": 2}, bottom="BOT", dummy="DUM")
+    assert not (tmp_path / "devices").exists()
 
 
 UNBALANCED = [

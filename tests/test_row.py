@@ -3,6 +3,7 @@
 import klayout.db as db
 import pytest
 
+from conftest import CASES
 from wiscap import kits, netlist
 from wiscap.checks import centroid
 from wiscap.netlist import Circuit, Device
@@ -108,24 +109,126 @@ def test_finger_order_in_gds(built, cell):
     check_centroids(fingers, found)
 
 
-def pair_circuit(second_width=16, second_gate="INN", fingers=8):
-    def nfet(name, gate, drain, width, nf):
-        return Device(name, "nfet_01v8", {"D": drain, "G": gate, "S": "TAIL", "B": "VSS"},
-                      {"W": width, "L": 0.5, "NF": nf})
-    devices = [nfet("XMA", "INP", "DP", 16, fingers), nfet("XMB", second_gate, "DN", second_width, fingers)]
+def nfet(name, gate, drain, width, fingers, length=0.5, source="TAIL", body="VSS", model="nfet_01v8"):
+    return Device(name, model, {"D": drain, "G": gate, "S": source, "B": body}, {"W": width, "L": length, "NF": fingers})
+
+
+def pair_circuit(second_width=16, second_gate="INN", fingers=8, second_length=0.5, second_fingers=None, dummies=()):
+    devices = [nfet("XMA", "INP", "DP", 16, fingers),
+               nfet("XMB", second_gate, "DN", second_width, fingers if second_fingers is None else second_fingers,
+                    second_length)] + list(dummies)
     return Circuit("DIFFPAIR", ["INP", "INN", "DP", "DN", "TAIL", "VSS"], {d.name: d for d in devices})
 
 
+def dummy_pair(**changes):
+    """Two dummies of the pair, the first with the given changes to its nets, size or model."""
+    first = dict(name="XD1", gate="VSS", drain="TAIL", width=2, fingers=1)
+    first.update(changes)
+    return (nfet(**first), nfet("XD2", "VSS", "TAIL", 2, 1))
+
+
 @pytest.mark.parametrize("case, circuit, words", [
-    ("unequal widths", pair_circuit(second_width=8), "differ in W"),
+    ("unequal widths", pair_circuit(second_width=8), "XMB differs from XMA: W 8 um against 16 um"),
     ("one gate net", pair_circuit(second_gate="INP"), "both sides"),
-    ("odd nf", pair_circuit(fingers=3), "even"),
+    ("odd nf", pair_circuit(fingers=3),
+     "XMA has nf=3, and the pair needs an even count, two fingers a unit"),
 ], ids=["width", "gate", "odd_nf"])
 def test_diffpair_refuses_mismatch(tmp_path, case, circuit, words):
     print(f"building a diffpair with {case}")
     kit = kits.get("sky130", tmp_path)
     with pytest.raises(PatternError, match=words):
         DiffPair(kit, circuit, "diffpair", pair=("XMA", "XMB"))
+    assert not (tmp_path / "devices").exists()
+
+
+# Messages that give the values that differ
+
+@pytest.mark.parametrize("circuit, pair, words", [
+    (pair_circuit(second_length=0.6), ("XMA", "XMB"), "XMB differs from XMA: L 0.6 um against 0.5 um"),
+    (pair_circuit(second_length=0.6), ("XMB", "XMA"), "XMA differs from XMB: L 0.5 um against 0.6 um"),
+    (pair_circuit(second_width=8), ("XMB", "XMA"), "XMA differs from XMB: W 16 um against 8 um"),
+    (pair_circuit(second_fingers=4), ("XMA", "XMB"), "XMB differs from XMA: nf 4 against 8"),
+    (pair_circuit(second_width=8, second_length=0.6, second_fingers=4), ("XMA", "XMB"),
+     "XMB differs from XMA: W 8 um against 16 um, L 0.6 um against 0.5 um, nf 4 against 8"),
+    (pair_circuit(dummies=dummy_pair(length=0.6)), ("XMA", "XMB"), "XD1 differs from XMA: L 0.6 um against 0.5 um"),
+    (pair_circuit(dummies=dummy_pair(model="nfet_01v8_lvt")), ("XMA", "XMB"),
+     "XD1 differs from XMA: model nfet_01v8_lvt against nfet_01v8"),
+    (pair_circuit(dummies=dummy_pair(width=3)), ("XMA", "XMB"),
+     "XD1 differs from XMA: finger width W/nf 3 um against 2 um"),
+    (pair_circuit(dummies=dummy_pair(body="VDD")), ("XMA", "XMB"), "body of XD1 is VDD, not the ring's net VSS"),
+    (pair_circuit(dummies=dummy_pair(width=4, fingers=2)), ("XMA", "XMB"), "dummy XD1 has nf=2, and must have nf=1"),
+    (pair_circuit(dummies=dummy_pair(gate="INP")), ("XMA", "XMB"),
+     "dummy XD1 has gate INP, and must have it on the ring's net VSS"),
+    (pair_circuit(dummies=dummy_pair(drain="DP", source="DN")), ("XMA", "XMB"),
+     "dummy XD1 has drain DP and source DN, and must touch the source net TAIL"),
+    (pair_circuit(dummies=dummy_pair()[:1]), ("XMA", "XMB"), "the row takes dummies in pairs, one half for each end, and has 1 of them"),
+], ids=["l", "l_swapped", "w_swapped", "nf", "all_three", "dummy_l", "dummy_model", "dummy_finger_width",
+        "dummy_body", "dummy_nf", "dummy_gate", "dummy_off_source", "odd_dummies"])
+def test_messages_give_the_values(tmp_path, circuit, pair, words):
+    dummies = [name for name in circuit.devices if name.startswith("XD")]
+    print(f"building a diffpair of {pair} with dummies {dummies}, which should fail with '{words}'")
+    with pytest.raises(PatternError) as caught:
+        DiffPair(kits.get("sky130", tmp_path), circuit, "diffpair", pair=pair, dummies=dummies)
+    print(caught.value)
+    assert str(caught.value).startswith(f"diffpair: {words}")
+    assert not (tmp_path / "devices").exists()
+
+
+def test_ng_is_named_as_written(tmp_path):
+    print("building a diffpair whose devices give their finger count as ng, as SG13G2 schematics do")
+    circuit = pair_circuit(fingers=3)
+    for device in circuit.devices.values():
+        device.params["NG"] = device.params["NF"]
+    with pytest.raises(PatternError, match="XMA has ng=3, and the pair needs an even count"):
+        DiffPair(kits.get("sky130", tmp_path), circuit, "diffpair", pair=("XMA", "XMB"))
+
+
+@pytest.mark.parametrize("name, words", [
+    ("MA", "DIFFPAIR: the schematic has no device MA; its netlist name is XMA, from xschem's spiceprefix=X"),
+    ("XMC", "DIFFPAIR: the schematic has no device XMC; its devices are XMA, XMB"),
+], ids=["prefix", "absent"])
+def test_unknown_device_names_the_netlist_names(tmp_path, name, words):
+    print(f"building a diffpair of {name} and XMB")
+    with pytest.raises(netlist.NetlistError) as caught:
+        DiffPair(kits.get("sky130", tmp_path), pair_circuit(), "diffpair", pair=(name, "XMB"))
+    print(caught.value)
+    assert str(caught.value) == words
+
+
+# Devices that the layout was not told to place
+
+def unplaced_cell(cell):
+    return netlist.read_cell(CASES / "unplaced_devices.spice", cell)
+
+
+def test_pair_refuses_a_dummy_left_out(tmp_path):
+    print("building pair_extra, whose third dummy XD3 is not named in dummies=")
+    with pytest.raises(PatternError) as caught:
+        DiffPair(kits.get("sky130", tmp_path), unplaced_cell("pair_extra"), "pair_extra", pair=("XMA", "XMB"),
+                 dummies=("XD1", "XD2"))
+    print(caught.value)
+    assert str(caught.value).startswith("pair_extra: the schematic holds XD3 (nfet_01v8), which the layout does not "
+                                        "place; name dummies in dummies=")
+    assert not (tmp_path / "devices").exists()
+
+
+def test_mirror_refuses_an_output_left_out(tmp_path):
+    kit = kits.get("sky130", tmp_path)
+    print("building mirror_extra with XMO alone, leaving out XMO2")
+    with pytest.raises(PatternError) as caught:
+        Mirror(kit, unplaced_cell("mirror_extra"), "mirror_extra", reference="XMR", outputs=("XMO",),
+               dummies=("XD1", "XD2"))
+    print(caught.value)
+    assert str(caught.value).startswith("mirror_extra: the schematic holds XMO2 (nfet_01v8), which the layout does "
+                                        "not place")
+
+    print("building it again with both outputs named, which must be taken")
+    Mirror(kit, unplaced_cell("mirror_extra"), "mirror_extra", reference="XMR", outputs=("XMO", "XMO2"),
+           dummies=("XD1", "XD2"))
+
+    print("building it with no dummies named")
+    with pytest.raises(PatternError, match="holds XD1 \\(nfet_01v8\\), XD2 \\(nfet_01v8\\), XMO2 \\(nfet_01v8\\), "):
+        Mirror(kit, unplaced_cell("mirror_extra"), "mirror_extra", reference="XMR", outputs=("XMO",))
     assert not (tmp_path / "devices").exists()
 
 

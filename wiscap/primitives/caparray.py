@@ -6,7 +6,7 @@ import klayout.db as db
 
 from wiscap import geometry
 from wiscap.geometry import centred_box, rect, um
-from wiscap.primitives import Block, PatternError
+from wiscap.primitives import Block, PatternError, refuse_unplaced
 from wiscap.primitives.row import Group, centroid_order
 
 # Magic reads a MIM contact as its cuts grown by 0.06 um (via3.4) and wants every piece of it 0.32 um
@@ -115,10 +115,15 @@ class CapArray:
         capacitors = [device for device in circuit.devices.values() if device.model.startswith("cap_mim")]
         if not capacitors:
             raise PatternError(f"{name}: the schematic has no MIM capacitor")
+        refuse_unplaced(name, circuit, capacitors, "the array places MIM units only")
         first = capacitors[0]
         for device in capacitors:
-            if (device.model, device.width, device.length) != (first.model, first.width, first.length):
-                raise PatternError(f"{name}: {device.name} is another size than {first.name}; units must be equal")
+            differs = f"{name}: {device.name} differs from {first.name}:"
+            if device.model != first.model:
+                raise PatternError(f"{differs} model {device.model} against {first.model}; units must be equal")
+            if (device.width, device.length) != (first.width, first.length):
+                raise PatternError(f"{differs} W by L {device.width:g} by {device.length:g} um against "
+                                   f"{first.width:g} by {first.length:g} um; units must be equal")
         self.model, self.width, self.length = first.model, first.width, first.length
 
         # Refuse a size that the kit cannot draw before its generator runs

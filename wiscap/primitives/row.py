@@ -28,6 +28,11 @@ class Group:
     units: int
 
 
+def finger_word(device):
+    """The finger count's name as the schematic writes it: ng on SG13G2, nf on SKY130."""
+    return "ng" if "NG" in device.params else "nf"
+
+
 def _palindrome(counts):
     """Units of every group in a palindrome, spread evenly in each half."""
     odd = [name for name, count in counts.items() if count % 2]
@@ -105,26 +110,40 @@ class Row:
         devices = [group.device for group in self.groups] + list(self.dummies)
         first = devices[0]
         for device in devices:
-            if device.model != first.model or abs(device.length - first.length) > 1e-9:
-                raise PatternError(f"{self.name}: {device.name} differs from {first.name} in model or L")
+            differs = f"{self.name}: {device.name} differs from {first.name}:"
+            if device.model != first.model:
+                raise PatternError(f"{differs} model {device.model} against {first.model}")
+            if abs(device.length - first.length) > 1e-9:
+                raise PatternError(f"{differs} L {device.length:g} um against {first.length:g} um")
             if abs(device.width / device.fingers - first.width / first.fingers) > 1e-9:
-                raise PatternError(f"{self.name}: {device.name} has another finger width than {first.name}")
+                raise PatternError(f"{differs} finger width W/{finger_word(device)} "
+                                   f"{device.width / device.fingers:g} um against {first.width / first.fingers:g} um")
             if device.nets["B"] != self.ring_net:
-                raise PatternError(f"{self.name}: body of {device.name} is {device.nets['B']}, not {self.ring_net}")
+                raise PatternError(f"{self.name}: body of {device.name} is {device.nets['B']}, "
+                                   f"not the ring's net {self.ring_net}")
         sources = {group.device.nets["S"] for group in self.groups}
         if len(sources) != 1:
             raise PatternError(f"{self.name}: matched devices must share one source net, not {sorted(sources)}")
         self.source = sources.pop()
         for group in self.groups:
-            if group.device.fingers != 2 * group.units:
-                raise PatternError(f"{self.name}: {group.device.name} needs an even nf, two fingers a unit")
+            device = group.device
+            if device.fingers != 2 * group.units:
+                raise PatternError(f"{self.name}: {device.name} has {finger_word(device)}={device.fingers} for "
+                                   f"{group.units} units; the row needs two fingers a unit")
         if len(self.dummies) % 2:
-            raise PatternError(f"{self.name}: dummies come in pairs, one for each end of the row")
+            raise PatternError(f"{self.name}: the row takes dummies in pairs, one half for each end, "
+                               f"and has {len(self.dummies)} of them")
         for dummy in self.dummies:
             if dummy.fingers != 1:
-                raise PatternError(f"{self.name}: dummy {dummy.name} must have nf=1")
+                word = finger_word(dummy)
+                raise PatternError(f"{self.name}: dummy {dummy.name} has {word}={dummy.fingers}, "
+                                   f"and must have {word}=1")
             if self.source not in (dummy.nets["D"], dummy.nets["S"]):
-                raise PatternError(f"{self.name}: dummy {dummy.name} must touch the source net {self.source}")
+                raise PatternError(f"{self.name}: dummy {dummy.name} has drain {dummy.nets['D']} and source "
+                                   f"{dummy.nets['S']}, and must touch the source net {self.source}")
+            if dummy.nets["G"] != self.ring_net:
+                raise PatternError(f"{self.name}: dummy {dummy.name} has gate {dummy.nets['G']}, "
+                                   f"and must have it on the ring's net {self.ring_net}")
 
         # Refuse what the generator would draw with one gate contact a finger
         paired = self.kit.transistors.get(first.model, {}).get("paired_contacts", 0)
