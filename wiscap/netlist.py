@@ -49,7 +49,10 @@ class Circuit:
         try:
             return self.devices[name.upper()]
         except KeyError:
-            raise NetlistError(f"{self.name}: the schematic has no device {name}") from None
+            prefixed = f"X{name.upper()}"
+            hint = (f"its netlist name is {prefixed}, from xschem's spiceprefix=X" if prefixed in self.devices
+                    else f"its devices are {', '.join(sorted(self.devices)) or 'none'}")
+            raise NetlistError(f"{self.name}: the schematic has no device {name}; {hint}") from None
 
 
 TERMINALS = {"nfet": ("D", "G", "S", "B"), "pfet": ("D", "G", "S", "B"), "cap_mim": ("TOP", "BOTTOM")}
