@@ -280,7 +280,48 @@ def test_cell_without_balance_is_not_a_failure(tmp_path, capsys):
     write_design(tmp_path, intent_text())
     passed, stderr = design_check(tmp_path, capsys, [CELL, "ring_cell"])
     assert passed
-    assert "no [[balance]] for ring_cell" in stderr
+    assert "balance: ring_cell: nothing to compare, since intent.toml declares no [[balance]] for it" in stderr
+    assert "balance: 1 of 1 sets passed; no [[balance]] for ring_cell" in stderr
+
+
+RINGS_ONLY = '[[ring]]\ncell = "mirror_cell"\nname = "substrate"\nkind = "substrate"\nnet = "VSS"\nprotects = "gates"\n'
+
+
+@pytest.mark.parametrize("cells", [["mirror_cell"], ["mirror_cell", "ring_cell"], None], ids=["one", "two", "unnamed"])
+def test_design_without_balance_passes(tmp_path, capsys, cells):
+    print(f"checking a design of cells {cells} whose intent has no [[balance]] at all, as a mirror's has none")
+    write_design(tmp_path, RINGS_ONLY)
+    passed, stderr = design_check(tmp_path, capsys, cells)
+    assert passed
+    assert "FAIL" not in stderr
+    for cell in cells or []:
+        assert f"balance: {cell}: nothing to compare, since intent.toml declares no [[balance]] for it" in stderr
+    if cells is None:
+        assert "nothing to compare, since " in stderr and "declares no [[balance]]" in stderr
+    assert "balance: 0 of 0 sets passed" in stderr
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "no intent file"),
+    ("[[ring]\ncell = ", "not valid TOML"),
+    ("balance = 3\n" + RINGS_ONLY, "declares no [[balance]]"),
+    ("balance = []\n" + RINGS_ONLY, "declares no [[balance]]"),
+    (RINGS_ONLY.encode() + b"\xff\xfe", "not valid TOML"),
+], ids=["missing", "garbled", "not_tables", "empty_array", "binary"])
+def test_design_without_balance_still_needs_its_intent(tmp_path, capsys, text, words):
+    print(f"checking a design of cells with no [[balance]] whose intent should fail with '{words}'")
+    write_design(tmp_path, "")
+    intent = tmp_path / "designs" / DESIGN / "intent.toml"
+    if text is None:
+        intent.unlink()
+    elif isinstance(text, bytes):
+        intent.write_bytes(text)
+    else:
+        intent.write_text(text)
+    passed, stderr = design_check(tmp_path, capsys, ["mirror_cell"])
+    assert not passed
+    assert words in stderr
+    assert "nothing to compare" not in stderr
 
 
 def test_nothing_to_check_fails(tmp_path, capsys):
@@ -310,7 +351,6 @@ def test_missing_intent_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("text, words", [
     ("[[balance]\ncell = ", "not valid TOML"),
-    ('[[ring]]\ncell = "x"\n', "declares no [[balance]]"),
     ("balance = 3\n", "declares no [[balance]]"),
     (intent_text().replace("limit_ff = 0.1\n", ""), "has no limit_ff"),
     (intent_text() + "limit = 0.1\n", "unknown keys limit"),
@@ -325,7 +365,7 @@ def test_missing_intent_fails(tmp_path, capsys):
     (intent_text(partners="[]"), "names no partners"),
     (intent_text() + intent_text(), "is declared twice"),
     (intent_text().replace('"drains"', '""'), "name must be a word in quotes"),
-], ids=["toml", "ring_only", "not_table", "no_limit", "extra_key", "negative", "string_limit", "nan_limit",
+], ids=["toml", "not_table", "no_limit", "extra_key", "negative", "string_limit", "nan_limit",
         "bool_limit", "two_pairs", "itself", "three", "flat", "empty", "twice", "no_name"])
 def test_garbled_intent_fails(tmp_path, capsys, text, words):
     print(f"checking an intent that should fail with '{words}'")

@@ -64,8 +64,11 @@ def load_cell(path, cell, numbers):
     return layout, top
 
 
-def intent_entries(path, table, keys, optional=()):
-    """Entries of one table array of an intent file, each with where it stands, checked for their keys."""
+def intent_entries(path, table, keys, optional=(), may_be_absent=False):
+    """Entries of one table array of an intent file, each with where it stands, checked for their keys.
+
+    With may_be_absent set, a file without the table gives no entries; otherwise it fails.
+    """
     path = Path(path)
     if not path.is_file():
         raise IntentError(f"{path}: no intent file")
@@ -74,6 +77,8 @@ def intent_entries(path, table, keys, optional=()):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise IntentError(f"{path}: not valid TOML: {error}") from None
     entries = data.get(table)
+    if entries is None and may_be_absent:
+        return []
     if not isinstance(entries, list) or not entries:
         raise IntentError(f"{path}: declares no [[{table}]]")
 
@@ -98,8 +103,8 @@ def check_cells(root, design, kit_name, cells, table, noun, read_intent, judge, 
     """Run one check over every entry of designs/DESIGN/intent.toml; True only when all pass.
 
     judge(kit, root, cell, entries) returns the results of one cell. With required set, each cell
-    that the design draws must have an entry; otherwise such a cell is only named. An entry for a
-    cell that the design does not draw fails.
+    that the design draws must have an entry; otherwise such a cell passes with a line saying that
+    there was nothing to compare. An entry for a cell that the design does not draw fails.
     """
     root = Path(root)
     intent = root / "designs" / design / "intent.toml"
@@ -127,7 +132,10 @@ def check_cells(root, design, kit_name, cells, table, noun, read_intent, judge, 
                 report(f"FAIL {intent}: declares no [[{table}]] for cell {cell}")
                 passed = False
             else:
+                report(f"{cell}: nothing to compare, since {intent.name} declares no [[{table}]] for it")
                 without.append(cell)
+    elif not by_cell:
+        report(f"nothing to compare, since {intent} declares no [[{table}]]")
 
     # Check each cell
     results = []
@@ -140,4 +148,4 @@ def check_cells(root, design, kit_name, cells, table, noun, read_intent, judge, 
     passes = sum(result.passed for result in results)
     note = f"; no [[{table}]] for {', '.join(without)}" if without else ""
     report(f"{passes} of {len(results)} {noun} passed{note}")
-    return passed and bool(results) and passes == len(results)
+    return passed and passes == len(results) and (bool(results) or not by_cell)

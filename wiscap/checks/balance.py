@@ -97,7 +97,7 @@ def figure(femtofarads):
 def read_intent(path):
     """The [[balance]] entries of an intent file, checked for form."""
     sets = []
-    for where, entry in intent_entries(path, "balance", KEYS):
+    for where, entry in intent_entries(path, "balance", KEYS, may_be_absent=True):
         wrong = [key for key in ("cell", "name") if not isinstance(entry[key], str) or not entry[key].strip()]
         if wrong:
             raise IntentError(f"{where}: {', '.join(wrong)} must be a word in quotes")
