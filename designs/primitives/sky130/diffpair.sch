@@ -30,3 +30,4 @@ C {lab_pin.sym} 700 0 0 0 {name=p19 lab=VSS}
 C {lab_pin.sym} 740 -30 0 1 {name=p20 lab=TAIL}
 C {lab_pin.sym} 740 30 0 1 {name=p21 lab=TAIL}
 C {lab_pin.sym} 740 0 0 1 {name=p22 lab=VSS}
+T {diffpair} -200 -340 0 0 0.6 0.6 {}

@@ -27,3 +27,4 @@ C {lab_pin.sym} 700 0 0 0 {name=p16 lab=VSS}
 C {lab_pin.sym} 740 -30 0 1 {name=p17 lab=VSS}
 C {lab_pin.sym} 740 30 0 1 {name=p18 lab=VSS}
 C {lab_pin.sym} 740 0 0 1 {name=p19 lab=VSS}
+T {mirror} -200 -340 0 0 0.6 0.6 {}
