@@ -28,11 +28,11 @@ make test    # pytest
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. It runs the kit's DRC and LVS, extracts the layout with wiring resistance and capacitance, and runs the benches in `benches/KIT/` on the extracted netlist at every corner of the locked specification in `signoff/NAME.limits.toml`. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the list also names every part of the plan that is not built yet, so no release is cut while it holds a row.
+The project needs the machine's `signoff` command. It runs the kit's DRC and LVS, extracts the layout, and runs the benches in `benches/KIT/` on the extracted netlist at every corner of the locked specification in `signoff/NAME.limits.toml`. The pair and the mirror are extracted with wiring resistance and capacitance (`parasitics = "rc"`), and the capacitor array and the ring cells with capacitance only (`parasitics = "c"`), as `signoff/primitives_sky130.toml` sets. Only the last line `SIGNOFF PASS` of a run means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the list also names every part of the plan that is not built yet, so no release is cut while it holds a row.
 
 ## Cells
 
-The demonstration cells are in `designs/primitives/`. Their schematics are in `designs/primitives/sky130/` and their placement is in `designs/primitives/layout.py`.
+The demonstration cells are in `designs/primitives/`. Their schematics and symbols are in `designs/primitives/sky130/` and their placement is in `designs/primitives/layout.py`. `designs/primitives/sky130/schematics.py` writes the schematics of the ring cells and the array, and a symbol for every cell.
 
 | Cell | Contents | Rated current |
 | --- | --- | --- |
@@ -42,7 +42,7 @@ The demonstration cells are in `designs/primitives/`. Their schematics are in `d
 | `ring_dnw` | the nfet pair of `diffpair` in its own p-well `VPW`, isolated by deep n-well closed by an n-well ring on `VDD`, with a substrate ring on `VSS` outside | not rated |
 | `caparray` | cap_mim_m3_1 units of 7.6 by 7.6 um in groups of 2, 2 and 4, in the order CC CA CB CC CC CB CA CC, a ring of 22 dummy units, substrate ring | not rated |
 
-These figures come from `signoff run signoff/primitives_sky130.toml` on 2026-12-21, on the extracted netlist with wiring resistance (`parasitics = "rc"`).
+These figures come from `signoff run signoff/primitives_sky130.toml` on 2026-12-21, on the extracted netlists, with wiring resistance for the pair and the mirror and capacitance only for the capacitor array.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
@@ -71,7 +71,7 @@ Every primitive is drawn clean in DRC and LVS over the sizes below, and refuses 
 | MIM array | unit side | 2 to 30 um |
 | all | step | 10 nm |
 
-`doc/primitives.md` explains the patterns, why the pair uses eight fingers a side, the rings and the checks, and `doc/caparray.md` the MIM array. `doc/design_review.rst` lists every finding of the design review of the plan with the test or run that shows it and its state.
+`doc/primitives.md` explains the patterns, why the pair uses eight fingers a side, the rings and the checks, and `doc/caparray.md` the MIM array. `doc/own_cell.md` builds and signs off a cell of your own, from the schematic to the report. `doc/design_review.rst` lists every finding of the design review of the plan with the test or run that shows it and its state.
 
 ## CI time
 
@@ -100,4 +100,4 @@ The size cases and the size check raised the CI run from 85 s and 2.4 core-minut
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | configurations, the locked specification and the pending list |
 | `tests/` | pytest tests, their cases in `tests/cases/` |
-| `doc/` | user guide and the review table `doc/design_review.rst` |
+| `doc/` | user guide, with a cell of your own in `doc/own_cell.md`, and the review table `doc/design_review.rst` |

@@ -20,7 +20,8 @@ Every unit has one metal-5 strap from its top plate to a metal-4 track in the ch
 
 | Requirement | Error when it is not met |
 | --- | --- |
-| all units of one model and size | `PatternError` naming the unit |
+| no device in the schematic but MIM units | `PatternError` naming every other device |
+| all units of one model and size | `PatternError` naming the unit and giving both models or sizes |
 | each unit's nets are a group's top net and the bottom net, or the dummy net on both plates | `PatternError` naming the unit |
 | two groups of one even count and at most one group of twice that count | `PatternError` saying what the array takes |
 | as many dummies as the ring holds (22 for eight units) | `PatternError` giving both counts |

@@ -10,15 +10,16 @@ Each strip is joined by a via to a metal-2 bar of its net, with the first group'
 
 | Requirement | Error when it is not met |
 | --- | --- |
-| every device of the row has the same model, L and finger width | `PatternError` naming the device |
-| matched devices share one source net and have even `nf` | `PatternError` |
-| dummies come in pairs, with `nf=1`, touch the source net, and have their gate on the ring's net | `PatternError` |
+| every device of the schematic is placed, as a matched device or a dummy | `PatternError` naming every device that is not |
+| every device of the row has the same model, L and finger width | `PatternError` naming the device and giving both values |
+| matched devices share one source net and have even `nf` | `PatternError` giving the nets or the `nf` |
+| dummies come in pairs, with `nf=1`, touch the source net, and have their gate on the ring's net | `PatternError` giving the dummy's value |
 | at most two gate nets | `PatternError` |
 | the finger width holds one bar for each strip net | `PatternError` giving the narrowest finger that does |
 | L is long enough for a gate contact on both sides of every finger | `PatternError` giving the shortest L that is |
 | a finger's width and L lie within the kit's range, in whole steps that the generator draws exactly | `DeviceSizeError` giving the nearest sizes that it draws |
 
-Every refusal is raised before the generator runs, so nothing is drawn or cached for a size that the row cannot take.
+Every refusal is raised before the generator runs, so nothing is drawn or cached for a size that the row cannot take. A device name that the schematic lacks raises a `NetlistError` that gives its netlist name, since xschem writes the kit's devices with `spiceprefix=X` (`XMA` for `MA`), or else lists the devices there are.
 
 ## Sizes
 
@@ -62,7 +63,7 @@ The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads t
 
 ## Layout checks
 
-`wiscap check DESIGN --kit KIT` runs four checks on every cell of the design, three of them reading `designs/DESIGN/intent.toml`, and `make check` runs it for each kit. Each check prints one line for each ring, set or cell it judges and fails on any input that it cannot read.
+`wiscap check DESIGN --kit KIT` runs four checks on every cell of the design, three of them reading `designs/DESIGN/intent.toml`, and `make check` runs it for each kit. Each check prints one line for each ring, set or cell it judges and fails on any input that it cannot read. A cell with no `[[balance]]` entry, such as the mirror, whose `IN` and `OUT` differ by design, passes the wiring-balance check with a line saying that there was nothing to compare, and so does a design whose intent has no `[[balance]]` at all.
 
 | Check | Intent table | Passes when |
 | --- | --- | --- |
