@@ -57,7 +57,7 @@ The same run found all five cells clean in DRC (KLayout and Magic), LVS and extr
 | `diffpair` | 84.7 um² | 20.4 fF |
 | `mirror` | 106.6 um² | 17.9 fF |
 | `ring_nwell` | 170.6 um² | 35.7 fF |
-| `ring_dnw` | 249.5 um² | 65.3 fF |
+| `ring_dnw` | 249.4 um² | 65.3 fF |
 | `caparray` | 6064.8 um² | 277.7 fF |
 
 ## Sizes
