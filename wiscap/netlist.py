@@ -94,7 +94,14 @@ class Circuit:
         for device in self.devices.values():
             if device.instance == key:
                 return device
-        raise NetlistError(f"{self.name}: the schematic has no device {name}")
+
+        # Name the device that another element letter gives, or else every device there is
+        other = [device.name for device in self.devices.values() if device.instance == key[1:]]
+        if other:
+            hint = f"its netlist name is {other[0]}, from the element letter that xschem writes"
+        else:
+            hint = f"its devices are {', '.join(sorted(self.devices)) or 'none'}"
+        raise NetlistError(f"{self.name}: the schematic has no device {name}; {hint}")
 
 
 TERMINALS = {"nfet": ("D", "G", "S", "B"), "pfet": ("D", "G", "S", "B"), "cap_mim": ("TOP", "BOTTOM")}
