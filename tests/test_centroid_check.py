@@ -172,6 +172,94 @@ def test_labels_on_other_layers_name_no_net(tmp_path):
                               "group B has no gates on gate INN and drain DN"]
 
 
+# SG13G2 rows
+
+SG13G2 = cases.SG13G2
+SHARED = {
+    "mirror": (cases.SHARED_MIRROR, cases.MIRROR, "VSS", {"A": 2, "B": 4}),
+    "pair": (cases.SHARED_PAIR, cases.PAIR, "TAIL", {"A": 4, "B": 4}),
+}
+
+
+def run_sg13g2(tmp_path, cell, *sets):
+    path = cases.write_gds(cell, tmp_path / f"{cell.name}.gds")
+    results = centroid.check(SG13G2, path, sets)
+    for result in results:
+        print(result.line)
+    return results
+
+
+@pytest.mark.parametrize("name", SHARED)
+def test_sg13g2_shared_row_passes(tmp_path, name):
+    # SG13G2 draws taps on the active layer, so a trace through the tap would join every strip of the row
+    order, groups, source, units = SHARED[name]
+    print(f"checking the {name} {order} on one SG13G2 active area, with both listing orders")
+    cell = cases.shared_row(order, groups, source)
+    for listed in (groups, reversed_groups(groups)):
+        result, = run_sg13g2(tmp_path, cell, cases.match(listed, units=units))
+        assert result.line == "PASS set set of centroid_case (A, B within 0.0 nm)", result.message
+
+
+@pytest.mark.parametrize("shift, offset, passes", [
+    (20, 5.0, True),
+    (24, 6.0, False),
+    (-24, 6.0, False),
+], ids=["x5", "x6", "minus_x6"])
+def test_sg13g2_offset_at_the_limit(tmp_path, shift, offset, passes):
+    # Gate 0 is one of four B gates, so moving it by d moves the B centroid by d / 4
+    order, groups, source, units = SHARED["mirror"]
+    print(f"moving the first B gate of the SG13G2 mirror {order} by {shift} nm, its centroid by {offset} nm")
+    cell = cases.shared_row(order, groups, source, shifts={0: shift})
+    result, = run_sg13g2(tmp_path, cell, cases.match(groups, units=units))
+    assert result.passed is passes, result.message
+    if passes:
+        assert result.line == f"PASS set set of centroid_case (A, B within {offset:.1f} nm)"
+    else:
+        assert result.reasons == [f"groups A and B are {offset:.1f} nm apart, more than 5 nm "
+                                  f"(A at (2.500, 0.000) um, B at ({2.5 + shift / 4000:.3f}, 0.000) um)"]
+
+
+def test_sg13g2_missing_unit_fails(tmp_path):
+    order, groups, source, units = SHARED["mirror"]
+    print(f"leaving the poly of the first B gate out of the SG13G2 mirror {order}")
+    cell = cases.shared_row(order, groups, source, skip=(0,))
+    result, = run_sg13g2(tmp_path, cell, cases.match(groups, units=units))
+    assert not result.passed
+    assert result.reasons[0] == "group B is missing 1 of 4 units: it has 3 gates"
+    assert result.reasons[1].startswith("groups A and B are 833.3 nm apart, more than 5 nm")
+
+
+@pytest.mark.parametrize("name", ["poly", "active"])
+def test_sg13g2_missing_layer_fails(tmp_path, name):
+    print(f"checking an SG13G2 mirror drawn without {SG13G2.names[name]}")
+    order, groups, source, units = SHARED["mirror"]
+    cell = cases.shared_row(order, groups, source)
+    cases.remove(cell, name, SG13G2)
+    result, = run_sg13g2(tmp_path, cell, cases.match(groups, units=units))
+    number, datatype = SG13G2.layers[name]
+    assert result.reasons == [f"the cell has no {SG13G2.names[name]} ({number}/{datatype})"]
+
+
+def test_sg13g2_labels_on_pin_shapes_name_no_net(tmp_path):
+    # The kit's own LVS reads port texts on datatype 25, not on the pin shapes' datatype 2
+    print("labelling an SG13G2 mirror on Metal1 pin (8/2) instead of Metal1 text (8/25)")
+    order, groups, source, _ = SHARED["mirror"]
+    cell = cases.shared_row(order, groups, source, pins=SG13G2.pin_layers)
+    result, = run_sg13g2(tmp_path, cell, cases.match(groups))
+    assert result.reasons == ["group A has no gates on gate IN and drain IN",
+                              "group B has no gates on gate IN and drain OUT"]
+
+
+def test_sg13g2_design_passes(tmp_path, capsys):
+    print("checking a design on sg13g2 whose one cell is the shared-row mirror")
+    order, groups, source, units = SHARED["mirror"]
+    cell = cases.shared_row(order, groups, source)
+    cases.write_design(tmp_path, cell, cases.intent_text(cases.entry(groups, units=units)), kit="sg13g2")
+    passed, stderr = design_check(tmp_path, capsys, kit="sg13g2")
+    assert passed
+    assert "centroid: PASS set set of centroid_case (A, B within 0.0 nm)" in stderr.splitlines()
+
+
 # MIM arrays
 
 def mim_set(groups=cases.CAPS, units=None):

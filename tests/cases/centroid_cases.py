@@ -41,8 +41,8 @@ def new_cell(name=CELL):
     return design_folder.new_cell(name, KIT.dbu)
 
 
-def box(cell, name, shape):
-    cell.shapes(cell.layout().layer(*LAYERS[name])).insert(shape)
+def box(cell, name, shape, kit=KIT):
+    cell.shapes(cell.layout().layer(*kit.layers[name])).insert(shape)
 
 
 def label(cell, metal, net, point, pins=None):
@@ -50,12 +50,12 @@ def label(cell, metal, net, point, pins=None):
     cell.shapes(cell.layout().layer(*number)).insert(db.Text(net, db.Trans(point.x, point.y)))
 
 
-def contact(cell, x, y, lower, cut, upper, size=CUT):
-    box(cell, cut, centred_box(x, y, size, size))
+def contact(cell, x, y, lower, cut, upper, size=CUT, kit=KIT):
+    box(cell, cut, centred_box(x, y, size, size), kit)
     pad = centred_box(x, y, size + um(0.12), size + um(0.12))
     for name in (lower, upper):
         if name:
-            box(cell, name, pad)
+            box(cell, name, pad, kit)
     return pad
 
 
@@ -90,6 +90,64 @@ def row(order, groups=PAIR, shifts=None, sizes=None, skip=(), cell=None, pins=No
         width, length = sizes.get(index, (um(2), um(0.5)))
         nets = groups[name]
         transistor(cell, index * PITCH + dx, dy, nets["gate"], nets["drain"], width=width, length=length, pins=pins)
+    return cell
+
+
+# SG13G2 rows
+
+SG13G2 = kits.get("sg13g2")
+SG13G2_CUT = um(0.16)
+# Gate length plus one strip between two gates
+ROW_PITCH = um(1)
+
+# Gate orders whose neighbours share a drain strip, as on one multi-finger device: the 1:2 mirror and the pair
+SHARED_MIRROR = "BBAABB"
+SHARED_PAIR = "AABBBBAA"
+
+
+def shared_row(order, groups=MIRROR, source="VSS", kit=SG13G2, shifts=None, skip=(), pins=None):
+    """Gates on one active area, as SG13G2's devices draw them, with sources and drains alternating.
+
+    Strips carry their net on a metal1 label over a contact, since SG13G2 has no local interconnect. shifts
+    moves gate index by dx in nm; skip leaves a gate's poly out, which joins the strips on both its sides.
+    """
+    shifts = shifts or {}
+    pins = pins or kit.text_layers
+    length, width = um(0.5), um(2)
+    strip = ROW_PITCH - length
+    cell = design_folder.new_cell(CELL, kit.dbu)
+
+    # Find each strip's net: sources on even strips, and each drain shared by the two gates beside it
+    nets = []
+    for index in range(len(order) + 1):
+        if index % 2 == 0:
+            nets.append(source)
+            continue
+        drains = {groups[order[gate]]["drain"] for gate in (index - 1, index) if gate < len(order)}
+        if len(drains) != 1:
+            raise ValueError(f"gates {index - 1} and {index} of {order} share a drain strip but not a drain net")
+        nets.append(drains.pop())
+
+    # Draw one active area under every gate
+    left = -length // 2 - strip
+    right = (len(order) - 1) * ROW_PITCH + length // 2 + strip
+    box(cell, "active", db.Box(left, -width // 2, right, width // 2), kit)
+
+    # Draw each gate with its contact to a labelled metal1 pad above the active area
+    for index, name in enumerate(order):
+        if index in skip:
+            continue
+        x = index * ROW_PITCH + nm(shifts.get(index, 0))
+        box(cell, "poly", db.Box(x - length // 2, -width // 2 - um(0.18), x + length // 2, width // 2 + um(0.8)), kit)
+        pad_y = width // 2 + um(0.5)
+        contact(cell, x, pad_y, None, "contact", "metal1", SG13G2_CUT, kit)
+        label(cell, "metal1", groups[name]["gate"], db.Point(x, pad_y), pins)
+
+    # Land a contact on each strip and label it on metal1
+    for index, net in enumerate(nets):
+        x = left + strip // 2 + index * ROW_PITCH
+        contact(cell, x, 0, None, "contact", "metal1", SG13G2_CUT, kit)
+        label(cell, "metal1", net, db.Point(x, 0), pins)
     return cell
 
 
@@ -129,8 +187,8 @@ def array(rows=ARRAY, shifts=None, uncut=(), pins=None):
     return cell
 
 
-def remove(cell, name):
-    cell.shapes(cell.layout().layer(*LAYERS[name])).clear()
+def remove(cell, name, kit=KIT):
+    cell.shapes(cell.layout().layer(*kit.layers[name])).clear()
 
 
 def cut(cell, name, shape):
