@@ -13,8 +13,9 @@ from wiscap.checks import extracted as extracted_netlist
 from wiscap.checks import sizes
 from wiscap.cli import CHECKS, kit_cells, load_design
 
-from size_check_cases import (CAPS, CAPS_CELL, CAPS_PORTS, DRAWN_CAPS, DRAWN_PAIR, NFET, PAIR, PAIR_CELL, PAIR_PORTS,  # noqa: E402
-                        Finger, drawn, schematic, write)
+from size_check_cases import (AREAS, CAPS, CAPS_CELL, CAPS_PORTS, DRAWN_CAPS, DRAWN_PAIR, NFET, PAIR,  # noqa: E402
+                              PAIR_CELL, PAIR_PORTS, SG13_NMOS, SG13G2_DRAWN_PAIR, SG13G2_PAIR, Finger, drawn,
+                              schematic, write)
 
 DESIGN = "sizes_case"
 
@@ -304,6 +305,143 @@ def test_mim_unit_on_swapped_plates_fails(tmp_path):
     assert result.reasons[0] == ("XCA1, XCA2: 2 units in the schematic, 1 drawn: 1 unit of W 7600 nm and L 7600 nm "
                                  "not drawn")
     assert "(cap_mim_m3_1 from BOT to CA): 1 unit of W 7600 nm and L 7600 nm drawn" in result.reasons[1]
+
+
+# SG13G2 sizes
+
+def run_sg13g2(tmp_path, devices=SG13G2_PAIR, elements=SG13G2_DRAWN_PAIR, drawn_text=None):
+    """Write both SG13G2 netlists of the pair under build/sg13g2 and compare them."""
+    drawn_text = drawn(elements) if drawn_text is None else drawn_text
+    schematic_path, drawn_path = write(tmp_path, schematic(devices), drawn_text, kit="sg13g2")
+    result = sizes.compare(schematic_path, drawn_path, PAIR_CELL)
+    print(result.line)
+    return result
+
+
+def sg13g2_line(number, nets, size):
+    """One extracted SG13G2 device line on whole nets, in the form that signoff extract writes."""
+    areas, after = AREAS[SG13_NMOS]
+    return f"X{number} {nets} {SG13_NMOS} {areas}{size}{after}"
+
+
+def test_sg13g2_equal_sizes_pass(tmp_path):
+    print("checking the SG13G2 pair, in metres with NG fingers, drawn finger for finger as its schematic")
+    result = run_sg13g2(tmp_path)
+    assert result.passed, result.message
+    assert result.line == ("PASS cell sizes_pair: 4 devices in 6 fingers, every W and L as in the schematic "
+                           "to the nm")
+
+
+@pytest.mark.parametrize("schematic_width, drawn_widths, expected", [
+    ("4u", ("2u", "2.005u"), "MMA: 1 of 2 fingers W 2000 nm in the schematic, 2005 nm drawn (drawn 5 nm wider)"),
+    ("4.01u", ("2.005u", "2u"), "MMA: 1 of 2 fingers W 2005 nm in the schematic, 2000 nm drawn (drawn 5 nm narrower)"),
+], ids=["drawn_wider", "schematic_wider"])
+def test_sg13g2_finger_5nm_wider_fails(tmp_path, schematic_width, drawn_widths, expected):
+    print(f"MMA: w={schematic_width} in 2 fingers in the schematic, fingers of {', '.join(drawn_widths)} drawn")
+    devices = with_device(SG13G2_PAIR, "MMA", "w=4u ", f"w={schematic_width} ")
+    elements = SG13G2_DRAWN_PAIR
+    for index, width in zip((1, 4), drawn_widths):
+        assert elements[index].gate == "INP"
+        elements = with_finger(elements, index, w=width)
+    result = run_sg13g2(tmp_path, devices, elements)
+    assert result.reasons == [expected]
+
+
+@pytest.mark.parametrize("schematic_length, drawn_length, expected", [
+    ("2u", "2.01u", "MMA: fingers L 2000 nm in the schematic, 2010 nm drawn (drawn 10 nm longer)"),
+    ("2.01u", "2u", "MMA: fingers L 2010 nm in the schematic, 2000 nm drawn (drawn 10 nm shorter)"),
+], ids=["drawn_longer", "schematic_longer"])
+def test_sg13g2_length_10nm_longer_fails(tmp_path, schematic_length, drawn_length, expected):
+    print(f"MMA: l={schematic_length} in the schematic, l={drawn_length} drawn")
+    devices = with_device(SG13G2_PAIR, "MMA", "l=2u", f"l={schematic_length}")
+    elements = with_finger(with_finger(SG13G2_DRAWN_PAIR, 1, l=drawn_length), 4, l=drawn_length)
+    result = run_sg13g2(tmp_path, devices, elements)
+    assert result.reasons == [expected]
+
+
+@pytest.mark.parametrize("drawn_length, passes", [
+    ("2.0004u", True), ("1.9996u", True), ("2000n", True), ("2.0006u", False),
+])
+def test_sg13g2_sizes_compare_in_whole_nm(tmp_path, drawn_length, passes):
+    print(f"every L 2u in the schematic, {drawn_length} drawn")
+    elements = tuple(replace(finger, l=drawn_length) for finger in SG13G2_DRAWN_PAIR)
+    result = run_sg13g2(tmp_path, elements=elements)
+    assert result.passed is passes, result.message
+    if not passes:
+        assert "MMA: fingers L 2000 nm in the schematic, 2001 nm drawn (drawn 1 nm longer)" in result.reasons
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("w=4u ", "w=4q ", "netlist/sizes_pair.spice:5: MMA W=4q is not a number (suffixes meg t g k m u n p f a)"),
+    ("w=4u ", "w=4 ", "MMA: fingers W 2000000000 nm in the schematic, 2000 nm drawn (drawn 1999998000 nm narrower)"),
+    ("ng=2", "ng=2x", "netlist/sizes_pair.spice:5: MMA NG=2x is not a number"),
+    (" ng=2", "", "MMA: 1 finger in the schematic, 2 drawn: 1 finger of W 4000 nm and L 2000 nm not drawn, "
+                  "2 fingers of W 2000 nm and L 2000 nm drawn that the schematic lacks"),
+    ("ng=2", "nf=2", "MMA: 1 finger in the schematic, 2 drawn: 1 finger of W 4000 nm and L 2000 nm not drawn, "
+                     "2 fingers of W 2000 nm and L 2000 nm drawn that the schematic lacks"),
+], ids=["suffix", "no_suffix", "fingers_word", "no_fingers", "sky130_fingers"])
+def test_sg13g2_garbled_schematic_fails(tmp_path, old, new, words):
+    print(f"writing MMA's {old.strip()} as '{new.strip()}' in the SG13G2 schematic")
+    result = run_sg13g2(tmp_path, with_device(SG13G2_PAIR, "MMA", old, new))
+    assert not result.passed
+    assert len(result.reasons) == 1
+    assert result.reasons[0].endswith(words)
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"w": "2q"}, "extracted/sizes_pair.spice line 4: X1 w=2q is not a number"),
+    ({"w": "2"}, "MMA: 1 of 2 fingers W 2000 nm in the schematic, 2000000000 nm drawn (drawn 1999998000 nm wider)"),
+    ({"l": "2um"}, "extracted/sizes_pair.spice line 4: X1 l=2um is not a number"),
+], ids=["suffix", "no_suffix", "unit"])
+def test_sg13g2_garbled_extraction_fails(tmp_path, changes, words):
+    print(f"drawing MMA's first SG13G2 finger with {changes}")
+    result = run_sg13g2(tmp_path, elements=with_finger(SG13G2_DRAWN_PAIR, 1, **changes))
+    assert not result.passed
+    assert len(result.reasons) == 1
+    assert result.reasons[0].endswith(words)
+
+
+def test_sg13g2_schematic_finger_count_differs(tmp_path):
+    print("giving MMA ng=3 for w=4u in the SG13G2 schematic, against two drawn fingers of 2 um")
+    result = run_sg13g2(tmp_path, with_device(SG13G2_PAIR, "MMA", "ng=2", "ng=3"))
+    assert result.reasons == ["MMA: 3 fingers in the schematic, 2 drawn: 3 fingers of W 1333 nm and L 2000 nm not "
+                              "drawn, 2 fingers of W 2000 nm and L 2000 nm drawn that the schematic lacks"]
+
+
+@pytest.mark.parametrize("fingers, expected", [
+    (2, None),
+    (3, "MMA: 2 fingers in the schematic, 3 drawn: 2 fingers of W 2000 nm and L 2000 nm not drawn, 3 fingers of "
+        "W 1333 nm and L 2000 nm drawn that the schematic lacks"),
+    (1, "MMA: 2 fingers in the schematic, 1 drawn: 2 fingers of W 2000 nm and L 2000 nm not drawn, 1 finger of "
+        "W 4000 nm and L 2000 nm drawn that the schematic lacks"),
+], ids=["ng2", "ng3", "ng1"])
+def test_sg13g2_extracted_finger_count(tmp_path, fingers, expected):
+    print(f"drawing MMA as one extracted line of w=4u with ng={fingers}")
+    elements = SG13G2_DRAWN_PAIR[:1] + SG13G2_DRAWN_PAIR[2:4] + SG13G2_DRAWN_PAIR[5:]
+    line = sg13g2_line(9, "DP INP TAIL VSS", f"w=4u l=2u ng={fingers}")
+    result = run_sg13g2(tmp_path, drawn_text=drawn(elements, extra=[line]))
+    if expected is None:
+        assert result.passed, result.message
+    else:
+        assert result.reasons == [expected]
+
+
+def test_sg13g2_one_finger_fewer_fails(tmp_path):
+    print("leaving out one SG13G2 finger of MMA")
+    result = run_sg13g2(tmp_path, elements=SG13G2_DRAWN_PAIR[:4] + SG13G2_DRAWN_PAIR[5:])
+    assert result.reasons == ["MMA: 2 fingers in the schematic, 1 drawn: 1 finger of W 2000 nm and L 2000 nm not "
+                              "drawn"]
+
+
+def test_sg13g2_design_passes(tmp_path, capsys):
+    print("checking a design on sg13g2 whose one cell is the SG13G2 pair")
+    folder = tmp_path / "designs" / DESIGN
+    folder.mkdir(parents=True)
+    (folder / "layout.py").write_text(f'"""Size check case"""\n\nCELLS = ("{PAIR_CELL}",)\n')
+    write(tmp_path, schematic(SG13G2_PAIR), drawn(SG13G2_DRAWN_PAIR), kit="sg13g2")
+    passed, stderr = design_check(tmp_path, capsys, kit="sg13g2")
+    assert passed
+    assert "sizes: PASS cell sizes_pair: 4 devices in 6 fingers, every W and L as in the schematic to the nm" in stderr
 
 
 # Files and lines that stop the check

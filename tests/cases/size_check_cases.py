@@ -81,6 +81,24 @@ DRAWN_PAIR = (
 DRAWN_CAPS = (Unit("DUM", "DUM"), Unit("CA", "BOT"), Unit("CB", "BOT"), Unit("CB", "BOT"), Unit("CA", "BOT"),
               Unit("DUM", "DUM"))
 
+# SG13G2 lines take the form of build/sg13g2/netlist/diffpair.spice, which xschem wrote, and of
+# build/sg13g2/extracted/diffpair.spice, which signoff extract wrote from the built diffpair: sizes in metres
+# with SI suffixes, NG for the fingers in the schematic, and one X line a finger in the extraction
+SG13_NMOS = "sg13_lv_nmos"
+
+SG13G2_PAIR = (
+    f"MD1 TAIL VSS TAIL VSS {SG13_NMOS} w=2u l=2u ng=1 m=1",
+    f"MMA DP INP TAIL VSS {SG13_NMOS} w=4u l=2u ng=2 m=1",
+    f"MMB DN INN TAIL VSS {SG13_NMOS} w=4u l=2u ng=2 m=1",
+    f"MD2 TAIL VSS TAIL VSS {SG13_NMOS} w=2u l=2u ng=1 m=1",
+)
+
+SG13G2_DRAWN_PAIR = tuple(replace(finger, w="2u", l="2u", model=SG13_NMOS) for finger in DRAWN_PAIR)
+
+# Words that each kit's extraction writes around a finger's w and l
+AREAS = {NFET: ("ad=0.29 pd=2.29 as=0.29 ps=2.29 ", ""),
+         SG13_NMOS: ("ad=0.38p pd=2.38u as=0.38p ps=2.38u ", " pre_layout=0")}
+
 
 def schematic(devices, cell=PAIR_CELL, ports=PAIR_PORTS):
     """A netlist as xschem writes it for LVS, with the top level as a subcircuit."""
@@ -103,8 +121,8 @@ def drawn(elements, cell=PAIR_CELL, ports=PAIR_PORTS, pieces=True, extra=()):
                 nodes.append(piece)
             else:
                 nodes.append(net)
-        areas = "ad=0.29 pd=2.29 as=0.29 ps=2.29 " if isinstance(element, Finger) else ""
-        lines.append(f"X{number} {' '.join(nodes)} {element.model} {areas}w={element.w} l={element.l}")
+        areas, after = AREAS[element.model] if isinstance(element, Finger) else ("", "")
+        lines.append(f"X{number} {' '.join(nodes)} {element.model} {areas}w={element.w} l={element.l}{after}")
     lines += list(extra)
     for number, (net, piece) in enumerate(wires):
         lines.append(f"Rw{number} {net} {piece} 86.1579")
@@ -113,10 +131,10 @@ def drawn(elements, cell=PAIR_CELL, ports=PAIR_PORTS, pieces=True, extra=()):
     return "\n".join(lines) + "\n"
 
 
-def write(folder, schematic_text, drawn_text, cell=PAIR_CELL):
+def write(folder, schematic_text, drawn_text, cell=PAIR_CELL, kit="sky130"):
     """Both netlists of one cell as a build folder holds them; returns their paths."""
-    paths = (folder / "build" / "sky130" / "netlist" / f"{cell}.spice",
-             folder / "build" / "sky130" / "extracted" / f"{cell}.spice")
+    paths = (folder / "build" / kit / "netlist" / f"{cell}.spice",
+             folder / "build" / kit / "extracted" / f"{cell}.spice")
     for path, text in zip(paths, (schematic_text, drawn_text)):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
