@@ -16,20 +16,22 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 # Let tests import the case scripts by name
 sys.path.insert(0, str(CASES))
-TOOLS = ("magic", "xschem")
+# Tools that each kit's build runs
+TOOLS = {"sky130": ("magic", "xschem"), "sg13g2": ("klayout", "xschem")}
 
 
 @dataclass
 class Build:
     root: Path
     stderr: str
+    kit: str = "sky130"
 
-    def gds(self, cell, kit="sky130"):
-        return self.root / "build" / kit / "gds" / f"{cell}.gds"
+    def gds(self, cell, kit=None):
+        return self.root / "build" / (kit or self.kit) / "gds" / f"{cell}.gds"
 
 
-def require_tools():
-    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+def require_tools(kit="sky130"):
+    missing = [tool for tool in TOOLS[kit] if shutil.which(tool) is None]
     assert not missing, f"tools not on PATH: {', '.join(missing)}"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
 
@@ -46,11 +48,11 @@ def run_cli(*arguments, root):
         cwd=PROJECT, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
 
 
-def build_primitives(root):
-    require_tools()
-    run = run_cli("build", "primitives", "--kit", "sky130", root=root)
+def build_primitives(root, kit="sky130"):
+    require_tools(kit)
+    run = run_cli("build", "primitives", "--kit", kit, root=root)
     assert run.returncode == 0, f"build in {root} failed:\n{run.stderr}"
-    return Build(root, run.stderr)
+    return Build(root, run.stderr, kit)
 
 
 @pytest.fixture(scope="session")
@@ -61,12 +63,13 @@ def built(tmp_path_factory):
     return build_primitives(root)
 
 
-def extract(root, *cells):
+def extract(root, *cells, kit="sky130"):
     """Extract cells of the primitives (all of them when none is named) with signoff in a copy of the project."""
     assert shutil.which("signoff"), "signoff is not on PATH"
     shutil.copytree(PROJECT / "signoff", root / "signoff", dirs_exist_ok=True)
-    print(f"extracting {', '.join(cells) or 'every cell'} in {root}")
-    extraction = subprocess.run(["signoff", "extract", "signoff/primitives_sky130.toml", *cells, "--to", "build/sky130/extracted"],
+    print(f"extracting {', '.join(cells) or 'every cell'} on {kit} in {root}")
+    extraction = subprocess.run(["signoff", "extract", f"signoff/primitives_{kit}.toml", *cells,
+                                 "--to", f"build/{kit}/extracted"],
                                 cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
     assert extraction.returncode == 0, f"signoff extract failed:\n{extraction.stdout}{extraction.stderr}"
     return extraction
@@ -77,6 +80,21 @@ def extracted(built):
     """The built primitives, every cell extracted by signoff in their own copy of the project."""
     extract(built.root)
     return built
+
+
+@pytest.fixture(scope="session")
+def built_sg13g2(tmp_path_factory):
+    # Build into a copy, as for built
+    root = copy_designs(tmp_path_factory.mktemp("built_sg13g2"))
+    print(f"building primitives on sg13g2 into {root}")
+    return build_primitives(root, "sg13g2")
+
+
+@pytest.fixture(scope="session")
+def extracted_sg13g2(built_sg13g2):
+    """The SG13G2 primitives built and extracted by signoff in their own copy of the project."""
+    extract(built_sg13g2.root, kit="sg13g2")
+    return built_sg13g2
 
 
 @pytest.fixture

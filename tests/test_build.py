@@ -1,6 +1,10 @@
 """Command-line builds"""
 
-from conftest import build_primitives, copy_designs, run_cli
+import shutil
+import subprocess
+import sys
+
+from conftest import PROJECT, build_primitives, copy_designs, require_tools, run_cli
 
 CELLS = ("diffpair", "mirror")
 
@@ -12,6 +16,10 @@ def snapshot(root):
 
 def gds_bytes(build):
     return {cell: build.gds(cell).read_bytes() for cell in CELLS}
+
+
+def cached_devices(root):
+    return {path: path.stat().st_mtime_ns for path in (root / "build" / "devices").rglob("*.gds")}
 
 
 def test_fresh_builds_are_identical(built, tmp_path):
@@ -62,3 +70,79 @@ def test_progress_on_stderr(built):
         for step in (f"netlisting primitives/sky130/{cell}.sch", f"drawing {cell} on sky130",
                      f"wrote build/sky130/gds/{cell}.gds"):
             assert f"wiscap: {step}" in lines, f"no progress line for '{step}' in:\n{built.stderr}"
+
+
+# SG13G2
+
+def test_sg13g2_builds_are_identical(built_sg13g2, tmp_path):
+    print("building the SG13G2 primitives again into a fresh root")
+    root = copy_designs(tmp_path / "second")
+    first = gds_bytes(built_sg13g2)
+    assert all(first.values())
+    assert gds_bytes(build_primitives(root, "sg13g2")) == first
+
+    # Rebuild over the warm cache, which must be reused, not redrawn
+    print("building them a third time over the second root's cache")
+    devices = cached_devices(root)
+    assert devices, "the SG13G2 build left no cached devices"
+    assert gds_bytes(build_primitives(root, "sg13g2")) == first
+    assert cached_devices(root) == devices
+
+
+def test_sg13g2_progress_on_stderr(built_sg13g2):
+    print("checking the SG13G2 build's progress lines")
+    lines = built_sg13g2.stderr.splitlines()
+    for cell in CELLS:
+        for step in (f"netlisting primitives/sg13g2/{cell}.sch", f"drawing {cell} on sg13g2",
+                     f"wrote build/sg13g2/gds/{cell}.gds"):
+            assert f"wiscap: {step}" in lines, f"no progress line for '{step}' in:\n{built_sg13g2.stderr}"
+
+
+def test_sg13g2_checks_pass(extracted_sg13g2):
+    root = extracted_sg13g2.root
+    print(f"running every layout check on the SG13G2 primitives built and extracted in {root}")
+    run = run_cli("check", "primitives", "--kit", "sg13g2", root=root)
+    print(run.stderr)
+    assert run.returncode == 0
+    lines = run.stderr.splitlines()
+    for line in ("guardring: PASS ring substrate of diffpair (substrate, VSS)",
+                 "guardring: PASS ring substrate of mirror (substrate, VSS)",
+                 "guardring: 2 of 2 rings passed",
+                 "centroid: PASS set pair of diffpair (A, B within 0.0 nm)",
+                 "centroid: PASS set mirror of mirror (A, B within 0.0 nm)",
+                 "centroid: 2 of 2 sets passed",
+                 "sizes: PASS cell diffpair: 4 devices in 18 fingers, every W and L as in the schematic to the nm",
+                 "sizes: PASS cell mirror: 4 devices in 14 fingers, every W and L as in the schematic to the nm",
+                 "sizes: 2 of 2 cells passed",
+                 "wiscap: primitives on sg13g2: passed guardring, centroid, balance, sizes"):
+        assert line in lines, f"no line '{line}'"
+    assert any(line.startswith("balance: PASS set drains of diffpair (worst ") for line in lines)
+    assert any(line.startswith("balance: 1 of 1 sets passed") for line in lines)
+
+
+def test_sg13g2_open_ring_fault_is_found(tmp_path):
+    # The patch is a deliberate test bug, so it goes only into a copy of the project
+    root = tmp_path / "project"
+    root.mkdir()
+    for folder in ("wiscap", "designs"):
+        shutil.copytree(PROJECT / folder, root / folder)
+    patch = PROJECT / "tests" / "faults" / "open_guard_ring.patch"
+    print(f"applying {patch.name} to a copy in {root}")
+    subprocess.run(["git", "apply", str(patch)], cwd=root, check=True)
+
+    # Run the copy's own patched package, which python -m finds first in its working folder
+    require_tools("sg13g2")
+    print("building the SG13G2 primitives with the opened ring")
+    build = subprocess.run([sys.executable, "-m", "wiscap.cli", "build", "primitives", "--kit", "sg13g2"],
+                           cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
+    assert build.returncode == 0, build.stderr
+    print("running the guard-ring check on them")
+    check = subprocess.run([sys.executable, "-m", "wiscap.cli", "check", "primitives", "--kit", "sg13g2",
+                            "--only", "guardring"],
+                           cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
+    print(check.stderr)
+    assert check.returncode == 1
+    for cell in CELLS:
+        assert any(line.startswith(f"guardring: FAIL ring substrate of {cell} (substrate, VSS): ") and "is open" in line
+                   for line in check.stderr.splitlines()), cell
+    assert "guardring: 0 of 2 rings passed" in check.stderr
