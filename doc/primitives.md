@@ -2,11 +2,29 @@
 
 A primitive takes the kit, the schematic devices that it arranges and a few options, and returns a `Block`: a `klayout.db` cell, its pins, the gate areas of each matched group, and the rings that it drew. Sizes always come from the schematic netlist that xschem writes, read by `wiscap.netlist.read_cell`.
 
+## Kits and layer roles
+
+Primitives and checks name layer roles, never a kit's layers. Each kit module maps the roles onto its own layers, gives the rules that placement needs under the same role names, and draws its devices. `wiscap.kits.get("sky130")` and `wiscap.kits.get("sg13g2")` return the two kits, and any other name raises `UnknownKit`.
+
+| Role | SKY130 | SG13G2 |
+| --- | --- | --- |
+| `active`, `tap` | diff 65/20, tap 65/44 | Activ 1/0 for both |
+| `poly` | poly 66/20 | GatPoly 5/0 |
+| `contact` | licon 66/44 | Cont 6/0 |
+| `local`, `local_cut` | li1 67/20, mcon 67/44 | none: a Cont lands on Metal1 |
+| `metal1` to `metal5`, `via1` to `via4` | met1 to met5, via to via4 | Metal1 to Metal5, Via1 to Via4 |
+| `mim` | capm 89/44 | MIM 36/0 |
+| `nwell`, `isolation` | nwell 64/20, dnwell 64/18 | NWell 31/0, nBuLay 32/0 |
+| `pplus`, `nplus` | psdm 94/20, nsdm 93/44 | pSD 14/0, none: n+ is Activ without pSD |
+| pins and port texts | datatype 16 of the metal | datatype 2 for pins, 25 for texts |
+
+Messages name the kit's own layers, so a SKY130 ring reports `li1 is open` and an SG13G2 one `Metal1 is open`. Both kits cache each device under `build/devices/` by a hash of its parameters, and both refuse a size that the generator would not draw exactly before it runs.
+
 ## Transistor row
 
-The differential pair and the current mirror are both one row of fingers in a single diffusion, drawn by the kit's generator as one multi-finger device with gate pads above and below every finger. A unit is two fingers around a shared drain strip, with the sources on the outer strips, so neighbouring units of different devices share a source strip. Dummy fingers (`nf=1` devices in the schematic) sit at both ends of the row.
+The differential pair and the current mirror are both one row of fingers in a single diffusion, drawn by the kit's generator as one multi-finger device with gate pads above and below every finger. On SKY130 Magic's generator draws the pads. On SG13G2 KLayout draws the kit's `nmos` or `pmos` PCell, which has no gate contact, and the kit module adds a GatPoly pad with one Cont and a Metal1 pad to each finger, 0.18 um off the Activ on both sides. A unit is two fingers around a shared drain strip, with the sources on the outer strips, so neighbouring units of different devices share a source strip. Dummy fingers (`nf=1` devices in the schematic) sit at both ends of the row.
 
-Each strip is joined by a via to a metal-2 bar of its net, with the first group's drain above the shared source bar and the other drains below it. The first gate net is joined on a metal-2 bar over the upper gate pads and a second gate net under the lower ones. Where a gate net is also a drain (the diode-connected reference of a mirror), short connectors at both ends of the row join the two bars. Dummy gates are tied to the ring. Every port is labelled once, at the middle of its bar.
+Each strip is joined by a via to a metal-2 bar of its net, kept a metal-2 space clear of the gate pads, with the first group's drain above the shared source bar and the other drains below it. The first gate net is joined on a metal-2 bar over the upper gate pads and a second gate net under the lower ones. Where a gate net is also a drain (the diode-connected reference of a mirror), short connectors at both ends of the row join the two bars. Dummy gates are tied to the ring. Every port is labelled once, at the middle of its bar.
 
 | Requirement | Error when it is not met |
 | --- | --- |
@@ -47,7 +65,7 @@ The mirror's counts of 2 and 4 units do not divide by four, so it is ordered BAB
 
 ## Guard rings
 
-`wiscap.primitives.guardring.draw` draws a closed ring around a hole, and `guardring.surround` closes one more ring around everything that a block holds so far and labels its net if the block has no pin on it yet. Every ring has tap, local interconnect and metal 1 on the same four sides, each 0.41 um wide, with contact rows that stop short of the corners. Widths, enclosures and spacings come from the kit's rules table.
+`wiscap.primitives.guardring.draw` draws a closed ring around a hole, and `guardring.surround` closes one more ring around everything that a block holds so far and labels its net if the block has no pin on it yet. Every ring has tap, local interconnect where the kit has it, and metal 1 on the same four sides, 0.41 um wide on SKY130 and 0.3 um on SG13G2, with contact rows that stop short of the corners. The n-well and isolation kinds are drawn on SKY130 only so far; on SG13G2 the rows carry their substrate rings. Widths, enclosures and spacings come from the kit's rules table.
 
 | Kind | Drawn | Net |
 | --- | --- | --- |
@@ -80,10 +98,19 @@ The centroid check counts one gate as a unit, so the pair's intent has eight uni
 
 | Bench | Prints | Conditions |
 | --- | --- | --- |
-| `benches/sky130/pair_dc.sp` | `offset_uv`, the differential input at which both drain currents are equal | 20 uA tail, both drains held at 0.6 VDD, common mode 0.5 VDD |
-| `benches/sky130/mirror_dc.sp` | `ratio_error_pct`, the output current against twice the input current | 10 uA into IN, OUT held at the voltage of IN |
+| `benches/KIT/pair_dc.sp` | `offset_uv`, the differential input at which both drain currents are equal, and `gm_id`, the slope of the drain-current difference there over the side current | 20 uA tail, both drains held at 0.6 VDD, common mode 0.5 VDD, the input swept over plus and minus 30 mV in 5 uV steps |
+| `benches/KIT/mirror_dc.sp` | `ratio_error_pct`, the output current against `ratio` times the input current | 10 uA into IN, OUT held at the voltage of IN, `.param ratio = 2` |
 
-A positive offset means that the INP side needs the higher gate voltage. On the schematic a pair with its INP device 0.1 % wider gives -53.6 uV and one with the INN device wider gives +53.6 uV, which is the expected shift of 0.1 % over a gm/ID of about 19 per volt. These runs are part of `tests/test_cases.py`.
+Both kits have the two benches, with the same conditions at their own supply. A positive offset means that the INP side needs the higher gate voltage. The sweep is wide enough for the random offset of a mismatch sample, so every one of 30 samples finds its crossing on both kits.
+
+A side made 0.1 % wider moves the offset by about 0.001 over gm/ID, away from the wider side. On the schematic at tt, `tests/test_cases.py` gives these figures and holds each shift within 20 % of the prediction in both orders.
+
+| Kit | gm/ID | INP side 0.1 % wider | INN side 0.1 % wider | 0.001 over gm/ID |
+| --- | --- | --- | --- | --- |
+| SKY130 | 20.3 per volt | -53.6 uV | +53.6 uV | 49.2 uV |
+| SG13G2 | 17.0 per volt | -69.8 uV | +69.8 uV | 58.8 uV |
+
+The shift is larger than the prediction because a 2 um finger 0.1 % wider carries more than 0.1 % more current, by 17 % on SG13G2. A mirror output 1 % wider gives 1.14 % more current there.
 
 ## Random mismatch
 
