@@ -3,6 +3,8 @@
 import importlib.util
 import math
 import os
+import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -238,3 +240,31 @@ def test_sigma_and_mean_beside_the_hand_figures(tmp_path, capsys):
     assert sigma == pytest.approx(math.sqrt(30 / 29))
     assert mean == pytest.approx(0.0)
     assert figures["mirror"][1:] == pytest.approx((math.sqrt(30 / 29), 0.0))
+
+
+# Sample configurations
+
+@pytest.mark.parametrize("kit", sorted(READERS))
+def test_sample_configuration(kit):
+    path = PROJECT / "doc" / "mismatch" / f"{kit}.toml"
+    print(f"reading {path.relative_to(PROJECT)} beside the {kit} primitives limits")
+    config = tomllib.loads(path.read_text())
+    limits = tomllib.loads((PROJECT / "signoff" / f"primitives_{kit}.limits.toml").read_text())
+    assert "include" not in config
+    assert config["corner"] == limits["corner"]
+
+    # Check the rows are records of 30 samples each, with a line a sample
+    rows = {row["name"]: row for row in config["spec"]}
+    assert rows[PAIR_ROW]["figure"] == "pair_dc.offset_uv"
+    assert rows[MIRROR_ROW]["figure"] == "mirror_dc.ratio_error_pct"
+    for row in rows.values():
+        assert (row["samples"], row["stretch"], "statistic" in row) == (30, True, False)
+
+    decks = {bench["name"]: bench["deck"] for bench in config["bench"]}
+    assert decks == {name: f"benches/{kit}/{name}.sp" for name in ("pair_dc", "mirror_dc", "mirror_op")}
+
+    # Let signoff read it
+    result = subprocess.run(["signoff", "validate", str(path.relative_to(PROJECT))], cwd=PROJECT,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
