@@ -1,7 +1,7 @@
 # Random mismatch of the pair and the mirror
 # Run from the project folder, for example:
-#   python doc/mismatch.py --kit sky130 --pair-gm-id 20.33 --mirror-gm-id 15.59 --per-finger \
-#       --values build/mismatch/extracted/spec/values.csv
+#   python doc/mismatch.py --kit sky130 --pair-gm-id 20.31 --mirror-gm-id 15.59 --per-finger \
+#       --values build/mismatch/sky130/extracted/spec/values.csv
 
 import argparse
 import ast

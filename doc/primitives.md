@@ -105,51 +105,58 @@ The SKY130 threshold term passes through the same size factor as the corner shif
 
 A side's threshold sigma is A_VT over the square root of W L (times the size factor on SKY130), and its gain sigma adds A_beta over the square root of W L and the drawn width and length terms. The pair's offset sigma is the square root of the sum of both sides' threshold variances plus both sides' gain variances over (gm/ID)². The mirror's error sigma is the square root of (gm/ID)² times the sum of both threshold variances, plus both gain variances. Where a side is split into one instance per finger, each finger is computed alone and the side's sigma is the finger's over the square root of the finger count.
 
-gm/ID comes from an operating-point run on the schematic at tt, which printed the gm and the drain current of `MA` at 10 uA a side and of `MR` at 10 uA in (`@m[gm]` and `@m[id]` on SKY130, `@n[gm]` and `@n[ids]` of the PSP model on SG13G2).
+gm/ID is taken on the schematic at tt, at 10 uA a side for the pair and 10 uA into the mirror. The pair bench prints it as `gm_id`, the slope of the drain-current difference at the crossing divided by the side current. The mirror's comes from `benches/KIT/mirror_op.sp`, an operating point that divides the gm of `MR` by its drain current (`@m[gm]` and `@m[id]` on SKY130, `@n[gm]` and `@n[ids]` of the PSP model on SG13G2). That deck names devices inside the cell, so it runs on the schematic only.
 
-| Kit | Pair (`MA`, `MB`) | gm/ID of `MA` | Mirror (`MR`, `MO`) | gm/ID of `MR` |
+| Kit | Pair (`MA`, `MB`) | gm/ID of the pair | Mirror (`MR`, `MO`) | gm/ID of `MR` |
 | --- | --- | --- | --- | --- |
-| SKY130 | W = 16 um in 8 fingers, L = 0.5 um | 20.33 per volt | W = 8 and 16 um in 4 and 8 fingers, L = 1 um | 15.59 per volt |
+| SKY130 | W = 16 um in 8 fingers, L = 0.5 um | 20.31 per volt | W = 8 and 16 um in 4 and 8 fingers, L = 1 um | 15.59 per volt |
 | SG13G2 | W = 16 um in 8 fingers, L = 2 um | 17.00 per volt | W = 8 and 16 um in 4 and 8 fingers, L = 2 um | 13.42 per volt |
 
-`doc/mismatch.py` reads the terms from the kit's files and the sizes from the schematics, and fails with the file and the term it cannot read. It also fails if the kit's subcircuit holds a random term other than those in the table above. Given the `spec/values.csv` of a sample run, it prints the sigma and the mean of each row beside the hand figure, and fails on a sample that is missing, repeated or not a number. Add `--per-finger` for an extracted netlist and `--schematics FOLDER` for schematics outside `designs/primitives/KIT`.
+These values come from the following command on 2026-12-21, with `sg13g2` in place of `sky130` for the second kit.
 
 ```
-python doc/mismatch.py --kit sky130 --pair-gm-id 20.33 --mirror-gm-id 15.59 --per-finger \
-    --values build/mismatch/extracted/spec/values.csv
+taskset -c 3,4,5 signoff sim doc/mismatch/sky130.toml pair_dc mirror_op --corner tt --schematic --samples 0 -j 2 \
+    --out build/mismatch/sky130/gm_id
 ```
 
-### Figures
+`doc/mismatch.py` reads the terms from the kit's files and the sizes from the schematics, and fails with the file and the term it cannot read. It also fails if the kit's subcircuit holds a random term other than those in the table above. Given the `spec/values.csv` of a sample run, it prints the sigma and the mean of each row beside the hand figure, and fails on a sample that is missing, repeated or not a number. Add `--per-finger` for an extracted netlist, `--samples N` for a run of another count and `--schematics FOLDER` for schematics outside `designs/primitives/KIT`.
 
-The pair's figure is its input offset (`pair_dc.offset_uv`) and the mirror's is its ratio error (`mirror_dc.ratio_error_pct`), in the benches described above. The runs used a configuration of their own, not kept in the project, with the two rows below and the pair's sweep widened to ±30 mV in 10 uV steps, because the random offset reaches several mV. Without `statistic`, `spec/values.csv` (under the folder given with `--out`) holds one line for each sample, named `tt sample N`, and that is what the script reads.
-
-```toml
-[[spec]]
-name = "pair_offset_random"
-figure = "pair_dc.offset_uv"
-samples = 30
-stretch = true
-unit = "uV"
-
-[[spec]]
-name = "mirror_error_random"
-figure = "mirror_dc.ratio_error_pct"
-samples = 30
-stretch = true
-unit = "%"
+```
+python doc/mismatch.py --kit sky130 --pair-gm-id 20.31 --mirror-gm-id 15.59 --per-finger \
+    --values build/mismatch/sky130/extracted/spec/values.csv
 ```
 
-Every one of the 30 samples of every run found its crossing. These figures come from `signoff sim CONFIG pair_dc mirror_dc --samples 30 --corner tt` on 2026-12-21, with `--schematic` for the schematic rows. The SG13G2 schematics were netlisted with xschem and the kit's settings.
+### Sample runs
+
+The pair's figure is its input offset (`pair_dc.offset_uv`) and the mirror's is its ratio error (`mirror_dc.ratio_error_pct`), from the benches described above. The pair bench sweeps ±30 mV in 5 uV steps, which is more than four times the largest offset of any sample here. The runs use the configurations `doc/mismatch/sky130.toml` and `doc/mismatch/sg13g2.toml`. Each holds the corners of its kit's primitives specification, the pair, mirror and gm/ID benches, and two rows of 30 samples marked `stretch`, so that they record the figures and gate nothing. The rows have no `statistic`, so `spec/values.csv` under the `--out` folder holds one line for each sample, named `tt sample N`, and that is what the script reads. Build and extract both kits first, as `make build extract` does.
+
+| Run | Command |
+| --- | --- |
+| SKY130 extracted | `taskset -c 3,4,5 signoff sim doc/mismatch/sky130.toml pair_dc mirror_dc --samples 30 --corner tt -j 3 --out build/mismatch/sky130/extracted` |
+| SKY130 schematic | `taskset -c 3,4,5 signoff sim doc/mismatch/sky130.toml pair_dc mirror_dc --samples 30 --corner tt -j 3 --out build/mismatch/sky130/schematic --schematic` |
+| SG13G2 extracted | `taskset -c 3,4,5 signoff sim doc/mismatch/sg13g2.toml pair_dc mirror_dc --samples 30 --corner tt -j 3 --out build/mismatch/sg13g2/extracted` |
+| SG13G2 schematic | `taskset -c 3,4,5 signoff sim doc/mismatch/sg13g2.toml pair_dc mirror_dc --samples 30 --corner tt -j 3 --out build/mismatch/sg13g2/schematic --schematic` |
+
+Each row's sigma, mean and hand figure were then printed by `python doc/mismatch.py --kit KIT --pair-gm-id PAIR --mirror-gm-id MIRROR --values build/mismatch/KIT/NETLIST/spec/values.csv`, with the gm/ID values of the table above and `--per-finger` for the extracted runs. These runs were made on 2026-12-21. Every one of the 30 samples of every run found its crossing.
 
 | Kit | Cell | Netlist | Sigma of 30 samples | Mean | Hand calculation | Sigma over hand |
 | --- | --- | --- | --- | --- | --- | --- |
 | SKY130 | pair | schematic | 2035 uV | -197 uV | 1853 uV | 1.10 |
-| SKY130 | pair | extracted, `rc` | 2124 uV | -41 uV | 2156 uV (a finger an instance) | 0.99 |
+| SKY130 | pair | extracted, `rc` | 2124 uV | -41 uV | 2156 uV | 0.99 |
 | SKY130 | mirror | schematic | 2.70 % | -0.31 % | 2.38 % | 1.13 |
-| SKY130 | mirror | extracted, `rc` | 2.80 % | -0.45 % | 2.67 % (a finger an instance) | 1.05 |
+| SKY130 | mirror | extracted, `rc` | 2.80 % | -0.45 % | 2.67 % | 1.05 |
 | SG13G2 | pair | schematic | 1026 uV | 97 uV | 982 uV | 1.05 |
-| SG13G2 | pair | extracted | not run yet, the layout is not built | | 982 uV, or 980 uV with a finger an instance | |
+| SG13G2 | pair | extracted, `rc` | 949 uV | -53 uV | 980 uV | 0.97 |
 | SG13G2 | mirror | schematic | 1.75 % | 0.21 % | 1.62 % | 1.08 |
-| SG13G2 | mirror | extracted | not run yet, the layout is not built | | 1.62 % either way | |
+| SG13G2 | mirror | extracted, `rc` | 1.86 % | 0.21 % | 1.62 % | 1.15 |
 
-A sigma taken from 30 samples has a standard error of about 13 %, and every ratio above lies within about one standard error of 1. Every mean lies within its own standard error (sigma over the square root of 30) of zero. The random offset of the pair is about a thousand times its systematic offset of 2 uV, so a circuit that needs an offset below a few mV needs trimming or chopping.
+The hand figures of the extracted rows take a finger as an instance, as the extracted netlists do. A sigma taken from 30 samples has a standard error of about 13 %, and every mean lies within its own standard error (sigma over the square root of 30) of zero.
+
+The SG13G2 mirror on the extracted netlist reads 15 % above its hand figure, which is about 1.2 standard errors of a 30-sample sigma. A run of 300 samples on the same netlist, whose first 30 samples are those of the table, gives 1.69 % for the mirror (1.05 times the hand figure) and 935 uV for the pair (0.95 times), so the gap is the spread of 30 samples. That run was made on 2026-12-21 with the command below and read with `--samples 300`.
+
+```
+taskset -c 3,4,5 signoff sim doc/mismatch/sg13g2.toml pair_dc mirror_dc --samples 300 --corner tt -j 3 \
+    --out build/mismatch/sg13g2/extracted_300
+```
+
+On SKY130 the random offset of the pair is about a thousand times its systematic offset of 2 uV, so a circuit that needs an offset below a few mV needs trimming or chopping.
