@@ -74,8 +74,8 @@ def test_symbols_place_in_a_larger_schematic(tmp_path, monkeypatch):
         shutil.copy(path, tmp_path)
     shutil.copy(CASES / "place_cells.sch", tmp_path)
 
-    # Run xschem in that folder, since it looks for a symbol outside its library path in the current directory
-    monkeypatch.chdir(tmp_path)
+    # Netlist from another folder, since wiscap runs xschem in the schematic's own
+    monkeypatch.chdir(PROJECT)
     path = netlist.write(tmp_path / "place_cells.sch", kits.get("sky130"), tmp_path / "netlist")
     text = path.read_text()
 

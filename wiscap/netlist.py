@@ -330,12 +330,13 @@ def write(schematic, kit, out_dir):
     out_dir.mkdir(parents=True, exist_ok=True)
     target = out_dir / f"{schematic.stem}.spice"
     target.unlink(missing_ok=True)
+    # Run in the schematic's folder, where xschem looks for a symbol that its library path lacks
     run = subprocess.run(
         [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
          "--tcl", "set lvs_netlist 1; set top_is_subckt 1; set undo_type memory",
          "-o", str(out_dir.resolve()), str(schematic.resolve())],
-        capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
+        cwd=schematic.resolve().parent, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
     if run.returncode != 0 or not target.is_file():
         tail = "\n".join((run.stdout + run.stderr).splitlines()[-10:])
-        raise NetlistError(f"xschem wrote no netlist for {schematic}:\n{tail}")
+        raise NetlistError(f"xschem wrote no netlist for {schematic} (exit code {run.returncode}):\n{tail}")
     return target

@@ -2,11 +2,11 @@
 
 wiscap places and wires analog devices for matching on open PDKs. The kit's own generators draw each transistor, and wiscap arranges the fingers of matched devices in common-centroid order, adds dummies, routes every net on equal terms and closes a guard ring around the block. Every device size comes from the xschem schematic, so the layout follows the schematic and never the other way round.
 
-This release draws on SKY130 (1.8 V devices). The differential pair, the current mirror and the common-centroid MIM array are built, with substrate, n-well and deep n-well isolation rings. Four layout checks read the built layout and its extraction: every ring is closed, every matched set has one centroid, mirror-partner nets see equal coupling, and every device is drawn with the W, L and finger count of its schematic to the nm. The SG13G2 backend and the switched-capacitor converter that proves the library are listed as open in `signoff/pending`.
+This release draws on SKY130 (1.8 V devices) and IHP SG13G2 (1.2 V CMOS). On SKY130 the differential pair, the current mirror and the common-centroid MIM array are built, with substrate, n-well and deep n-well isolation rings. On SG13G2 the same primitives draw the pair and the mirror with their substrate rings. Four layout checks read the built layout and its extraction on both kits: every ring is closed, every matched set has one centroid, mirror-partner nets see equal coupling, and every device is drawn with the W, L and finger count of its schematic to the nm. The SG13G2 n-well and buried-layer rings and MIM array, and the switched-capacitor converter that proves the library, are listed as open in `signoff/pending`.
 
 ## Getting started
 
-You need the tools that the machine provides: Magic, xschem, ngspice, netgen and KLayout on `PATH`, the kits under `$PDK_ROOT`, and the `signoff` command. Install the package in a virtual environment, then run the two commands.
+You need the tools that the machine provides: Magic, xschem, ngspice, netgen and KLayout on `PATH`, the kits under `$PDK_ROOT` (`sky130A` and `ihp-sg13g2`), and the `signoff` command. Magic draws the SKY130 devices and KLayout the SG13G2 ones. Install the package in a virtual environment, then run the two commands.
 
 ```
 python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
@@ -19,20 +19,22 @@ make test    # pytest
 
 | Target | Does |
 | --- | --- |
-| `make build` | netlists every schematic with xschem into `build/KIT/netlist/` and draws every cell into `build/KIT/gds/` |
-| `make extract` | `signoff extract` on each configuration, into `build/extracted/` |
-| `make check` | the guard-ring, centroid and wiring-balance checks on every cell that `designs/DESIGN/intent.toml` lists, and the size check on every cell (`make check ONLY=guardring` runs one alone) |
+| `make build` | netlists every schematic with xschem into `build/KIT/netlist/` and draws every cell into `build/KIT/gds/`, for both kits |
+| `make extract` | `signoff extract` on each kit's configuration, into `build/KIT/extracted/` |
+| `make check` | the guard-ring, centroid and wiring-balance checks on every cell that `designs/DESIGN/intent.toml` lists, and the size check on every cell, on both kits (`make check ONLY=guardring KITS=sg13g2` runs one check on one kit) |
 | `make signoff` | `signoff run` whole on each configuration, one after another |
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test`, signs off every configuration and prints `signoff/pending`.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. It runs the kit's DRC and LVS, extracts the layout, and runs the benches in `benches/KIT/` on the extracted netlist at every corner of the locked specification in `signoff/NAME.limits.toml`. The pair and the mirror are extracted with wiring resistance and capacitance (`parasitics = "rc"`), and the capacitor array and the ring cells with capacitance only (`parasitics = "c"`), as `signoff/primitives_sky130.toml` sets. Only the last line `SIGNOFF PASS` of a run means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the list also names every part of the plan that is not built yet, so no release is cut while it holds a row.
+The project needs the machine's `signoff` command. It runs the kit's DRC and LVS, extracts the layout, and runs the benches in `benches/KIT/` on the extracted netlist at every corner of the locked specification in `signoff/NAME.limits.toml`. The pair and the mirror are extracted with wiring resistance and capacitance (`parasitics = "rc"`), and the capacitor array and the ring cells with capacitance only (`parasitics = "c"`), as `signoff/primitives_sky130.toml` and `signoff/primitives_sg13g2.toml` set. Only the last line `SIGNOFF PASS` of a run means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the list also names every part of the plan that is not built yet, so no release is cut while it holds a row.
 
 ## Cells
 
-The demonstration cells are in `designs/primitives/`. Their schematics and symbols are in `designs/primitives/sky130/` and their placement is in `designs/primitives/layout.py`. `designs/primitives/sky130/schematics.py` writes the schematics of the ring cells and the array, and a symbol for every cell.
+The demonstration cells are in `designs/primitives/`. Their schematics and symbols are in `designs/primitives/KIT/`, and their placement, shared by both kits, is in `designs/primitives/layout.py`. `designs/primitives/KIT/schematics.py` writes the generated schematics and a symbol for every cell.
+
+### SKY130
 
 | Cell | Contents | Rated current |
 | --- | --- | --- |
@@ -42,7 +44,7 @@ The demonstration cells are in `designs/primitives/`. Their schematics and symbo
 | `ring_dnw` | the nfet pair of `diffpair` in its own p-well `VPW`, isolated by deep n-well closed by an n-well ring on `VDD`, with a substrate ring on `VSS` outside | not rated |
 | `caparray` | cap_mim_m3_1 units of 7.6 by 7.6 um in groups of 2, 2 and 4, in the order CC CA CB CC CC CB CA CC, a ring of 22 dummy units, substrate ring | not rated |
 
-These figures come from `signoff run signoff/primitives_sky130.toml` on 2026-12-21, on the extracted netlists, with wiring resistance for the pair and the mirror and capacitance only for the capacitor array.
+These figures come from `signoff run signoff/primitives_sky130.toml` in `HOME=$(mktemp -d) bash .ci/run` on a fresh clone on 2026-12-21, on the extracted netlists, with wiring resistance for the pair and the mirror and capacitance only for the capacitor array.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
@@ -59,6 +61,32 @@ The same run found all five cells clean in DRC (KLayout and Magic), LVS and extr
 | `ring_nwell` | 170.6 um² | 35.7 fF |
 | `ring_dnw` | 249.4 um² | 65.3 fF |
 | `caparray` | 6064.8 um² | 277.7 fF |
+
+### SG13G2
+
+The SG13G2 cells are drawn by the same primitives from the kit's `sg13_lv_nmos`. L = 2 um keeps both cells in moderate inversion at their rated currents, with a gm/ID of 17 per volt for the pair and 13 per volt for the mirror at tt, and the tail node sits at 0.27 V with a 1.08 V supply.
+
+| Cell | Contents | Rated current |
+| --- | --- | --- |
+| `diffpair` | sg13_lv_nmos pair, 8 fingers a side of W = 2 um, L = 2 um, units in the order ABBA BAAB, one dummy at each end, substrate ring | 10 uA a side |
+| `mirror` | sg13_lv_nmos 1:2 mirror, 4 and 8 fingers of W = 2 um, L = 2 um, units in the order BAB BAB, one dummy at each end, substrate ring | 10 uA in |
+
+These figures come from `signoff run signoff/primitives_sg13g2.toml` in the same CI run, on the extracted netlists with wiring resistance.
+
+| Row | Limit | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| pair offset (`pair_dc.offset_uv`) | within 50 uV | 1.05 uV | 1.06 uV | 1.03 uV |
+| mirror error (`mirror_dc.ratio_error_pct`) | within 0.2 % | 0.019 % | 0.014 % | 0.023 % |
+| capacitor ratio error | within 0.1 % | not measured: the SG13G2 MIM array is not built | | |
+
+Both cells are clean in the kit's KLayout DRC, LVS and extraction. The run ends in `SIGNOFF OPEN`, because the capacitor ratio row has no array to measure and stands in `signoff/pending`.
+
+| Cell | Area | Extracted wiring capacitance |
+| --- | --- | --- |
+| `diffpair` | 211.5 um² | 43.8 fF |
+| `mirror` | 170.1 um² | 23.0 fF |
+
+The random offset of the pair and the random error of the mirror on both kits, as the sigma of 30 mismatch samples beside a Pelgrom hand calculation, are in `doc/primitives.md` under "Random mismatch".
 
 ## Sizes
 
@@ -79,18 +107,20 @@ These times were measured on 2026-12-21 on the 8-core development machine. The 2
 
 | Run | Wall time | Core time (user plus system) |
 | --- | --- | --- |
-| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone | 103 s | 3.1 core-minutes |
-| `pytest tests/test_sizes.py` alone (37 size cases, 22 of them drawn, run through DRC and LVS and extracted) | 30 s | 0.9 core-minutes |
-| `make build` with an empty device cache (all five cells) | 2.1 s | 2.0 s |
-| the same with a warm device cache | 0.7 s | 0.5 s |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits | 165 s | 5.0 core-minutes |
+| `pytest tests/test_sizes.py` alone on SKY130 (37 size cases, 22 of them drawn, run through DRC and LVS and extracted) | 30 s | 0.9 core-minutes |
+| `wiscap build primitives --kit sky130` with an empty device cache (five cells) | 1.9 s | 1.9 s |
+| the same with a warm device cache | 0.6 s | 0.5 s |
+| `wiscap build primitives --kit sg13g2` with an empty device cache (two cells) | 5.0 s | 5.0 s |
+| the same with a warm device cache | 0.3 s | 0.3 s |
 
-The size cases and the size check raised the CI run from 85 s and 2.4 core-minutes to the figures above.
+The SG13G2 configuration, its build, tests and checks raised the CI run from 103 s and 3.1 core-minutes (SKY130 alone) to the figures above. KLayout starts once for each SG13G2 device that the cache lacks, which takes most of the SG13G2 build.
 
 ## Layout of the project
 
 | Path | Contents |
 | --- | --- |
-| `wiscap/kits/` | `kits.get(name)` and the SKY130 backend, which draws devices with Magic's generators and caches them under `build/devices/` |
+| `wiscap/kits/` | `kits.get(name)`, the SKY130 backend, which draws devices with Magic's generators, and the SG13G2 backend, which draws the kit's PCells in KLayout and adds their gate pads; both map the layer roles onto their layers and cache devices under `build/devices/` |
 | `wiscap/geometry.py` | vias, cut rows and labelled pins |
 | `wiscap/netlist.py` | xschem netlisting and the netlist reader |
 | `wiscap/primitives/` | the common-centroid row, the differential pair, the mirror, the MIM array and the guard ring |
