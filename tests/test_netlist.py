@@ -35,6 +35,9 @@ GARBLED = {
     "sg13g2_capacitor_terminals": (".subckt tiny D G VSS\nCC1 D G VSS cap_cmim w=7u l=7u m=1\n.ends\n").encode(),
     "sg13g2_called": (".subckt tiny D G VSS\nXM1 D G VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=1\n.ends\n").encode(),
     "sg13g2_twice": (".subckt tiny D G VSS\n" + SG13G2_DEVICE + SG13G2_DEVICE + ".ends\n").encode(),
+    "sg13g2_bare_width": (".subckt tiny D G VSS\nMM1 D G VSS VSS sg13_lv_nmos w=0.001 l=0.5u ng=2 m=1\n.ends\n").encode(),
+    "sg13g2_nf": (".subckt tiny D G VSS\nMM1 D G VSS VSS sg13_lv_nmos w=4u l=0.5u nf=2 m=1\n.ends\n").encode(),
+    "sky130_ng": (".subckt tiny D G VSS\nXM1 D G VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ng=2\n.ends\n").encode(),
     "unknown_device": (".subckt tiny D G VSS\nXR1 D VSS sky130_fd_pr__res_xhigh_po_0p35 W=0.35 L=2\n.ends\n").encode(),
 }
 
@@ -169,3 +172,16 @@ def test_sg13g2_schematics(tmp_path, cell, ports, sizes):
     assert {device.model for device in circuit.devices.values()} == {"sg13_lv_nmos"}
     assert {name: (device.width, device.length, device.fingers)
             for name, device in circuit.devices.items()} == sizes
+
+
+@pytest.mark.parametrize("width, passes", [("0.00099", True), ("0.001", False), ("4e-6", True)],
+                         ids=["under_a_millimetre", "a_millimetre", "exponent"])
+def test_sg13g2_bare_width_in_metres(tmp_path, width, passes):
+    print(f"reading an SG13G2 device of w={width} with no suffix")
+    path = tmp_path / "tiny.spice"
+    path.write_text(f".subckt tiny D G VSS\nMM1 D G VSS VSS sg13_lv_nmos w={width} l=0.5u ng=2 m=1\n.ends\n")
+    if passes:
+        assert netlist.read_cell(path, "tiny").device("M1").width == pytest.approx(float(width) * 1e6)
+    else:
+        with pytest.raises(netlist.NetlistError, match=f"W={width} is {width} m, since this kit takes sizes in metres"):
+            netlist.read_cell(path, "tiny")

@@ -373,12 +373,12 @@ def test_sg13g2_sizes_compare_in_whole_nm(tmp_path, drawn_length, passes):
 
 @pytest.mark.parametrize("old, new, words", [
     ("w=4u ", "w=4q ", "netlist/sizes_pair.spice:5: MMA W=4q is not a number (suffixes meg t g k m u n p f a)"),
-    ("w=4u ", "w=4 ", "MMA: fingers W 2000000000 nm in the schematic, 2000 nm drawn (drawn 1999998000 nm narrower)"),
+    ("w=4u ", "w=4 ", "netlist/sizes_pair.spice:5: MMA W=4 is 4 m, since this kit takes sizes in metres; "
+                      "write W=4u for 4 um"),
     ("ng=2", "ng=2x", "netlist/sizes_pair.spice:5: MMA NG=2x is not a number"),
     (" ng=2", "", "MMA: 1 finger in the schematic, 2 drawn: 1 finger of W 4000 nm and L 2000 nm not drawn, "
                   "2 fingers of W 2000 nm and L 2000 nm drawn that the schematic lacks"),
-    ("ng=2", "nf=2", "MMA: 1 finger in the schematic, 2 drawn: 1 finger of W 4000 nm and L 2000 nm not drawn, "
-                     "2 fingers of W 2000 nm and L 2000 nm drawn that the schematic lacks"),
+    ("ng=2", "nf=2", "netlist/sizes_pair.spice:5: MMA has nf=2, but this kit counts fingers with ng"),
 ], ids=["suffix", "no_suffix", "fingers_word", "no_fingers", "sky130_fingers"])
 def test_sg13g2_garbled_schematic_fails(tmp_path, old, new, words):
     print(f"writing MMA's {old.strip()} as '{new.strip()}' in the SG13G2 schematic")

@@ -200,6 +200,17 @@ def _check_words(where, given, written):
             suffixes = f" (suffixes {' '.join(allowed)})" if allowed else ""
             raise NetlistError(f"{where} {key}={word} is not a number{suffixes}")
 
+        # Refuse a bare size in metres that was meant in um, as W=4 for W=4u
+        if allowed and not rest and key in ("W", "L") and abs(float(number.group())) >= 1e-3:
+            raise NetlistError(f"{where} {key}={word} is {word} m, since this kit takes sizes in metres; "
+                               f"write {key}={word}u for {word} um")
+
+    # Refuse the other kit's word for the finger count, which the reader would pass over
+    other = "NF" if written.fingers == "NG" else "NG"
+    if other in given:
+        raise NetlistError(f"{where} has {other.lower()}={given[other]}, but this kit counts fingers with "
+                           f"{written.fingers.lower()}")
+
 
 def _scan(path):
     """Refuse lines that the SPICE reader would skip with no more than a warning.
