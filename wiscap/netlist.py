@@ -205,12 +205,6 @@ def _check_words(where, given, written):
             raise NetlistError(f"{where} {key}={word} is {word} m, since this kit takes sizes in metres; "
                                f"write {key}={word}u for {word} um")
 
-    # Refuse the other kit's word for the finger count, which the reader would pass over
-    other = "NF" if written.fingers == "NG" else "NG"
-    if other in given:
-        raise NetlistError(f"{where} has {other.lower()}={given[other]}, but this kit counts fingers with "
-                           f"{written.fingers.lower()}")
-
 
 def _scan(path):
     """Refuse lines that the SPICE reader would skip with no more than a warning.
@@ -263,6 +257,12 @@ def _scan(path):
                 # Check SG13G2's elements here, since they are parsed by this module, not KLayout
                 if written.element != "X":
                     _check_words(f"{path}:{number}: {words[0]}", given, written)
+
+                # Refuse the other kit's word for the finger count, which the reader would pass over
+                other = "NF" if written.fingers == "NG" else "NG"
+                if other in given:
+                    raise NetlistError(f"{path}:{number}: {words[0]} has {other.lower()}={given[other]}, but this "
+                                       f"kit counts fingers with {written.fingers.lower()}")
                 kit_calls[(inside, words[0].upper())] = (number, given)
         elif first not in STATEMENTS:
             raise NetlistError(f"{path}:{number}: cannot read '{' '.join(words)}'")
