@@ -55,7 +55,7 @@ def test_kit_loads():
     assert kit.xschemrc == "ihp-sg13g2/libs.tech/xschem/xschemrc"
     assert kit.transistors[NMOS]["polarity"] == "n" and kit.transistors[PMOS]["polarity"] == "p"
     for limits in kit.transistors.values():
-        assert set(limits) == {"polarity", "wmin", "lmin", "wmax", "lmax", "paired_contacts"}
+        assert set(limits) == {"polarity", "wmin", "lmin", "wmax", "lmax", "paired_contacts", "fingers_max", "wmin_reason"}
     assert kit.pin_layers["metal1"] == (8, 2) and kit.text_layers["metal1"] == (8, 25)
     assert "local" not in kit.layers and "nplus" not in kit.layers
 
@@ -66,10 +66,10 @@ def test_kit_loads():
     (2.0, 0.5, 2.5, "ng"),
     (2.0, 0.5, 0, "ng"),
     (0.6 * 101, 0.5, 101, "ng = 101 is above"),
-    (0.603, 0.5, 1, "use finger width W/ng = 0.6 or 0.605 um"),
-    (0.6025 * 4, 0.5, 4, "use finger width W/ng = 0.6 or 0.605 um"),
+    (0.603, 0.5, 1, "use finger width W/ng = 0.600 or 0.605 um"),
+    (0.6025 * 4, 0.5, 4, "use finger width W/ng = 0.600 or 0.605 um"),
     (2.0, 0.135, 1, "use L = 0.13 or 0.14 um"),
-    (2.0, 0.501, 1, "use L = 0.5 or 0.51 um"),
+    (2.0, 0.501, 1, "use L = 0.50 or 0.51 um"),
     (10.005 * 2, 0.5, 2, "split the device into more fingers"),
     (2.0, 10.01, 1, "above the 10 um"),
 ], ids=["narrow", "short", "ng_fraction", "ng_zero", "ng_many", "off_step", "off_step_fingers", "odd_5nm_length",

@@ -1,8 +1,6 @@
 """SG13G2 kit"""
 
-import hashlib
 import json
-import math
 import os
 import shutil
 import subprocess
@@ -11,7 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from wiscap.kits import DeviceSizeError, GeneratorError
+from wiscap.kits import GeneratorError
+from wiscap.kits.base import DeviceKit
 
 LAYERS = {
     "active": (1, 0),
@@ -101,12 +100,14 @@ RULES = {
 # area (M1.d) below that, with the gate pads on both sides leaving them no room to grow. The
 # largest sizes, 10 um, are the kit's PCell maxima and were measured here to draw exactly. Every
 # finger has gate pads of its own on both sides, so there is no paired-contact limit.
+NARROW = "the 0.565 um that wiscap draws, where the S/D strips meet Metal1's minimum area"
 TRANSISTORS = {
-    "sg13_lv_nmos": {"polarity": "n", "wmin": 0.565, "lmin": 0.13, "wmax": 10.0, "lmax": 10.0, "paired_contacts": 0},
-    "sg13_lv_pmos": {"polarity": "p", "wmin": 0.565, "lmin": 0.13, "wmax": 10.0, "lmax": 10.0, "paired_contacts": 0},
+    "sg13_lv_nmos": {"polarity": "n", "wmin": 0.565, "lmin": 0.13, "wmax": 10.0, "lmax": 10.0, "paired_contacts": 0,
+                     "fingers_max": 100, "wmin_reason": NARROW},
+    "sg13_lv_pmos": {"polarity": "p", "wmin": 0.565, "lmin": 0.13, "wmax": 10.0, "lmax": 10.0, "paired_contacts": 0,
+                     "fingers_max": 100, "wmin_reason": NARROW},
 }
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-MAX_FINGERS = 100
 
 # The PCells cut finger width and length down to 5 nm steps. Lengths take 10 nm steps, because
 # each gate pad is centred on its gate and must stay on the grid.
@@ -150,20 +151,8 @@ def _size_text(value_nm):
     return f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
 
 
-def _off_step(value, step):
-    """The two sizes on step around value, or None when value lies on it."""
-    exact = value * 1000
-    whole = round(exact)
-    step_nm = nm(step)
-    if abs(exact - whole) < 1e-6 and whole % step_nm == 0:
-        return None
-    below = math.floor(exact + 1e-6) // step_nm * step_nm
-    return below / 1000, (below + step_nm) / 1000
-
-
-class Sg13g2:
+class Sg13g2(DeviceKit):
     name = "sg13g2"
-    dbu = 0.001
     layers = LAYERS
     names = NAMES
     pin_layers = PIN_LAYERS
@@ -171,41 +160,11 @@ class Sg13g2:
     rules = RULES
     transistors = TRANSISTORS
     xschemrc = XSCHEMRC
-
-    def __init__(self, build_dir):
-        # Resolve now, since KLayout runs in a folder of its own
-        self.device_dir = Path(build_dir).resolve() / "devices"
-
-    def check_transistor(self, model, width, length, fingers):
-        if model not in TRANSISTORS:
-            raise DeviceSizeError(f"sg13g2 has no transistor '{model}' in wiscap: use one of {', '.join(TRANSISTORS)}")
-        limits = TRANSISTORS[model]
-        if fingers < 1 or int(fingers) != fingers:
-            raise DeviceSizeError(f"{model}: ng must be a whole number of at least 1, not {fingers}")
-        if fingers > MAX_FINGERS:
-            raise DeviceSizeError(f"{model}: ng = {int(fingers)} is above the kit's PCell maximum of {MAX_FINGERS}")
-        finger_width = width / fingers
-        if finger_width < limits["wmin"] - 1e-9:
-            raise DeviceSizeError(
-                f"{model}: finger width W/ng = {finger_width:g} um is below the {limits['wmin']} um that wiscap draws, "
-                "where the S/D strips meet Metal1's minimum area")
-        if length < limits["lmin"] - 1e-9:
-            raise DeviceSizeError(f"{model}: L = {length:g} um is below the kit's minimum of {limits['lmin']} um")
-        if finger_width > limits["wmax"] + 1e-9:
-            raise DeviceSizeError(
-                f"{model}: finger width W/ng = {finger_width:g} um is above the {limits['wmax']:g} um that wiscap "
-                "draws; split the device into more fingers")
-        if length > limits["lmax"] + 1e-9:
-            raise DeviceSizeError(f"{model}: L = {length:g} um is above the {limits['lmax']:g} um that wiscap draws")
-
-        # Refuse sizes that the PCell would round
-        for name, value, step in (("finger width W/ng", finger_width, WIDTH_STEP), ("L", length, LENGTH_STEP)):
-            neighbours = _off_step(value, step)
-            if neighbours is not None:
-                below, above = neighbours
-                raise DeviceSizeError(
-                    f"{model}: {name} = {value:g} um cannot be drawn exactly, since wiscap draws it in whole "
-                    f"steps of {step * 1000:g} nm here; use {name} = {below:g} or {above:g} um")
+    generator = "KLayout"
+    finger_word = "ng"
+    width_step = WIDTH_STEP
+    length_step = LENGTH_STEP
+    step_reason = "wiscap draws it in"
 
     def transistor(self, layout, model, width, length, fingers):
         """Return a cell of layout holding the kit's drawing of one multi-finger transistor and its gate pads."""
@@ -213,31 +172,13 @@ class Sg13g2:
         count = int(fingers)
         finger_width = nm(width / count)
         parameters = {"w": _size_text(finger_width * count), "l": _size_text(nm(length)), "ng": str(count)}
-        key = hashlib.sha1(json.dumps([model, parameters], sort_keys=True).encode()).hexdigest()[:12]
-        name = f"{model}_{key}"
-        existing = layout.cell(name)
-        if existing is not None:
-            return existing
-        gds = self.device_dir / f"{name}.gds"
-        if not gds.exists():
-            self._draw(PCELLS[model], parameters, name, gds)
-        cell = self._read(layout, gds, name)
-        _gate_pads(cell, count)
+        cell, new = self.cached(layout, model, parameters)
+        if new:
+            _gate_pads(cell, count)
         return cell
 
-    def _read(self, layout, gds, name):
-        source = db.Layout()
-        source.read(str(gds))
-        tops = source.top_cells()
-        if len(tops) != 1:
-            raise GeneratorError(f"{gds}: expected one top cell from KLayout, found {len(tops)}")
-        if abs(source.dbu - layout.dbu) > 1e-12:
-            raise GeneratorError(f"{gds}: database unit {source.dbu} differs from the layout's {layout.dbu}")
-        cell = layout.create_cell(name)
-        cell.copy_tree(tops[0])
-        return cell
-
-    def _draw(self, pcell, parameters, name, gds):
+    def _draw(self, model, parameters, name, gds):
+        pcell = PCELLS[model]
         klayout = shutil.which("klayout")
         if klayout is None:
             raise GeneratorError("klayout is not on PATH; it draws every SG13G2 device")

@@ -1,17 +1,13 @@
 """SKY130 kit"""
 
-import hashlib
-import json
-import math
 import os
 import shutil
 import subprocess
 import tempfile
 from pathlib import Path
 
-import klayout.db as db
-
 from wiscap.kits import DeviceSizeError, GeneratorError
+from wiscap.kits.base import DeviceKit
 
 # Kit layers of each role that primitives and checks name
 LAYERS = {
@@ -133,9 +129,8 @@ def snap(value, grid=RULES["grid"]):
     return round(round(value / grid) * grid, 6)
 
 
-class Sky130:
+class Sky130(DeviceKit):
     name = "sky130"
-    dbu = 0.001
     layers = LAYERS
     names = NAMES
     pin_layers = PIN_LAYERS
@@ -144,35 +139,11 @@ class Sky130:
     rules = RULES
     transistors = TRANSISTORS
     xschemrc = XSCHEMRC
-
-    def __init__(self, build_dir):
-        # Resolve now, since Magic runs in a folder of its own
-        self.device_dir = Path(build_dir).resolve() / "devices"
-
-    def check_transistor(self, model, width, length, fingers):
-        if model not in TRANSISTORS:
-            raise DeviceSizeError(f"sky130 has no transistor '{model}' in wiscap: use one of {', '.join(TRANSISTORS)}")
-        limits = TRANSISTORS[model]
-        if fingers < 1 or int(fingers) != fingers:
-            raise DeviceSizeError(f"{model}: nf must be a whole number of at least 1, not {fingers}")
-        finger_width = width / fingers
-        if finger_width < limits["wmin"] - 1e-9:
-            raise DeviceSizeError(
-                f"{model}: finger width W/nf = {finger_width:g} um is below the kit's minimum of {limits['wmin']} um")
-        if length < limits["lmin"] - 1e-9:
-            raise DeviceSizeError(f"{model}: L = {length:g} um is below the kit's minimum of {limits['lmin']} um")
-        if finger_width > limits["wmax"] + 1e-9:
-            raise DeviceSizeError(
-                f"{model}: finger width W/nf = {finger_width:g} um is above the {limits['wmax']:g} um that wiscap "
-                "draws; split the device into more fingers")
-        if length > limits["lmax"] + 1e-9:
-            raise DeviceSizeError(f"{model}: L = {length:g} um is above the {limits['lmax']:g} um that wiscap draws")
-        for name, value in (("finger width W/nf", finger_width), ("L", length)):
-            if abs(snap(value, DRAWN_STEP) - value) > 1e-9:
-                below = math.floor(value / DRAWN_STEP + 1e-6) * DRAWN_STEP
-                raise DeviceSizeError(
-                    f"{model}: {name} = {value:g} um cannot be drawn exactly, since the generator draws whole "
-                    f"steps of {DRAWN_STEP} um; use {name} = {below:.2f} or {below + DRAWN_STEP:.2f} um")
+    generator = "Magic"
+    finger_word = "nf"
+    width_step = DRAWN_STEP
+    length_step = DRAWN_STEP
+    step_reason = "the generator draws"
 
     def check_capacitor(self, model, width, length):
         if model not in CAPACITORS:
@@ -182,12 +153,9 @@ class Sky130:
             if not limits["min"] - 1e-9 <= value <= limits["max"] + 1e-9:
                 raise DeviceSizeError(
                     f"{model}: {name} = {value:g} um lies outside the kit's {limits['min']} to {limits['max']} um")
-            # The generator centres the plates too, so it rounds a side off its steps up
-            if abs(snap(value, DRAWN_STEP) - value) > 1e-9:
-                below = math.floor(value / DRAWN_STEP + 1e-6) * DRAWN_STEP
-                raise DeviceSizeError(
-                    f"{model}: {name} = {value:g} um cannot be drawn exactly, since the generator draws whole "
-                    f"steps of {DRAWN_STEP} um; use {name} = {below:.2f} or {below + DRAWN_STEP:.2f} um")
+
+        # The generator centres the plates too, so it rounds a side off its steps up
+        self.check_steps(model, (("W", width, DRAWN_STEP), ("L", length, DRAWN_STEP)))
 
     def transistor(self, layout, model, width, length, fingers):
         """Return a cell of layout holding the kit's drawing of one multi-finger transistor."""
@@ -200,30 +168,12 @@ class Sky130:
             "topc": "1",
             "botc": "1",
         }
-        return self._device(layout, model, parameters)
+        return self.cached(layout, model, parameters)[0]
 
     def capacitor(self, layout, model, width, length):
         """Return a cell of layout holding the kit's drawing of one MIM capacitor."""
         self.check_capacitor(model, width, length)
-        return self._device(layout, model, {"w": f"{snap(width):.3f}", "l": f"{snap(length):.3f}"})
-
-    def _device(self, layout, model, parameters):
-        key = hashlib.sha1(json.dumps([model, parameters], sort_keys=True).encode()).hexdigest()[:12]
-        name = f"{model}_{key}"
-        existing = layout.cell(name)
-        if existing is not None:
-            return existing
-        gds = self.device_dir / f"{name}.gds"
-        if not gds.exists():
-            self._draw(model, parameters, name, gds)
-        source = db.Layout()
-        source.read(str(gds))
-        tops = source.top_cells()
-        if len(tops) != 1:
-            raise GeneratorError(f"{gds}: expected one top cell from Magic, found {len(tops)}")
-        cell = layout.create_cell(name)
-        cell.copy_tree(tops[0])
-        return cell
+        return self.cached(layout, model, {"w": f"{snap(width):.3f}", "l": f"{snap(length):.3f}"})[0]
 
     def _draw(self, model, parameters, name, gds):
         magic = shutil.which("magic")
