@@ -112,6 +112,8 @@ A side made 0.1 % wider moves the offset by about 0.001 over gm/ID, away from th
 
 The shift is larger than the prediction because a 2 um finger 0.1 % wider carries more than 0.1 % more current, by 17 % on SG13G2. A mirror output 1 % wider gives 1.14 % more current there.
 
+On SKY130 the mirror reads 0.39 % at ss_hot and -0.54 % at ff_cold on its schematic, past the 0.2 % row, while its layout reads within 0.07 % at every corner. The kit's models scale each corner's threshold shift by a factor of the instance's own W and L, and the schematic holds `MR` as one instance of 8 um and `MO` as one of 16 um, where the extracted netlist holds both as fingers of 2 um. With `MO` written as two instances of 8 um, the schematic reads 0.000 % at all three corners (`signoff sim` with `--schematic`, 2026-12-21). Write matched devices as instances of equal W when you judge a SKY130 ratio on the schematic.
+
 ## Random mismatch
 
 The rows of the specification hold the offset and the ratio error that the drawn layout gives without mismatch. Every pair and mirror of these sizes also carries a random part, which is given here as the sigma of 30 mismatch samples with fixed seeds at tt, beside a Pelgrom hand calculation from the kit's own mismatch terms.
