@@ -3,6 +3,8 @@
 import filecmp
 import os
 import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -184,3 +186,41 @@ def test_cache_is_reused(tmp_path, monkeypatch):
     assert again.bbox() == first.bbox()
     assert kit.transistor(layout, NMOS, 4.0, 0.5, 2).cell_index() == again.cell_index()
     assert layout.cells() == 1
+
+
+def test_each_klayout_run_has_its_own_temporary_folder(tmp_path, monkeypatch):
+    # The kit's PCell library writes fixed file names into the temporary folder, so runs at once must not share it
+    require_klayout()
+    from wiscap.kits import sg13g2
+    real_run = sg13g2.subprocess.run
+    folders = []
+
+    def recording_run(*arguments, **options):
+        folder = Path(options["env"]["TMPDIR"])
+        assert folder.is_dir() and kit.device_dir in folder.parents, f"TMPDIR {folder} is not a run folder"
+        folders.append(folder)
+        return real_run(*arguments, **options)
+
+    monkeypatch.setattr(sg13g2.subprocess, "run", recording_run)
+    kit = kits.get("sg13g2", tmp_path / "build")
+    print("drawing two devices and recording each run's TMPDIR")
+    kit.transistor(db.Layout(), NMOS, 2.0, 0.5, 2)
+    kit.transistor(db.Layout(), PMOS, 2.0, 0.5, 2)
+    print(f"TMPDIR of the runs: {', '.join(map(str, folders))}")
+    assert len(folders) == 2 and folders[0] != folders[1]
+
+
+def test_draws_at_once_all_succeed(tmp_path):
+    require_klayout()
+    kit = kits.get("sg13g2", tmp_path / "build")
+    sizes = [(NMOS, 2 * (1.0 + 0.005 * index), 0.5, 2) for index in range(4)]
+
+    def draw(size):
+        layout = db.Layout()
+        return kit.transistor(layout, *size).name
+
+    print(f"drawing {len(sizes)} devices at once")
+    with ThreadPoolExecutor(max_workers=len(sizes)) as pool:
+        cells = list(pool.map(draw, sizes))
+    assert len(set(cells)) == len(sizes)
+    assert sorted(path.stem for path in kit.device_dir.glob("*.gds")) == sorted(cells)

@@ -245,8 +245,10 @@ class Sg13g2:
         if not pdk_root or not (Path(pdk_root) / KLAYOUT_TECH / "tech" / "sg13g2.lyt").exists():
             raise GeneratorError(f"PDK_ROOT must point at a folder holding {KLAYOUT_TECH}")
         self.device_dir.mkdir(parents=True, exist_ok=True)
-        environment = dict(os.environ, KLAYOUT_PATH=str(Path(pdk_root) / KLAYOUT_TECH))
         with tempfile.TemporaryDirectory(dir=self.device_dir) as work:
+            # Give each run a temporary folder of its own, since the kit's PCell library writes and
+            # deletes fixed file names under it and two runs at once would take each other's files
+            environment = dict(os.environ, KLAYOUT_PATH=str(Path(pdk_root) / KLAYOUT_TECH), TMPDIR=work)
             drawn = Path(work) / f"{name}.gds"
             request = {"pcell": pcell, "parameters": parameters, "cell": name, "gds": str(drawn)}
             script = Path(work) / "draw.py"
