@@ -51,6 +51,10 @@ def cut_row(cell, kit, cut, box, size, space, inset=0):
         return 0
     used = count * size + (count - 1) * space
     start = (box.left if horizontal else box.bottom) + inset + (length - used) // 2
+
+    # Snap the row down onto the grid, since half of an odd leftover would put every cut off it
+    grid = um(kit.rules["grid"])
+    start -= start % grid
     centre = box.center()
     for index in range(count):
         low = start + index * (size + space)
