@@ -28,8 +28,8 @@ class Build:
         return self.root / "build" / kit / "gds" / f"{cell}.gds"
 
 
-def require_tools():
-    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+def require_tools(tools=TOOLS):
+    missing = [tool for tool in tools if shutil.which(tool) is None]
     assert not missing, f"tools not on PATH: {', '.join(missing)}"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
 
@@ -77,6 +77,15 @@ def extracted(built):
     """The built primitives, every cell extracted by signoff in their own copy of the project."""
     extract(built.root)
     return built
+
+
+@pytest.fixture
+def no_generator(tmp_path, monkeypatch):
+    """A kit by name with an empty PATH, so that its generator (Magic or KLayout) cannot run, and a fresh build folder."""
+    empty = tmp_path / "empty_path"
+    empty.mkdir(exist_ok=True)
+    monkeypatch.setenv("PATH", str(empty))
+    return lambda name: kits.get(name, tmp_path / "build")
 
 
 @pytest.fixture

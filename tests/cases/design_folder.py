@@ -2,8 +2,9 @@
 
 import klayout.db as db
 
-# Corners as in signoff/primitives_sky130.limits.toml
-CONFIGURATION = """\
+# Corners as in signoff/primitives_KIT.limits.toml, under the kit name that signoff uses
+HEADS = {
+    "sky130": """\
 # {title}
 kind = "analog"
 kit = "sky130"
@@ -29,7 +30,39 @@ vdd = 1.98
 temp = -40
 res = "low"
 cap = "low"
+""",
+    "sg13g2": """\
+# {title}
+kind = "analog"
+kit = "ihp-sg13g2"
 
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.08
+temp = 125
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+
+[[corner]]
+name = "ff_cold"
+process = "ff"
+vdd = 1.32
+temp = -40
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+""",
+}
+
+LIBRARY = """
 [library]
 cells = [{cells}]
 layout = "{layout}"
@@ -38,10 +71,12 @@ parasitics = "c"
 """
 
 
-def configuration(title, cells, layout, schematic):
-    """A signoff configuration of SKY130 cells with capacitance-only extraction, for DRC, LVS and extraction."""
+def configuration(title, cells, layout, schematic, kit="sky130"):
+    """A signoff configuration of one kit's cells with capacitance-only extraction, for DRC, LVS and extraction."""
+    if kit not in HEADS:
+        raise KeyError(f"no signoff configuration for kit '{kit}': the cases know {', '.join(HEADS)}")
     listing = ", ".join(f'"{cell}"' for cell in cells)
-    return CONFIGURATION.format(title=title, cells=listing, layout=layout, schematic=schematic)
+    return (HEADS[kit] + LIBRARY).format(title=title, cells=listing, layout=layout, schematic=schematic)
 
 
 def new_cell(name, dbu):

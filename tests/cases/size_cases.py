@@ -1,7 +1,10 @@
 """Size cases of the primitives"""
 
+import os
 import sys
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -16,57 +19,112 @@ from wiscap.primitives.mirror import Mirror
 from design_folder import configuration
 
 HERE = Path(__file__).resolve().parent
-CASES = HERE / "sizes.toml"
+LISTS = (HERE / "sizes.toml", HERE / "sizes_sg13g2.toml")
 FOLDER = Path("build") / "sizes"
 KEYS = {"name", "primitive", "units"}
 OPTIONAL = {"model", "finger", "length", "dummies", "isolated", "unit", "refused"}
-PRIMITIVES = ("pair", "mirror", "array")
+
+
+@dataclass(frozen=True)
+class Form:
+    """How the cases of one kit are written and what they may draw."""
+    model: str
+    primitives: tuple
+    isolation: bool
+    line: str
+
+    def device(self, name, nets, model, width, length, fingers):
+        return self.line.format(name=name, nets=" ".join(nets), model=model, width=size(width),
+                                length=size(length), fingers=fingers)
+
+
+# The SG13G2 cases draw no MIM array and no isolation ring, which wiscap does not draw on that kit yet
+FORMS = {
+    "sky130": Form("nfet_01v8", ("pair", "mirror", "array"), True,
+                   "X{name} {nets} sky130_fd_pr__{model} L={length} W={width} nf={fingers} m=1"),
+    "sg13g2": Form("sg13_lv_nmos", ("pair", "mirror"), False,
+                   "M{name} {nets} {model} w={width}u l={length}u ng={fingers} m=1"),
+}
+
 
 class CaseError(ValueError):
     pass
 
 
-def load(path=CASES):
-    """The cases of a size list, each checked for its keys."""
+@dataclass
+class CaseList:
+    kit: str
+    cases: list
+    path: Path
+
+    @property
+    def drawn(self):
+        return [case for case in self.cases if "refused" not in case]
+
+    @property
+    def refused(self):
+        return [case for case in self.cases if "refused" in case]
+
+
+def load(path):
+    """The kit and cases of a size list, each case checked for its keys."""
     try:
-        cases = tomllib.loads(Path(path).read_text()).get("case")
+        text = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CaseError(f"{path}: {error}") from None
+    kit = text.get("kit")
+    if kit not in FORMS:
+        raise CaseError(f"{path}: kit is {kit!r}, not one of {', '.join(FORMS)}")
+    unknown_keys = set(text) - {"kit", "case"}
+    if unknown_keys:
+        raise CaseError(f"{path}: unknown keys {sorted(unknown_keys)} beside kit and [[case]]")
+    cases = text.get("case")
     if not cases:
         raise CaseError(f"{path}: no [[case]]")
+    form = FORMS[kit]
     names = set()
     for number, case in enumerate(cases, 1):
         missing = KEYS - set(case)
         unknown = set(case) - KEYS - OPTIONAL
-        if missing or unknown or case["primitive"] not in PRIMITIVES:
+        if missing or unknown or case["primitive"] not in form.primitives:
             raise CaseError(f"{path}: case {number} lacks {sorted(missing)} or has unknown {sorted(unknown)} "
-                            f"or a primitive other than {', '.join(PRIMITIVES)}")
+                            f"or a primitive other than {', '.join(form.primitives)} on {kit}")
+        if case.get("isolated") and not form.isolation:
+            raise CaseError(f"{path}: case {case['name']} is isolated, and the {kit} cases draw no isolation ring")
         if case["name"] in names:
             raise CaseError(f"{path}: case {case['name']} stands twice")
         names.add(case["name"])
-    return cases
+    return CaseList(kit, cases, Path(path))
 
 
 def cell_name(case):
     return f"size_{case['name']}"
 
 
+def folder_of(root, kit):
+    return Path(root) / FOLDER / kit
+
+
 def size(value):
     return f"{round(value, 6):g}"
 
 
-def row_netlist(case):
+def is_pmos(kit, model):
+    return kit.transistors[model]["polarity"] == "p"
+
+
+def row_netlist(kit, case):
     """Ports and device lines of a pair or mirror with one dummy pair for each row end."""
-    model = case.get("model", "nfet_01v8")
+    form = FORMS[kit.name]
+    model = case.get("model", form.model)
     finger, length = case["finger"], case["length"]
-    pmos = model.startswith("pfet")
+    pmos = is_pmos(kit, model)
     body = "VDD" if pmos else ("VPW" if case.get("isolated") else "VSS")
     source = "VDD" if pmos else "VSS"
 
     def device(name, drain, gate, source_net, units):
         fingers = 2 * units
-        return (f"X{name} {drain} {gate} {source_net} {body} sky130_fd_pr__{model} "
-                f"L={size(length)} W={size(finger * fingers)} nf={fingers} m=1")
+        return form.device(name, (drain, gate, source_net, body), model, finger * fingers, length, fingers)
 
     if case["primitive"] == "pair":
         first, second = case["units"]
@@ -81,10 +139,8 @@ def row_netlist(case):
         ports = ["IN"] + [f"OUT{index}" for index in range(1, len(outputs) + 1)]
     ports += sorted({body, "VDD", "VSS"} if pmos or case.get("isolated") else {body, "VSS"})
 
-    dummies = []
-    for index in range(2 * case.get("dummies", 1)):
-        dummies.append(f"XD{index + 1} {tail} {body} {tail} {body} sky130_fd_pr__{model} "
-                       f"L={size(length)} W={size(finger)} nf=1 m=1")
+    dummies = [form.device(f"D{index + 1}", (tail, body, tail, body), model, finger, length, 1)
+               for index in range(2 * case.get("dummies", 1))]
     half = len(dummies) // 2
     return ports, dummies[:half] + matched + dummies[half:]
 
@@ -102,8 +158,8 @@ def array_netlist(case):
     return list(groups) + ["BOT", "DUM", "VSS"], lines
 
 
-def write_netlist(case, folder):
-    ports, lines = array_netlist(case) if case["primitive"] == "array" else row_netlist(case)
+def write_netlist(kit, case, folder):
+    ports, lines = array_netlist(case) if case["primitive"] == "array" else row_netlist(kit, case)
     cell = cell_name(case)
     path = Path(folder) / "netlist" / f"{cell}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -121,23 +177,24 @@ def draw(kit, case, circuit, layout):
         guardring.surround(block, kit, "substrate", "VSS")
         return block
 
-    dummies = [name for name in circuit.devices if name.startswith("XD")]
+    # Take devices by their schematic names, which both kits' netlists give
+    dummies = [device.instance for device in circuit.devices.values() if device.instance.startswith("D")]
     if case["primitive"] == "pair":
-        block = DiffPair(kit, circuit, cell, pair=("XMA", "XMB"), dummies=dummies).build(layout)
+        block = DiffPair(kit, circuit, cell, pair=("MA", "MB"), dummies=dummies).build(layout)
     else:
-        outputs = sorted(name for name in circuit.devices if name.startswith("XMO"))
-        block = Mirror(kit, circuit, cell, reference="XMR", outputs=outputs, dummies=dummies).build(layout)
+        outputs = sorted(device.instance for device in circuit.devices.values() if device.instance.startswith("MO"))
+        block = Mirror(kit, circuit, cell, reference="MR", outputs=outputs, dummies=dummies).build(layout)
     if case.get("isolated"):
         guardring.surround(block, kit, "isolation", "VDD")
-    if case.get("isolated") or case.get("model", "").startswith("pfet"):
+    if case.get("isolated") or is_pmos(kit, case.get("model", FORMS[kit.name].model)):
         guardring.surround(block, kit, "substrate", "VSS")
     return block
 
 
 def build(root, case, kit):
     """Write one case's netlist and layout under root; the layout only if the library draws it."""
-    folder = Path(root) / FOLDER
-    path = write_netlist(case, folder)
+    folder = folder_of(root, kit.name)
+    path = write_netlist(kit, case, folder)
     circuit = netlist.read_cell(path, cell_name(case))
     layout = db.Layout()
     layout.dbu = kit.dbu
@@ -147,23 +204,41 @@ def build(root, case, kit):
     return target
 
 
-def write_configuration(root, cells):
-    path = Path(root) / FOLDER / "sizes_sky130.toml"
+def _build_one(root, kit_name, case):
+    build(root, case, kits.get(kit_name, Path(root) / "build"))
+    return case["name"]
+
+
+def build_all(root, kit_name, cases):
+    """Build the cases of one kit in parallel over the cores this process may use, and report each one drawn."""
+    workers = max(1, min(len(cases), len(os.sched_getaffinity(0))))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(_build_one, root, kit_name, case) for case in cases]
+        for future in futures:
+            print(f"size_cases: drew {future.result()} on {kit_name}", file=sys.stderr, flush=True)
+
+
+def write_configuration(root, kit_name, cells):
+    path = Path(root) / FOLDER / f"sizes_{kit_name}.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
-    folder = FOLDER.as_posix()
-    path.write_text(configuration("Size cases of the primitives, written by tests/cases/size_cases.py", cells,
-                                  f"{folder}/gds/{{cell}}.gds", f"{folder}/netlist/{{cell}}.spice"))
+    folder = (FOLDER / kit_name).as_posix()
+    path.write_text(configuration(f"Size cases of the primitives on {kit_name}, written by tests/cases/size_cases.py",
+                                  cells, f"{folder}/gds/{{cell}}.gds", f"{folder}/netlist/{{cell}}.spice", kit_name))
     return path
 
 
-def main(root, names):
+def main(root, arguments):
+    """Draw the cases of one list (the SKY130 list unless --kit names another) and write its configuration."""
     root = Path(root).resolve()
-    kit = kits.get("sky130", root / "build")
-    cases = [case for case in load() if "refused" not in case and (not names or case["name"] in names)]
-    for case in cases:
-        print(f"size_cases: drawing {case['name']}", file=sys.stderr, flush=True)
-        build(root, case, kit)
-    path = write_configuration(root, [cell_name(case) for case in cases])
+    kit_name = "sky130"
+    if arguments[:1] == ["--kit"] and len(arguments) > 1:
+        kit_name, arguments = arguments[1], arguments[2:]
+    listing = next((load(path) for path in LISTS if load(path).kit == kit_name), None)
+    if listing is None:
+        raise SystemExit(f"size_cases: no size list for kit '{kit_name}'")
+    cases = [case for case in listing.drawn if not arguments or case["name"] in arguments]
+    build_all(root, kit_name, cases)
+    path = write_configuration(root, kit_name, [cell_name(case) for case in cases])
     print(f"size_cases: wrote {path}", file=sys.stderr)
 
 

@@ -1,9 +1,11 @@
-# Sizes drawn by the primitives in tests/test_sizes.py
+# SKY130 sizes drawn by the primitives in tests/test_sizes.py
 #
-# A case with refused = "WORDS" must be refused before Magic runs, with those words in the message.
-# Every other case is drawn, run through signoff's DRC and LVS, and its devices compared with the
-# schematic by the size check. finger and length are in um; units count two fingers each for a row
-# (the reference first for a mirror) and one MIM unit each for an array.
+# A case with refused = "WORDS" must be refused before the kit's generator runs, with those words in
+# the message. Every other case is drawn, run through signoff's DRC and LVS, and its devices compared
+# with the schematic by the size check. finger and length are in um; units count two fingers each for
+# a row (the reference first for a mirror) and one MIM unit each for an array.
+
+kit = "sky130"
 
 # Strip bars of an odd multiple of 5 nm put bars, vias and metal 2 off the grid
 [[case]]
