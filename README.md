@@ -62,14 +62,14 @@ The same run found all five cells clean in DRC (KLayout and Magic), LVS and extr
 
 ## Sizes
 
-Every primitive is drawn clean in DRC and LVS over the sizes below, and refuses any other size before Magic runs, with a message that gives the nearest size that it draws. `tests/test_sizes.py` holds both ends of each range and the sizes that once failed (`tests/cases/sizes.toml`), and runs the drawn ones through signoff's DRC and LVS and the size check.
+Every primitive is drawn clean in DRC and LVS over the sizes below, and refuses any other size before the kit's generator runs, with a message that gives the nearest size that it draws. `tests/test_sizes.py` holds both ends of each range and the sizes that once failed, for each kit (`tests/cases/sizes.toml` and `tests/cases/sizes_sg13g2.toml`), and runs the drawn ones through signoff's DRC and LVS and the size check.
 
-| Primitive | Size | Range |
-| --- | --- | --- |
-| pair, mirror | finger width (W/nf) | 1.36 um (three strip nets) or 1.88 um (four) to 30 um |
-| pair, mirror | L | 0.26 to 20 um |
-| MIM array | unit side | 2 to 30 um |
-| all | step | 10 nm |
+| Primitive | Size | SKY130 | SG13G2 |
+| --- | --- | --- | --- |
+| pair, mirror | finger width | 1.36 um (three strip nets) or 1.88 um (four) to 30 um | 1.35 um (three strip nets) or 1.85 um (four) to 10 um |
+| pair, mirror | L | 0.26 to 20 um | 0.13 to 10 um |
+| pair, mirror | step | 10 nm | 5 nm for the finger width, 10 nm for L |
+| MIM array | unit side | 2 to 30 um in 10 nm steps | not built yet |
 
 `doc/primitives.md` explains the patterns, why the pair uses eight fingers a side, the rings and the checks, and `doc/caparray.md` the MIM array. `doc/design_review.rst` lists every finding of the design review of the plan with the test or run that shows it and its state.
 
