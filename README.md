@@ -75,16 +75,18 @@ Every primitive is drawn clean in DRC and LVS over the sizes below, and refuses 
 
 ## CI time
 
-These times were measured on 2026-12-21 on the 8-core development machine. The 2-core measurement that the converter's budget needs is listed in `signoff/pending`.
+These times were measured on 2026-12-21. The rows marked with two cores ran on two cores of the 8-core development machine (`taskset -c 6,7`), the others on all eight. The 2-core measurement of the whole converter that its budget needs is listed in `signoff/pending`.
 
-| Run | Wall time | Core time (user plus system) |
-| --- | --- | --- |
-| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone | 103 s | 3.1 core-minutes |
-| `pytest tests/test_sizes.py` alone (37 size cases, 22 of them drawn, run through DRC and LVS and extracted) | 30 s | 0.9 core-minutes |
-| `make build` with an empty device cache (all five cells) | 2.1 s | 2.0 s |
-| the same with a warm device cache | 0.7 s | 0.5 s |
+| Run | Cores | Wall time | Core time (user plus system) |
+| --- | --- | --- | --- |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, with the SG13G2 size cases | 2 | 253 s | 6.2 core-minutes |
+| `pytest tests/test_sizes.py` alone (37 SKY130 and 30 SG13G2 size cases, 22 and 21 of them drawn, run through DRC and LVS and extracted) | 2 | 74 s | 2.2 core-minutes |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, before the SG13G2 size cases | 8 | 103 s | 3.1 core-minutes |
+| `pytest tests/test_sizes.py` alone, SKY130 cases only | 8 | 30 s | 0.9 core-minutes |
+| `make build` with an empty device cache (all five cells) | 8 | 2.1 s | 2.0 s |
+| the same with a warm device cache | 8 | 0.7 s | 0.5 s |
 
-The size cases and the size check raised the CI run from 85 s and 2.4 core-minutes to the figures above.
+The SKY130 size cases and the size check raised the CI run from 85 s and 2.4 core-minutes to 103 s and 3.1 core-minutes. In the 2-core size test, each kit's sign-off takes about half of the 74 s, and most of the SG13G2 half goes to 21 KLayout runs of about 2 s each, drawn in parallel.
 
 ## Layout of the project
 
