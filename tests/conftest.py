@@ -98,6 +98,15 @@ def extracted_sg13g2(built_sg13g2):
 
 
 @pytest.fixture
+def no_generator(tmp_path, monkeypatch):
+    """A kit by name with an empty PATH, so that its generator (Magic or KLayout) cannot run, and a fresh build folder."""
+    empty = tmp_path / "empty_path"
+    empty.mkdir(exist_ok=True)
+    monkeypatch.setenv("PATH", str(empty))
+    return lambda name: kits.get(name, tmp_path / "build")
+
+
+@pytest.fixture
 def no_magic(tmp_path, monkeypatch):
     """The SKY130 kit with an empty PATH, so that Magic cannot run, and a fresh build folder."""
     empty = tmp_path / "empty_path"

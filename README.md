@@ -90,31 +90,32 @@ The random offset of the pair and the random error of the mirror on both kits, a
 
 ## Sizes
 
-Every primitive is drawn clean in DRC and LVS over the sizes below, and refuses any other size before Magic runs, with a message that gives the nearest size that it draws. `tests/test_sizes.py` holds both ends of each range and the sizes that once failed (`tests/cases/sizes.toml`), and runs the drawn ones through signoff's DRC and LVS and the size check.
+Every primitive is drawn clean in DRC and LVS over the sizes below, and refuses any other size before the kit's generator runs, with a message that gives the nearest size that it draws. `tests/test_sizes.py` holds both ends of each range and the sizes that once failed, for each kit (`tests/cases/sizes.toml` and `tests/cases/sizes_sg13g2.toml`), and runs the drawn ones through signoff's DRC and LVS and the size check.
 
-| Primitive | Size | Range |
-| --- | --- | --- |
-| pair, mirror | finger width (W/nf) | 1.36 um (three strip nets) or 1.88 um (four) to 30 um |
-| pair, mirror | L | 0.26 to 20 um |
-| MIM array | unit side | 2 to 30 um |
-| all | step | 10 nm |
+| Primitive | Size | SKY130 | SG13G2 |
+| --- | --- | --- | --- |
+| pair, mirror | finger width | 1.36 um (three strip nets) or 1.88 um (four) to 30 um | 1.35 um (three strip nets) or 1.85 um (four) to 10 um |
+| pair, mirror | L | 0.26 to 20 um | 0.13 to 10 um |
+| pair, mirror | step | 10 nm | 5 nm for the finger width, 10 nm for L |
+| MIM array | unit side | 2 to 30 um in 10 nm steps | not built yet |
 
 `doc/primitives.md` explains the patterns, why the pair uses eight fingers a side, the rings and the checks, and `doc/caparray.md` the MIM array. `doc/own_cell.md` builds and signs off a cell of your own, from the schematic to the report. `doc/design_review.rst` lists every finding of the design review of the plan with the test or run that shows it and its state.
 
 ## CI time
 
-These times were measured on 2026-12-21 on the 8-core development machine. The 2-core measurement that the converter's budget needs is listed in `signoff/pending`.
+These times were measured on 2026-12-21. The rows marked with two cores ran on two cores of the 8-core development machine (`taskset -c 6,7`), the others on all eight. The 2-core measurement of the whole converter that its budget needs is listed in `signoff/pending`.
 
-| Run | Wall time | Core time (user plus system) |
-| --- | --- | --- |
-| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits | 165 s | 5.0 core-minutes |
-| `pytest tests/test_sizes.py` alone on SKY130 (37 size cases, 22 of them drawn, run through DRC and LVS and extracted) | 30 s | 0.9 core-minutes |
-| `wiscap build primitives --kit sky130` with an empty device cache (five cells) | 1.9 s | 1.9 s |
-| the same with a warm device cache | 0.6 s | 0.5 s |
-| `wiscap build primitives --kit sg13g2` with an empty device cache (two cells) | 5.0 s | 5.0 s |
-| the same with a warm device cache | 0.3 s | 0.3 s |
+| Run | Cores | Wall time | Core time (user plus system) |
+| --- | --- | --- | --- |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits | 8 | CI8_WALL | CI8_CORE |
+| the same | 2 | CI2_WALL | CI2_CORE |
+| `pytest tests/test_sizes.py` alone (37 SKY130 and 30 SG13G2 size cases, 22 and 21 of them drawn, run through DRC and LVS and extracted) | 2 | 74 s | 2.2 core-minutes |
+| `wiscap build primitives --kit sky130` with an empty device cache (five cells) | 8 | 1.9 s | 1.9 s |
+| the same with a warm device cache | 8 | 0.6 s | 0.5 s |
+| `wiscap build primitives --kit sg13g2` with an empty device cache (two cells) | 8 | 5.0 s | 5.0 s |
+| the same with a warm device cache | 8 | 0.3 s | 0.3 s |
 
-The SG13G2 configuration, its build, tests and checks raised the CI run from 103 s and 3.1 core-minutes (SKY130 alone) to the figures above. KLayout starts once for each SG13G2 device that the cache lacks, which takes most of the SG13G2 build.
+Before the SG13G2 backend the CI run took 103 s and 3.1 core-minutes on eight cores. KLayout starts once for each SG13G2 device that the cache lacks, about 2 s a device, which takes most of the SG13G2 build and of the SG13G2 half of the size test.
 
 ## Layout of the project
 
