@@ -111,7 +111,7 @@ primitive = "pair"
 finger = 2.003
 length = 0.5
 units = [4, 4]
-refused = "use finger width W/ng = 2 or 2.005 um"
+refused = "use finger width W/ng = 2.000 or 2.005 um"
 
 [[case]]
 name = "pair_l0p135"
