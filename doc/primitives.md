@@ -78,7 +78,7 @@ The mirror's counts of 2 and 4 units do not divide by four, so it is ordered BAB
 
 ## Guard rings
 
-`wiscap.primitives.guardring.draw` draws a closed ring around a hole, and `guardring.surround` closes one more ring around everything that a block holds so far and labels its net if the block has no pin on it yet. Every ring has tap, local interconnect where the kit has it, and metal 1 on the same four sides, 0.41 um wide on SKY130 and 0.3 um on SG13G2, with contact rows that stop short of the corners. The n-well and isolation kinds are drawn on SKY130 only so far; on SG13G2 the rows carry their substrate rings. Widths, enclosures and spacings come from the kit's rules table.
+`wiscap.primitives.guardring.draw` draws a closed ring around a hole, and `guardring.surround` closes one more ring around everything that a block holds so far and labels its net if the block has no pin on it yet. Every ring has tap, local interconnect where the kit has it, and metal 1 on the same four sides, 0.41 um wide on SKY130 and 0.3 um on SG13G2, with contact rows that stop short of the corners. On SG13G2 a PMOS row draws its n-well ring, which passes signoff's DRC and LVS in the size cases, but the guard-ring check cannot judge it yet, because an SG13G2 n+ tap is Activ without pSD and has no implant layer of its own. The isolation kind is drawn on SKY130 only. Widths, enclosures and spacings come from the kit's rules table.
 
 | Kind | Drawn | Net |
 | --- | --- | --- |
