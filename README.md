@@ -103,13 +103,13 @@ Every primitive is drawn clean in DRC and LVS over the sizes below, and refuses 
 
 ## CI time
 
-These times were measured on 2026-12-21. The rows marked with two cores ran on two cores of the 8-core development machine (`taskset -c 6,7`), the others on all eight. The 2-core measurement of the whole converter that its budget needs is listed in `signoff/pending`.
+These times were measured on 2026-12-21 on the 8-core development machine. The rows with two cores ran on two of them under `taskset`, the others on all eight. The 2-core measurement of the whole converter that its budget needs is listed in `signoff/pending`.
 
 | Run | Cores | Wall time | Core time (user plus system) |
 | --- | --- | --- | --- |
-| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits | 8 | CI8_WALL | CI8_CORE |
-| the same | 2 | CI2_WALL | CI2_CORE |
-| `pytest tests/test_sizes.py` alone (37 SKY130 and 30 SG13G2 size cases, 22 and 21 of them drawn, run through DRC and LVS and extracted) | 2 | 74 s | 2.2 core-minutes |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits | 8 | 187 s | 6.8 core-minutes |
+| the same | 2 (`taskset -c 0,1`) | 265 s | 6.4 core-minutes |
+| `pytest tests/test_sizes.py` alone (37 SKY130 and 30 SG13G2 size cases, 22 and 21 of them drawn, run through DRC and LVS and extracted) | 2 (`taskset -c 6,7`) | 74 s | 2.2 core-minutes |
 | `wiscap build primitives --kit sky130` with an empty device cache (five cells) | 8 | 1.9 s | 1.9 s |
 | the same with a warm device cache | 8 | 0.6 s | 0.5 s |
 | `wiscap build primitives --kit sg13g2` with an empty device cache (two cells) | 8 | 5.0 s | 5.0 s |
