@@ -107,9 +107,12 @@ def no_generator(tmp_path, monkeypatch):
 
 
 @pytest.fixture
-def no_magic(tmp_path, monkeypatch):
+def no_magic(no_generator):
     """The SKY130 kit with an empty PATH, so that Magic cannot run, and a fresh build folder."""
-    empty = tmp_path / "empty_path"
-    empty.mkdir()
-    monkeypatch.setenv("PATH", str(empty))
-    return kits.get("sky130", tmp_path / "build")
+    return no_generator("sky130")
+
+
+@pytest.fixture
+def no_klayout(no_generator):
+    """The SG13G2 kit with an empty PATH, so that KLayout cannot run, and a fresh build folder."""
+    return no_generator("sg13g2")

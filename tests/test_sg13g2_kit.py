@@ -16,15 +16,6 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
 
-@pytest.fixture
-def no_klayout(tmp_path, monkeypatch):
-    """The SG13G2 kit with an empty PATH, so that KLayout cannot run, and a fresh build folder."""
-    empty = tmp_path / "empty_path"
-    empty.mkdir()
-    monkeypatch.setenv("PATH", str(empty))
-    return kits.get("sg13g2", tmp_path / "build")
-
-
 def require_klayout():
     assert shutil.which("klayout"), "klayout is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
