@@ -7,7 +7,7 @@ from wiscap.primitives.mirror import Mirror
 
 CELLS = {
     "sky130": ("diffpair", "mirror", "ring_nwell", "ring_dnw", "caparray"),
-    "sg13g2": ("diffpair", "mirror"),
+    "sg13g2": ("diffpair", "mirror", "ring_nwell", "ring_nbl"),
 }
 
 
@@ -17,16 +17,16 @@ def draw(kit, cell, circuit, layout):
         block = CapArray(kit, circuit, cell, groups, bottom="BOT", dummy="DUM").build(layout)
         guardring.surround(block, kit, "substrate", "VSS")
         return block
-    if cell in ("diffpair", "ring_dnw"):
+    if cell in ("diffpair", "ring_dnw", "ring_nbl"):
         block = DiffPair(kit, circuit, cell, pair=("MA", "MB"), dummies=("D1", "D2")).build(layout)
     elif cell in ("mirror", "ring_nwell"):
         block = Mirror(kit, circuit, cell, reference="MR", outputs=("MO",), dummies=("D1", "D2")).build(layout)
     else:
         raise KeyError(cell)
 
-    # Isolate the pair's own p-well in deep n-well, and tap the substrate outside every well
-    if cell == "ring_dnw":
+    # Isolate the pair's own p-well over the kit's isolation layer, and tap the substrate outside every well
+    if cell in ("ring_dnw", "ring_nbl"):
         guardring.surround(block, kit, "isolation", "VDD")
-    if cell in ("ring_nwell", "ring_dnw"):
+    if cell in ("ring_nwell", "ring_dnw", "ring_nbl"):
         guardring.surround(block, kit, "substrate", "VSS")
     return block

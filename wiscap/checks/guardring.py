@@ -124,16 +124,27 @@ def needed_layers(rings, kit):
 
 
 def load(kit, gds_path, cell, names):
-    """Merged shapes of the named layers of one top cell, flattened; no other layer is read."""
-    unknown = [name for name in names if name not in kit.layers]
+    """Merged shapes of the named roles of one top cell, flattened; no other layer is read.
+
+    A role that the kit implies, such as SG13G2's n+ (Activ without pSD), is its base layer less
+    the layer whose absence marks it.
+    """
+    drawn = []
+    for name in names:
+        drawn += list(kit.implied[name]) if name in kit.implied else [name]
+    drawn = sorted(set(drawn))
+    unknown = [name for name in drawn if name not in kit.layers]
     if unknown:
         raise LayoutError(f"kit {kit.name} has no layer {', '.join(unknown)}")
-    layout, top = load_cell(gds_path, cell, [kit.layers[name] for name in names])
+    layout, top = load_cell(gds_path, cell, [kit.layers[name] for name in drawn])
     regions = {}
-    for name in names:
+    for name in drawn:
         index = layout.find_layer(db.LayerInfo(*kit.layers[name]))
         region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
         regions[name] = region.merged(True, 0)
+    for name, (base, without) in kit.implied.items():
+        if name in names:
+            regions[name] = (regions[base] - regions[without]).merged(True, 0)
     return regions
 
 
@@ -186,6 +197,9 @@ class CellCheck:
         self.footprints = {}
 
     def layer_text(self, name):
+        if name in self.kit.implied:
+            base, without = self.kit.implied[name]
+            return f"{self.layer_text(base)} outside {self.layer_text(without)}"
         number, datatype = self.kit.layers[name]
         return f"{self.kit.names[name]} ({number}/{datatype})"
 
@@ -326,6 +340,8 @@ class CellCheck:
         tap = TAPS[implant]
         loops = self.loops[implant]
         if not loops:
+            if implant in self.kit.implied:
+                return f"has no {tap}: the cell has no {self.layer_text(implant)}"
             return f"has no {tap}: the cell has no {self.layer_text('tap')} under {self.layer_text(implant)}"
         candidates = self.candidates(ring)
         if not candidates:

@@ -38,6 +38,8 @@ class DeviceKit:
     width_step = 0.01
     length_step = 0.01
     step_reason = ""
+    # Roles marked by the absence of a layer: role -> (base role, role left out)
+    implied = {}
 
     def __init__(self, build_dir):
         # Resolve now, since the generator runs in a folder of its own

@@ -39,6 +39,9 @@ NAMES = {
     "metal5": "Metal5", "mim": "MIM", "nwell": "NWell", "isolation": "nBuLay", "pplus": "pSD",
 }
 
+# Roles that the kit marks by the absence of a layer: an n+ tap is Activ where pSD is not drawn
+IMPLIED = {"nplus": ("tap", "pplus")}
+
 METALS = {"metal1": 8, "metal2": 10, "metal3": 30, "metal4": 50, "metal5": 67}
 
 # Pin shapes go on datatype 2 of each metal, and the port texts on datatype 25, which the kit's LVS reads
@@ -88,6 +91,10 @@ RULES = {
     "implant.active_enclosure": 0.18,  # pSD.c
     "nwell.active_enclosure": 0.31,  # NW.c
     "nwell.tap_enclosure": 0.24,  # NW.e
+    # nBuLay reaches 1 um under the n-well ring that closes it, and the ring runs on 0.4 um past its
+    # edge, as the kit's isolbox does; the 1.4 um loop holds the n+ tap with NW.e to spare
+    "nwell.isolation_inside": 1.0,
+    "nwell.isolation_outside": 0.4,
     # Rings
     "tap.width": 0.3,  # Cnt.a and Cnt.c on both sides
     "ring.clearance": 0.5,
@@ -155,6 +162,7 @@ class Sg13g2(DeviceKit):
     name = "sg13g2"
     layers = LAYERS
     names = NAMES
+    implied = IMPLIED
     pin_layers = PIN_LAYERS
     text_layers = TEXT_LAYERS
     rules = RULES

@@ -32,8 +32,8 @@ def _tap_ring(cell, kit, inner, implant_layer):
         for name in ("tap", "local", "metal1") if local else ("tap", "metal1"):
             rect(cell, kit, name, box)
 
-    # Skip an implant that the kit does not draw, as SG13G2 makes n+ wherever p+ is not drawn
-    if implant_layer in kit.layers or implant_layer != "nplus":
+    # Skip an implant that the kit marks by leaving another layer out
+    if implant_layer not in kit.implied:
         for box in sides(inner.enlarged(-implant, -implant), width + 2 * implant):
             rect(cell, kit, implant_layer, box)
 
