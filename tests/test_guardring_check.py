@@ -293,14 +293,14 @@ def test_isolation_without_dnwell_fails(tmp_path):
     print("drawing the isolation rings with no deep n-well")
     cell, _ = cases.nested_dnw(deep=False)
     results = run(tmp_path, cell, *cases.DNW_RINGS)
-    assert "has no deep n-well under its hole" in results["isolation"].message
+    assert "has no dnwell under its hole" in results["isolation"].message
 
 
 @pytest.mark.parametrize("left, right, words", [
     (-1.03, 0.4, None),
     (-0.005, 0.4, None),
     (0, 0.4, "ends on the inner edge"),
-    (0.005, 0.4, "has no deep n-well under part of its hole"),
+    (0.005, 0.4, "has no dnwell under part of its hole"),
     (-1.03, 0.005, None),
     (-1.03, 0, "ends on the outer edge"),
     (-1.03, -0.005, "reaches out past its n-well ring"),

@@ -411,7 +411,7 @@ class CellCheck:
         return []
 
     def isolation(self, band, protected, what):
-        """An n-well loop under the n+ tap, and deep n-well under its hole with its edge under the loop."""
+        """An n-well loop under the n+ tap, and the isolation layer under its hole with its edge under the loop."""
         # Find the n-well loop
         wells = pieces(self.regions["nwell"].interacting(band))
         loops = [well for well in wells if well.holes() and (protected - holes([well])).is_empty()]
@@ -435,17 +435,18 @@ class CellCheck:
             reasons.append("n+ tap reaches outside its n-well ring")
 
         # Grow by one database unit, so that an edge on the loop's edge is not taken as under it
+        layer = self.kit.names["isolation"]
         deep = self.regions["isolation"].interacting(hull)
         if (deep & hole).is_empty():
-            reasons.append(f"has no deep n-well under its hole{self.absent('isolation')}")
+            reasons.append(f"has no {layer} under its hole{self.absent('isolation')}")
         elif not (hole - deep).is_empty():
-            reasons.append("has no deep n-well under part of its hole")
+            reasons.append(f"has no {layer} under part of its hole")
         elif not (hole.sized(1) - deep).is_empty():
-            reasons.append("deep n-well ends on the inner edge of its n-well ring, not under it")
+            reasons.append(f"{layer} ends on the inner edge of its n-well ring, not under it")
         if not (deep - hull).is_empty():
-            reasons.append("deep n-well reaches out past its n-well ring")
+            reasons.append(f"{layer} reaches out past its n-well ring")
         elif not (deep.sized(1) - hull).is_empty():
-            reasons.append("deep n-well ends on the outer edge of its n-well ring, not under it")
+            reasons.append(f"{layer} ends on the outer edge of its n-well ring, not under it")
         return reasons
 
 
