@@ -49,8 +49,8 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - the balance check needs an extraction that no target made, and a fault built with ``make`` runs the checks, which fail by design, and signoff inside its own copy
      - serious
      - the targets ``build``, ``extract``, ``check`` and ``signoff``, with every fault built by ``make build``
-     - both ``[[fault]]`` entries caught by signoff. The ``open_guard_ring`` fault of ``signoff/primitives_sky130.toml`` builds its copy with ``make build`` and is caught by ``make check ONLY=guardring``, which prints "is open", in ``signoff run signoff/primitives_sky130.toml``.
-     - shown in part. The ring fault is caught. The feedback-unit fault is not built yet (``unbuilt:fault:missing_feedback_unit``).
+     - both ``[[fault]]`` entries caught by signoff. The ``open_guard_ring`` fault of ``signoff/primitives_sky130.toml`` and of ``signoff/primitives_sg13g2.toml`` builds its copy with ``make build`` and is caught by ``make check ONLY=guardring``, which prints "is open", in ``signoff run`` of each configuration.
+     - shown in part. The ring fault is caught on both kits. The feedback-unit fault and the ring fault of the converters are not built yet (``unbuilt:fault:missing_feedback_unit``, ``unbuilt:fault:open_guard_ring_others``).
    * - R6
      - The DC rows of the primitives could not fail
      - with capacitance-only extraction the offset of the pair and the error of the mirror are zero for any layout

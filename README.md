@@ -2,7 +2,7 @@
 
 wiscap places and wires analog devices for matching on open PDKs. The kit's own generators draw each transistor, and wiscap arranges the fingers of matched devices in common-centroid order, adds dummies, routes every net on equal terms and closes a guard ring around the block. Every device size comes from the xschem schematic, so the layout follows the schematic and never the other way round.
 
-This release draws on SKY130 (1.8 V devices) and IHP SG13G2 (1.2 V CMOS). On SKY130 the differential pair, the current mirror and the common-centroid MIM array are built, with substrate, n-well and deep n-well isolation rings. On SG13G2 the same primitives draw the pair and the mirror with their substrate rings. Four layout checks read the built layout and its extraction on both kits: every ring is closed, every matched set has one centroid, mirror-partner nets see equal coupling, and every device is drawn with the W, L and finger count of its schematic to the nm. The SG13G2 n-well and buried-layer rings and MIM array, and the switched-capacitor converter that proves the library, are listed as open in `signoff/pending`.
+This release draws on SKY130 (1.8 V devices) and IHP SG13G2 (1.2 V CMOS). On SKY130 the differential pair, the current mirror and the common-centroid MIM array are built, with substrate, n-well and deep n-well isolation rings. On SG13G2 the same primitives draw the pair and the mirror with substrate, n-well and `nBuLay` isolation rings. Four layout checks read the built layout and its extraction on both kits: every ring is closed, every matched set has one centroid, mirror-partner nets see equal coupling, and every device is drawn with the W, L and finger count of its schematic to the nm. The SG13G2 MIM array and the switched-capacitor converter that proves the library are listed as open in `signoff/pending`.
 
 ## Getting started
 
@@ -64,14 +64,16 @@ The same run found all five cells clean in DRC (KLayout and Magic), LVS and extr
 
 ### SG13G2
 
-The SG13G2 cells are drawn by the same primitives from the kit's `sg13_lv_nmos`. L = 2 um keeps both cells in moderate inversion at their rated currents, with a gm/ID of 17 per volt for the pair and 13 per volt for the mirror at tt, and the tail node sits at 0.27 V with a 1.08 V supply.
+The SG13G2 cells are drawn by the same primitives from the kit's `sg13_lv_nmos` and `sg13_lv_pmos`. L = 2 um keeps the pair and the mirror in moderate inversion at their rated currents, with a gm/ID of 17 per volt for the pair and 13 per volt for the mirror at tt, and the tail node sits at 0.27 V with a 1.08 V supply.
 
 | Cell | Contents | Rated current |
 | --- | --- | --- |
 | `diffpair` | sg13_lv_nmos pair, 8 fingers a side of W = 2 um, L = 2 um, units in the order ABBA BAAB, one dummy at each end, substrate ring | 10 uA a side |
 | `mirror` | sg13_lv_nmos 1:2 mirror, 4 and 8 fingers of W = 2 um, L = 2 um, units in the order BAB BAB, one dummy at each end, substrate ring | 10 uA in |
+| `ring_nwell` | sg13_lv_pmos 1:2 mirror of the same pattern inside an n-well ring on `VDD`, with a substrate ring on `VSS` outside | not rated |
+| `ring_nbl` | the sg13_lv_nmos pair of `diffpair` in its own p-well `VPW`, isolated by `nBuLay` closed by an n-well ring on `VDD`, with a substrate ring on `VSS` outside | not rated |
 
-These figures come from `signoff run signoff/primitives_sg13g2.toml` in the same CI run, on the extracted netlists with wiring resistance.
+These figures come from `signoff run signoff/primitives_sg13g2.toml` in the same CI run, on the extracted netlists, with wiring resistance for the pair and the mirror and capacitance only for the ring cells.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
@@ -79,12 +81,14 @@ These figures come from `signoff run signoff/primitives_sg13g2.toml` in the same
 | mirror error (`mirror_dc.ratio_error_pct`) | within 0.2 % | 0.019 % | 0.014 % | 0.023 % |
 | capacitor ratio error | within 0.1 % | not measured: the SG13G2 MIM array is not built | | |
 
-Both cells are clean in the kit's KLayout DRC, LVS and extraction. The run ends in `SIGNOFF OPEN`, because the capacitor ratio row has no array to measure and stands in `signoff/pending`.
+All four cells are clean in the kit's KLayout DRC, LVS and extraction, and the run catches the planted open guard ring. It ends in `SIGNOFF OPEN`, because the capacitor ratio row has no array to measure and stands in `signoff/pending`. The ring cells have no rows of their own in the specification.
 
 | Cell | Area | Extracted wiring capacitance |
 | --- | --- | --- |
 | `diffpair` | 211.5 um² | 43.8 fF |
 | `mirror` | 170.1 um² | 23.0 fF |
+| `ring_nwell` | 259.1 um² | 25.9 fF |
+| `ring_nbl` | 511.6 um² | 53.9 fF |
 
 The random offset of the pair and the random error of the mirror on both kits, as the sigma of 30 mismatch samples beside a Pelgrom hand calculation, are in `doc/primitives.md` under "Random mismatch".
 

@@ -62,7 +62,7 @@ On SG13G2 a row accepts the following sizes.
 | step | 5 nm for the finger width and 10 nm for L, because each gate pad is centred on its gate |
 | units, dummies and pattern | as on SKY130 |
 
-The 30 nm on each side keeps the strip bars a Metal2 space (0.21 um) from the gate pads, which sit 0.18 um off the diffusion. Metal2 wider than 0.39 um needs 0.24 um of space, so the bars stop at 0.38 um and are spread over wider fingers. The upper limits of 10 um are the kit's PCell maxima. A PMOS row sits in an n-well ring whose n+ tap is Activ without pSD, with NWell reaching 0.24 um past the tap, and the size cases close a substrate ring around it. SG13G2 has no MIM array and no isolation ring in wiscap yet.
+The 30 nm on each side keeps the strip bars a Metal2 space (0.21 um) from the gate pads, which sit 0.18 um off the diffusion. Metal2 wider than 0.39 um needs 0.24 um of space, so the bars stop at 0.38 um and are spread over wider fingers. The upper limits of 10 um are the kit's PCell maxima. A PMOS row sits in an n-well ring whose n+ tap is Activ without pSD, with NWell reaching 0.24 um past the tap, and the size cases close a substrate ring around it. SG13G2 has no MIM array in wiscap yet.
 
 The test `tests/test_sizes.py` draws every case of `tests/cases/sizes.toml` (SKY130) and `tests/cases/sizes_sg13g2.toml` (SG13G2), runs each kit's drawn cases through signoff's DRC and LVS in one run, extracts them, and compares every device with its schematic by the size check. The SKY130 list holds two or more cases for each kind of failure that random sizes once showed (bars off the grid, gate pads under metal 1's minimum area, sizes that the generator rounds, wide strip bars), the refusals for narrow fingers and short L, and both ends of every range. The SG13G2 list holds both ends of every range, sizes off the kit's steps, fingers of 5 and 10 um with spread bars, eight units a side, a 1:3 mirror, two dummies a side, PMOS pairs and mirrors, and six random sizes drawn once with a fixed seed. A refused case must fail before the kit's generator runs, with the words that the list gives. The cases of a list are drawn in parallel over the cores that the process may use.
 
@@ -78,17 +78,19 @@ The mirror's counts of 2 and 4 units do not divide by four, so it is ordered BAB
 
 ## Guard rings
 
-`wiscap.primitives.guardring.draw` draws a closed ring around a hole, and `guardring.surround` closes one more ring around everything that a block holds so far and labels its net if the block has no pin on it yet. Every ring has tap, local interconnect where the kit has it, and metal 1 on the same four sides, 0.41 um wide on SKY130 and 0.3 um on SG13G2, with contact rows that stop short of the corners. On SG13G2 a PMOS row draws its n-well ring, which passes signoff's DRC and LVS in the size cases, but the guard-ring check cannot judge it yet, because an SG13G2 n+ tap is Activ without pSD and has no implant layer of its own. The isolation kind is drawn on SKY130 only. Widths, enclosures and spacings come from the kit's rules table.
+`wiscap.primitives.guardring.draw` draws a closed ring around a hole, and `guardring.surround` closes one more ring around everything that a block holds so far and labels its net if the block has no pin on it yet. Every ring has tap, local interconnect where the kit has it, and metal 1 on the same four sides, 0.41 um wide on SKY130 and 0.3 um on SG13G2, with contact rows that stop short of the corners. SG13G2 has no n+ implant layer: its n+ tap is Activ where pSD is not drawn, so the ring draws no implant there, and the kit module declares `nplus` as the tap role less `pplus`, which is how the guard-ring check finds the n+ tap. Widths, enclosures and spacings come from the kit's rules table.
 
 | Kind | Drawn | Net |
 | --- | --- | --- |
 | `substrate` | p+ tap ring | the substrate, or an isolated p-well |
 | `nwell` | n+ tap ring, with n-well over the whole ring and everything inside it | the n-well's supply |
-| `isolation` | deep n-well under the block, closed by an n-well loop that reaches 1.03 um inside the deep n-well's edge and 0.4 um outside it, with an n+ tap ring along the loop | the n-well's supply |
+| `isolation` | the kit's isolation layer under the block (deep n-well on SKY130, `nBuLay` on SG13G2), closed by an n-well loop that reaches inside its edge (1.03 um on SKY130, 1.0 um on SG13G2) and 0.4 um outside it, with an n+ tap ring along the loop | the n-well's supply |
 
 A transistor row draws its own body ring: a substrate ring around NMOS fingers and an n-well ring around PMOS fingers. The ring carries the devices' body net from the schematic, and the dummy gates are tied to it.
 
-An isolated NMOS block is built in three rings. The row's own p+ ring taps the isolated p-well, which is a net of its own in the schematic (`VPW` in `ring_dnw`). The isolation ring around it holds the deep n-well, and a substrate ring outside taps the substrate. Magic extracts no well diode, so the schematic holds none. With the deep n-well taken out of `ring_dnw`, signoff's LVS reports that `VPW` and `VSS` are shorted.
+An isolated NMOS block is built in three rings. The row's own p+ ring taps the isolated p-well, which is a net of its own in the schematic (`VPW` in `ring_dnw` and `ring_nbl`). The isolation ring around it holds the isolation layer, and a substrate ring outside taps the substrate. Magic extracts no well diode, so the schematic holds none. With the deep n-well taken out of `ring_dnw`, signoff's LVS reports that `VPW` and `VSS` are shorted.
+
+On SG13G2 the kit's `isolbox` is not used, because Magic does not extract it. The n-well loop is 1.4 um wide, and `nBuLay` reaches 1 um under it, as the plan's kit facts give. The kit's DRC deck treats every part of an n-well wider than 2.99 um as holding a buried layer 1 um in from its edge and checks the NBL rules on it, so the wide n-well of `ring_nwell` is checked as if it had one, and the narrow loop of `ring_nbl` adds none to the drawn `nBuLay`. With `nBuLay` taken out of `ring_nbl`, signoff's LVS reports "the ports VPW and VSS are shorted (that net is the substrate's)" (`tests/test_guardring_sg13g2.py::test_lvs_without_nbulay_shorts_vpw`).
 
 The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads the built GDS and `designs/DESIGN/intent.toml`, which names each ring of each cell, its kind, its net and what it protects (`gates`, `plates` for MIM top plates, or another ring as `ring:NAME`). It finds every ring from the layout's own shapes and reports a ring that lacks a layer, is open anywhere, or does not enclose what it protects.
 
