@@ -6,7 +6,8 @@ import sys
 
 from conftest import PROJECT, build_primitives, copy_designs, require_tools, run_cli
 
-CELLS = ("diffpair", "mirror")
+CELLS = {"sky130": ("diffpair", "mirror", "ring_nwell", "ring_dnw", "caparray"),
+         "sg13g2": ("diffpair", "mirror", "ring_nwell", "ring_nbl")}
 
 
 def snapshot(root):
@@ -14,8 +15,8 @@ def snapshot(root):
             for path in sorted((root / "build").rglob("*.gds"))}
 
 
-def gds_bytes(build):
-    return {cell: build.gds(cell).read_bytes() for cell in CELLS}
+def gds_bytes(build, kit="sky130"):
+    return {cell: build.gds(cell).read_bytes() for cell in CELLS[kit]}
 
 
 def cached_devices(root):
@@ -66,7 +67,7 @@ def test_unknown_design_exits_nonzero(tmp_path):
 def test_progress_on_stderr(built):
     print("checking the build's progress lines")
     lines = built.stderr.splitlines()
-    for cell in CELLS:
+    for cell in CELLS["sky130"]:
         for step in (f"netlisting primitives/sky130/{cell}.sch", f"drawing {cell} on sky130",
                      f"wrote build/sky130/gds/{cell}.gds"):
             assert f"wiscap: {step}" in lines, f"no progress line for '{step}' in:\n{built.stderr}"
@@ -77,22 +78,22 @@ def test_progress_on_stderr(built):
 def test_sg13g2_builds_are_identical(built_sg13g2, tmp_path):
     print("building the SG13G2 primitives again into a fresh root")
     root = copy_designs(tmp_path / "second")
-    first = gds_bytes(built_sg13g2)
+    first = gds_bytes(built_sg13g2, "sg13g2")
     assert all(first.values())
-    assert gds_bytes(build_primitives(root, "sg13g2")) == first
+    assert gds_bytes(build_primitives(root, "sg13g2"), "sg13g2") == first
 
     # Rebuild over the warm cache, which must be reused, not redrawn
     print("building them a third time over the second root's cache")
     devices = cached_devices(root)
     assert devices, "the SG13G2 build left no cached devices"
-    assert gds_bytes(build_primitives(root, "sg13g2")) == first
+    assert gds_bytes(build_primitives(root, "sg13g2"), "sg13g2") == first
     assert cached_devices(root) == devices
 
 
 def test_sg13g2_progress_on_stderr(built_sg13g2):
     print("checking the SG13G2 build's progress lines")
     lines = built_sg13g2.stderr.splitlines()
-    for cell in CELLS:
+    for cell in CELLS["sg13g2"]:
         for step in (f"netlisting primitives/sg13g2/{cell}.sch", f"drawing {cell} on sg13g2",
                      f"wrote build/sg13g2/gds/{cell}.gds"):
             assert f"wiscap: {step}" in lines, f"no progress line for '{step}' in:\n{built_sg13g2.stderr}"
@@ -107,17 +108,27 @@ def test_sg13g2_checks_pass(extracted_sg13g2):
     lines = run.stderr.splitlines()
     for line in ("guardring: PASS ring substrate of diffpair (substrate, VSS)",
                  "guardring: PASS ring substrate of mirror (substrate, VSS)",
-                 "guardring: 2 of 2 rings passed",
+                 "guardring: PASS ring nwell of ring_nwell (nwell, VDD)",
+                 "guardring: PASS ring substrate of ring_nwell (substrate, VSS)",
+                 "guardring: PASS ring pwell_tap of ring_nbl (substrate, VPW)",
+                 "guardring: PASS ring isolation of ring_nbl (isolation, VDD)",
+                 "guardring: PASS ring substrate of ring_nbl (substrate, VSS)",
+                 "guardring: 7 of 7 rings passed",
                  "centroid: PASS set pair of diffpair (A, B within 0.0 nm)",
                  "centroid: PASS set mirror of mirror (A, B within 0.0 nm)",
-                 "centroid: 2 of 2 sets passed",
+                 "centroid: PASS set mirror of ring_nwell (A, B within 0.0 nm)",
+                 "centroid: PASS set pair of ring_nbl (A, B within 0.0 nm)",
+                 "centroid: 4 of 4 sets passed",
                  "sizes: PASS cell diffpair: 4 devices in 18 fingers, every W and L as in the schematic to the nm",
                  "sizes: PASS cell mirror: 4 devices in 14 fingers, every W and L as in the schematic to the nm",
-                 "sizes: 2 of 2 cells passed",
+                 "sizes: PASS cell ring_nwell: 4 devices in 14 fingers, every W and L as in the schematic to the nm",
+                 "sizes: PASS cell ring_nbl: 4 devices in 18 fingers, every W and L as in the schematic to the nm",
+                 "sizes: 4 of 4 cells passed",
                  "wiscap: primitives on sg13g2: passed guardring, centroid, balance, sizes"):
         assert line in lines, f"no line '{line}'"
-    assert any(line.startswith("balance: PASS set drains of diffpair (worst ") for line in lines)
-    assert any(line.startswith("balance: 1 of 1 sets passed") for line in lines)
+    for cell in ("diffpair", "ring_nbl"):
+        assert any(line.startswith(f"balance: PASS set drains of {cell} (worst ") for line in lines)
+    assert any(line.startswith("balance: 2 of 2 sets passed") for line in lines)
 
 
 def test_sg13g2_open_ring_fault_is_found(tmp_path):
@@ -142,7 +153,9 @@ def test_sg13g2_open_ring_fault_is_found(tmp_path):
                            cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
     print(check.stderr)
     assert check.returncode == 1
-    for cell in CELLS:
+    rings = [line for line in check.stderr.splitlines() if line.startswith("guardring: FAIL ring ")]
+    for cell in CELLS["sg13g2"]:
         assert any(line.startswith(f"guardring: FAIL ring substrate of {cell} (substrate, VSS): ") and "is open" in line
-                   for line in check.stderr.splitlines()), cell
-    assert "guardring: 0 of 2 rings passed" in check.stderr
+                   for line in rings), cell
+    assert len(rings) == 7 and all("is open" in line for line in rings)
+    assert "guardring: 0 of 7 rings passed" in check.stderr
