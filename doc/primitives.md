@@ -15,7 +15,7 @@ Primitives and checks name layer roles, never a kit's layers. Each kit module ma
 | `metal1` to `metal5`, `via1` to `via4` | met1 to met5, via to via4 | Metal1 to Metal5, Via1 to Via4 |
 | `mim` | capm 89/44 | MIM 36/0 |
 | `nwell`, `isolation` | nwell 64/20, dnwell 64/18 | NWell 31/0, nBuLay 32/0 |
-| `pplus`, `nplus` | psdm 94/20, nsdm 93/44 | pSD 14/0, none: n+ is Activ without pSD |
+| `pplus`, `nplus` | psdm 94/20, nsdm 93/44 | pSD 14/0, and for `nplus` Activ outside pSD, which the kit declares in `implied` |
 | pins and port texts | datatype 16 of the metal | datatype 2 for pins, 25 for texts |
 
 Messages name the kit's own layers, so a SKY130 ring reports `li1 is open` and an SG13G2 one `Metal1 is open`. Both kits cache each device under `build/devices/` by a hash of its parameters, and both refuse a size that the generator would not draw exactly before it runs.
