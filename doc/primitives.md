@@ -92,6 +92,15 @@ An isolated NMOS block is built in three rings. The row's own p+ ring taps the i
 
 On SG13G2 the kit's `isolbox` is not used, because Magic does not extract it, and `nBuLay` reaches 1 um under the n-well loop (both from "wiscap architecture", section "Kit facts"). The loop runs on 0.4 um past the edge of `nBuLay`, as in the kit's own `isolbox`, so it is 1.4 um wide. The kit's DRC deck treats every part of an n-well wider than 2.99 um as holding a buried layer 1 um in from its edge and checks the NBL rules on it, so the wide n-well of `ring_nwell` is checked as if it had one, and the narrow loop of `ring_nbl` adds none to the drawn `nBuLay`. With `nBuLay` taken out of `ring_nbl`, signoff's LVS reports "the ports VPW and VSS are shorted (that net is the substrate's)" (`tests/test_guardring_sg13g2.py::test_lvs_without_nbulay_shorts_vpw`).
 
+The ring cells cost area and wiring capacitance as below, from `signoff run` of both primitives configurations in the fresh-clone CI run on 2026-12-21, extracted with capacitance only. Each ring cell holds the pair or the mirror of its kit's demonstration cells.
+
+| Kit | Cell | Rings | Area | Extracted wiring capacitance |
+| --- | --- | --- | --- | --- |
+| SKY130 | `ring_nwell` | n-well, substrate | 170.6 um² | 35.7 fF |
+| SKY130 | `ring_dnw` | p-well tap, deep n-well isolation, substrate | 249.4 um² | 65.3 fF |
+| SG13G2 | `ring_nwell` | n-well, substrate | 259.1 um² | 25.9 fF |
+| SG13G2 | `ring_nbl` | p-well tap, `nBuLay` isolation, substrate | 511.6 um² | 53.9 fF |
+
 The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads the built GDS and `designs/DESIGN/intent.toml`, which names each ring of each cell, its kind, its net and what it protects (`gates`, `plates` for MIM top plates, or another ring as `ring:NAME`). It finds every ring from the layout's own shapes and reports a ring that lacks a layer, is open anywhere, or does not enclose what it protects.
 
 ## Layout checks
