@@ -99,10 +99,10 @@ def test_every_case_is_listed_once():
     ("kit = 'nokit'\n[[case]]\nname = 'a'\nprimitive = 'pair'\nunits = [2, 2]\n", "kit is 'nokit'"),
     ("kit = 'sky130'\nkits = 'sg13g2'\n[[case]]\nname = 'a'\nprimitive = 'pair'\nunits = [2, 2]\n", "unknown keys"),
     ("kit = 'sg13g2'\n[[case]]\nname = 'a'\nprimitive = 'array'\nunits = [2, 2]\n", "pair, mirror on sg13g2"),
-    ("kit = 'sg13g2'\n[[case]]\nname = 'a'\nprimitive = 'pair'\nunits = [2, 2]\nisolated = true\n",
-     "draw no isolation ring"),
+    ("kit = 'sg13g2'\n[[case]]\nname = 'a'\nprimitive = 'pair'\nunits = [2, 2]\nisolated = 'yes'\n",
+     "isolated = 'yes', not true or false"),
 ], ids=["missing", "primitive", "unknown", "twice", "garbled", "empty", "no_kit", "wrong_kit", "unknown_key",
-        "sg13g2_array", "sg13g2_isolated"])
+        "sg13g2_array", "isolated_word"])
 def test_bad_case_list_is_refused(tmp_path, text, words):
     print(f"reading a size list that should fail with '{words}'")
     path = tmp_path / "sizes.toml"

@@ -30,7 +30,6 @@ class Form:
     """How the cases of one kit are written and what they may draw."""
     model: str
     primitives: tuple
-    isolation: bool
     line: str
 
     def device(self, name, nets, model, width, length, fingers):
@@ -38,11 +37,11 @@ class Form:
                                 length=size(length), fingers=fingers)
 
 
-# The SG13G2 cases draw no MIM array and no isolation ring, which wiscap does not draw on that kit yet
+# The SG13G2 cases draw no MIM array, which wiscap does not draw on that kit yet
 FORMS = {
-    "sky130": Form("nfet_01v8", ("pair", "mirror", "array"), True,
+    "sky130": Form("nfet_01v8", ("pair", "mirror", "array"),
                    "X{name} {nets} sky130_fd_pr__{model} L={length} W={width} nf={fingers} m=1"),
-    "sg13g2": Form("sg13_lv_nmos", ("pair", "mirror"), False,
+    "sg13g2": Form("sg13_lv_nmos", ("pair", "mirror"),
                    "M{name} {nets} {model} w={width}u l={length}u ng={fingers} m=1"),
 }
 
@@ -89,8 +88,8 @@ def load(path):
         if missing or unknown or case["primitive"] not in form.primitives:
             raise CaseError(f"{path}: case {number} lacks {sorted(missing)} or has unknown {sorted(unknown)} "
                             f"or a primitive other than {', '.join(form.primitives)} on {kit}")
-        if case.get("isolated") and not form.isolation:
-            raise CaseError(f"{path}: case {case['name']} is isolated, and the {kit} cases draw no isolation ring")
+        if not isinstance(case.get("isolated", False), bool):
+            raise CaseError(f"{path}: case {case['name']} has isolated = {case['isolated']!r}, not true or false")
         if case["name"] in names:
             raise CaseError(f"{path}: case {case['name']} stands twice")
         names.add(case["name"])

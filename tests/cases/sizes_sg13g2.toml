@@ -237,3 +237,72 @@ primitive = "mirror"
 finger = 7.105
 length = 2.07
 units = [2, 2, 4]
+
+# Isolated pairs: the row's p+ ring on VPW, nBuLay under an n-well ring with its n+ tap on VDD, and a
+# substrate ring on VSS outside. A pair's narrowest finger is 1.35 um, so the kit's 0.565 um is refused.
+[[case]]
+name = "nbl_pair_finger_1p35"
+primitive = "pair"
+finger = 1.35
+length = 0.5
+units = [4, 4]
+isolated = true
+
+[[case]]
+name = "nbl_pair_finger_0p565"
+primitive = "pair"
+finger = 0.565
+length = 0.5
+units = [4, 4]
+isolated = true
+refused = "draw fingers of at least 1.35 um"
+
+[[case]]
+name = "nbl_pair_finger_2p005"
+primitive = "pair"
+finger = 2.005
+length = 0.13
+units = [4, 4]
+isolated = true
+
+[[case]]
+name = "nbl_pair_finger_10"
+primitive = "pair"
+finger = 10.0
+length = 0.5
+units = [2, 2]
+isolated = true
+
+[[case]]
+name = "nbl_pair_l10"
+primitive = "pair"
+finger = 2.0
+length = 10.0
+units = [2, 2]
+isolated = true
+
+[[case]]
+name = "nbl_pair_units_12"
+primitive = "pair"
+finger = 1.35
+length = 0.13
+units = [12, 12]
+isolated = true
+
+[[case]]
+name = "nbl_pair_units_1"
+primitive = "pair"
+finger = 2.0
+length = 0.5
+units = [1, 1]
+isolated = true
+refused = "double the fingers of every device, or draw two rows"
+
+[[case]]
+name = "nbl_pair_l0p135"
+primitive = "pair"
+finger = 2.0
+length = 0.135
+units = [4, 4]
+isolated = true
+refused = "use L = 0.13 or 0.14 um"
