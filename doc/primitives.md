@@ -90,7 +90,7 @@ A transistor row draws its own body ring: a substrate ring around NMOS fingers a
 
 An isolated NMOS block is built in three rings. The row's own p+ ring taps the isolated p-well, which is a net of its own in the schematic (`VPW` in `ring_dnw` and `ring_nbl`). The isolation ring around it holds the isolation layer, and a substrate ring outside taps the substrate. Magic extracts no well diode, so the schematic holds none. With the deep n-well taken out of `ring_dnw`, signoff's LVS reports that `VPW` and `VSS` are shorted.
 
-On SG13G2 the kit's `isolbox` is not used, because Magic does not extract it, and `nBuLay` reaches 1 um under the n-well loop (both from "wiscap architecture", section "Kit facts"). The loop runs on 0.4 um past the edge of `nBuLay`, as in the kit's own `isolbox`, so it is 1.4 um wide. The kit's DRC deck treats every part of an n-well wider than 2.99 um as holding a buried layer 1 um in from its edge and checks the NBL rules on it, so the wide n-well of `ring_nwell` is checked as if it had one, and the narrow loop of `ring_nbl` adds none to the drawn `nBuLay`. With `nBuLay` taken out of `ring_nbl`, signoff's LVS reports "the ports VPW and VSS are shorted (that net is the substrate's)" (`tests/test_guardring_sg13g2.py::test_lvs_without_nbulay_shorts_vpw`).
+On SG13G2 the kit's `isolbox` is not used, because Magic does not extract it, and `nBuLay` reaches 1 um under the n-well loop (both from "wiscap architecture", section "Kit facts"). The loop runs on 0.4 um past the edge of `nBuLay`, as in the kit's own `isolbox`, so it is 1.4 um wide. The kit's DRC deck treats every part of an n-well wider than 2.99 um as holding a buried layer 1 um in from its edge and checks the NBL rules on it, so the wide n-well of `ring_nwell` is checked as if it had one, and the narrow loop of `ring_nbl` adds none to the drawn `nBuLay`. With `nBuLay` taken out of `ring_nbl`, signoff's LVS reports "the ports VPW and VSS are shorted (that net is the substrate's)" (`tests/test_guardring_sg13g2.py::test_lvs_of_ring_nbl_without_nbulay`).
 
 The ring cells cost area and wiring capacitance as below, from `signoff run` of both primitives configurations in the fresh-clone CI run on 2026-12-21, extracted with capacitance only. Each ring cell holds the pair or the mirror of its kit's demonstration cells.
 
