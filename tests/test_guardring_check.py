@@ -119,6 +119,31 @@ def test_side_without_cuts_is_open(tmp_path, name):
     assert results["substrate"].passed, results["substrate"].message
 
 
+@pytest.mark.parametrize("name", ["contact", "local_cut"])
+def test_cuts_only_in_the_corners_are_open(tmp_path, name):
+    print(f"moving every {name} of a ring into its four corner squares")
+    cell, ring = substrate_case()
+    cases.redraw(cell, name)
+    cases.corner_cuts(cell, ring.inner, [name])
+    results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
+    assert not results["substrate"].passed
+    assert (f"{KIT.names[name]} is open on every side: its only cuts lie in the corner squares"
+            in results["substrate"].message)
+
+
+@pytest.mark.parametrize("name", ["contact", "local_cut"])
+@pytest.mark.parametrize("into, passes", [(0, True), (0.005, False)], ids=["on_edge", "inside"])
+def test_cut_at_the_corner_square(tmp_path, name, into, passes):
+    print(f"leaving the left side one {name}, reaching {into} um into the lower left corner square")
+    cell, ring = substrate_case()
+    cases.cut(cell, [name], cases.sides(ring.inner, cases.TAP)["left"])
+    cases.left_cut(cell, ring.inner, name, um(into))
+    results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
+    assert results["substrate"].passed is passes, results["substrate"].message
+    if not passes:
+        assert f"{KIT.names[name]} is open on the left side" in results["substrate"].message
+
+
 def test_missing_layer_fails(tmp_path):
     print("checking a ring drawn without any met1")
     cell, _ = substrate_case()
@@ -345,6 +370,39 @@ def test_nwell_ring_inside_its_well(tmp_path, short, passes):
     assert results["nwell"].passed is passes, results["nwell"].message
     if not passes:
         assert "n+ tap reaches outside its n-well" in results["nwell"].message
+
+
+@pytest.mark.parametrize("short, words", [
+    (0, None),
+    (0.005, "n-well leaves part of its hole uncovered near (-0.318, 1.000)"),
+    (0.9, "n-well leaves part of its gates uncovered"),
+])
+def test_nwell_over_the_hole(tmp_path, short, words):
+    print(f"drawing an n+ ring whose n-well over the hole stops {short} um short of the n-well under the tap")
+    cell = cases.new_cell()
+    cases.nwell_loop_ring(cell, cases.block(cell).enlarged(cases.CLEARANCE, cases.CLEARANCE), um(short))
+    results = run(tmp_path, cell, ("nwell", "nwell", "VDD", "gates"))
+    if words is None:
+        assert results["nwell"].passed, results["nwell"].message
+    else:
+        assert words in results["nwell"].message
+
+
+def test_nwell_only_under_the_tap_fails(tmp_path):
+    print("drawing an n+ ring whose n-well lies under the tap alone")
+    cell = cases.new_cell()
+    cases.nwell_loop_ring(cell, cases.block(cell).enlarged(cases.CLEARANCE, cases.CLEARANCE), None)
+    results = run(tmp_path, cell, ("nwell", "nwell", "VDD", "gates"))
+    assert "n-well does not cover its gates" in results["nwell"].message
+
+
+def test_nwell_ring_without_nwell_fails(tmp_path):
+    print("drawing an n+ ring with no n-well at all")
+    cell = cases.new_cell()
+    cases.nwell_ring(cell, cases.block(cell).enlarged(cases.CLEARANCE, cases.CLEARANCE))
+    cases.redraw(cell, "nwell")
+    results = run(tmp_path, cell, ("nwell", "nwell", "VDD", "gates"))
+    assert "has no n-well under its n+ tap: the cell has no nwell (64/20)" in results["nwell"].message
 
 
 def test_nwell_ring_in_substrate_ring_passes(tmp_path):

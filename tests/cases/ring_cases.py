@@ -78,6 +78,22 @@ def cut_rows(cell, inner):
                 position += CUT + space
 
 
+def corner_cuts(cell, inner, names=tuple(CUT_SPACES)):
+    """One cut of each named layer in the middle of each corner square of a tap ring around inner."""
+    outer = inner.enlarged(TAP, TAP)
+    for x in ((outer.left + inner.left) // 2, (inner.right + outer.right) // 2):
+        for y in ((outer.bottom + inner.bottom) // 2, (inner.top + outer.top) // 2):
+            for name in names:
+                rect(cell, KIT, name, db.Box(x - CUT // 2, y - CUT // 2, x - CUT // 2 + CUT, y - CUT // 2 + CUT))
+
+
+def left_cut(cell, inner, name, into):
+    """One cut in the middle of the left side's band, its bottom edge reaching into the lower corner square by into."""
+    x = inner.left - TAP // 2
+    bottom = inner.bottom - into
+    rect(cell, KIT, name, db.Box(x - CUT // 2, bottom, x - CUT // 2 + CUT, bottom + CUT))
+
+
 def tap_ring(cell, inner, implant):
     """A tap ring of plain boxes with its implant and cut rows; returns its outer box."""
     for box in sides(inner, TAP).values():
@@ -124,6 +140,21 @@ def nested_pair():
     inner = substrate(cell, block(cell).enlarged(CLEARANCE, CLEARANCE), "VPW")
     outer = substrate(cell, inner.outer.enlarged(CLEARANCE, CLEARANCE))
     return cell, inner, outer
+
+
+def nwell_loop_ring(cell, inner, short=0):
+    """An n+ tap ring over an n-well loop, and an n-well box over its hole that stops short of the loop on the left.
+
+    Returns the tap's outer box. A short of 0 closes the n-well over the hole, and None leaves the box out.
+    """
+    outer = tap_ring(cell, inner, "nplus")
+    for box in sides(inner.enlarged(-NWELL_ENCLOSURE, -NWELL_ENCLOSURE), TAP + 2 * NWELL_ENCLOSURE).values():
+        rect(cell, KIT, "nwell", box)
+    if short is not None:
+        cover = inner.enlarged(-NWELL_ENCLOSURE, -NWELL_ENCLOSURE)
+        cover.left += short
+        rect(cell, KIT, "nwell", cover)
+    return outer
 
 
 def slit(outer, inner, width, side="right"):

@@ -330,7 +330,7 @@ class CellCheck:
                 reasons.append(f"does not enclose {what}")
             reasons += self.contacts(band, hole)
         if ring.kind == "nwell":
-            reasons += self.nwell(band)
+            reasons += self.nwell(band, hole, protected, what)
         elif ring.kind == "isolation":
             reasons += self.isolation(band, protected, what)
         return reasons
@@ -383,32 +383,47 @@ class CellCheck:
             elif self.narrow(metal, name):
                 reasons.append(f"{names[name]} is open: {self.narrow(metal, name)}")
 
-        # Count cuts per side
+        # Count a cut for a side only when it lies wholly in that side's span between the hole's corners,
+        # since a cut in a corner square would otherwise count for both of its sides
         inner, outer = hole.bbox(), band.bbox()
         sides = {
-            "left": db.Box(outer.left, outer.bottom, inner.left, outer.top),
-            "right": db.Box(inner.right, outer.bottom, outer.right, outer.top),
-            "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
-            "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+            "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+            "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
+            "bottom": db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+            "top": db.Box(inner.left, inner.top, inner.right, outer.top),
         }
         for name in CUTS:
             if name not in self.regions:
                 continue
             cuts = self.regions[name].inside(band)
-            bare = [side for side, box in sides.items() if (cuts & db.Region(box)).is_empty()]
+            bare = [side for side, box in sides.items() if cuts.inside(db.Region(box)).is_empty()]
             if len(bare) == len(sides):
-                reasons.append(f"{names[name]} is open on every side{self.absent(name)}")
+                cornered = ": its only cuts lie in the corner squares" if not cuts.is_empty() else ""
+                reasons.append(f"{names[name]} is open on every side{cornered or self.absent(name)}")
             elif bare:
                 reasons.append(f"{names[name]} is open on the {' and '.join(bare)} side{'s' if len(bare) > 1 else ''}")
         return reasons
 
-    def nwell(self, band):
+    def nwell(self, band, hole, protected, what):
+        """An n-well under the n+ tap that also covers the ring's hole and what it protects."""
         well = self.regions["nwell"]
         if (well & band).is_empty():
             return [f"has no n-well under its n+ tap{self.absent('nwell')}"]
+        reasons = []
         if not (band - well).is_empty():
-            return ["n+ tap reaches outside its n-well"]
-        return []
+            reasons.append("n+ tap reaches outside its n-well")
+
+        # Count only n-well that the tap touches, since a separate well in the hole is not tied by this ring
+        tied = well.interacting(band)
+        if (protected & tied).is_empty():
+            reasons.append(f"n-well does not cover {what}")
+        elif not (protected - tied).is_empty():
+            reasons.append(f"n-well leaves part of {what} uncovered")
+        elif not (hole - tied).is_empty():
+            where = (hole - tied).bbox().center()
+            dbu = self.kit.dbu
+            reasons.append(f"n-well leaves part of its hole uncovered near ({where.x * dbu:.3f}, {where.y * dbu:.3f})")
+        return reasons
 
     def isolation(self, band, protected, what):
         """An n-well loop under the n+ tap, and the isolation layer under its hole with its edge under the loop."""
