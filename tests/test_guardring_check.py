@@ -1,10 +1,12 @@
 """Guard-ring check"""
 
+import copy
 
 import klayout.db as db
 import pytest
 
 from conftest import run_cli
+from wiscap import kits
 from wiscap.checks import guardring
 from wiscap.cli import kit_cells, load_design
 from wiscap.geometry import rect, um
@@ -376,7 +378,7 @@ def test_nwell_ring_inside_its_well(tmp_path, short, passes):
     (0, None),
     (0.005, "n-well leaves part of its hole uncovered near (-0.318, 1.000)"),
     (0.9, "n-well leaves part of its gates uncovered"),
-])
+], ids=["meets", "short_5nm", "short_0p9um"])
 def test_nwell_over_the_hole(tmp_path, short, words):
     print(f"drawing an n+ ring whose n-well over the hole stops {short} um short of the n-well under the tap")
     cell = cases.new_cell()
@@ -422,6 +424,88 @@ def test_substrate_ring_over_the_nwell_fails(tmp_path):
     cases.substrate(cell, outer.enlarged(um(0.1), um(0.1)))
     results = run(tmp_path, cell, ("nwell", "nwell", "VDD", "gates"), ("substrate", "substrate", "VSS", "ring:nwell"))
     assert not results["substrate"].passed
+
+
+# Ring nets
+
+def test_rings_labelled_with_their_nets_pass(tmp_path):
+    print("checking the rings of a deep n-well block, each labelled with its own net on met1")
+    results = run(tmp_path, cases.labelled_dnw(), *cases.DNW_RINGS)
+    assert all(result.passed for result in results.values()), [r.message for r in results.values()]
+
+
+def test_swapped_rings_fail_on_their_labels(tmp_path):
+    print("labelling the inner p+ ring VSS and the outer one VPW, as if the two were drawn in swapped places")
+    cell = cases.labelled_dnw(("VSS", "VDD", "VPW"))
+    for entries in (cases.DNW_RINGS, cases.DNW_RINGS[::-1]):
+        results = run(tmp_path, cell, *entries)
+        assert "met1 carries a label of net VSS, not VPW" in results["pwell_tap"].message
+        assert "met1 carries a label of net VPW, not VSS" in results["substrate"].message
+        assert results["isolation"].passed, results["isolation"].message
+
+
+@pytest.mark.xfail(strict=True, reason="only labels on metal 1 are read, so a ring whose net is labelled on "
+                                       "metal 2 above a via stays undecided")
+def test_swapped_rings_labelled_on_metal2_fail(tmp_path):
+    print("labelling the swapped p+ rings on met2 over a via to each ring's met1")
+    cell = cases.labelled_dnw(("VSS", "VDD", "VPW"), "metal2")
+    results = run(tmp_path, cell, *cases.DNW_RINGS)
+    assert not results["pwell_tap"].passed
+    assert not results["substrate"].passed
+
+
+@pytest.mark.parametrize("offset, read", [(0, True), (0.005, False)], ids=["on_edge", "outside"])
+def test_label_at_the_metal_edge(tmp_path, offset, read):
+    print(f"placing a VPW text {offset} um below the outer edge of a VSS ring's met1")
+    cell, ring = substrate_case()
+    cases.port_text(cell, "VPW", ring.inner.center().x, ring.outer.bottom - um(offset))
+    results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
+    assert results["substrate"].passed is not read, results["substrate"].message
+    if read:
+        assert "met1 carries a label of net VPW, not VSS" in results["substrate"].message
+
+
+@pytest.mark.parametrize("role", ["text", "pin"])
+def test_label_with_own_and_other_net_fails(tmp_path, role):
+    print(f"placing VSS and VPW texts on the {role} layer over a VSS ring's met1")
+    cell, ring = substrate_case()
+    middle = (ring.outer.bottom + ring.inner.bottom) // 2
+    for net, x in (("VSS", ring.inner.left + um(1)), ("VPW", ring.inner.right - um(1))):
+        cases.port_text(cell, net, x, middle, role)
+    results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
+    assert "met1 carries a label of net VPW, not VSS" in results["substrate"].message
+
+
+@pytest.mark.parametrize("text", ["", " "], ids=["empty", "blank"])
+def test_blank_label_fails(tmp_path, text):
+    print(f"placing a text of {text!r} on a ring's met1")
+    cell, ring = substrate_case()
+    cases.port_text(cell, text, ring.inner.center().x, (ring.outer.bottom + ring.inner.bottom) // 2)
+    results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
+    assert "met1 carries a label with no text" in results["substrate"].message
+
+
+def test_label_in_a_subcell_is_not_read(tmp_path):
+    print("placing a VPW text over a VSS ring's met1 inside a subcell")
+    cell, ring = substrate_case()
+    child = cell.layout().create_cell("labels")
+    cases.port_text(child, "VPW", ring.inner.center().x, (ring.outer.bottom + ring.inner.bottom) // 2)
+    cell.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+    results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
+    assert results["substrate"].passed, results["substrate"].message
+
+
+def test_kit_without_label_layers_fails(tmp_path):
+    print("checking a labelled ring on a kit that gives metal 1 no text or pin layer")
+    kit = copy.copy(KIT)
+    kit.text_layers = {}
+    kit.pin_layers = {}
+    cell, ring = substrate_case()
+    cases.label(cell, ring.outer, ring.inner, "VSS")
+    path = cases.write_gds(cell, tmp_path / f"{cell.name}.gds")
+    results = guardring.check(kit, path, cases.rings(("substrate", "substrate", "VSS", "gates")))
+    print(results[0].line)
+    assert "kit sky130 has no text or pin layer for metal1" in results[0].message
 
 
 # Inputs that stop the check
@@ -535,6 +619,35 @@ def test_built_primitives_pass(built, capsys):
     print(stderr)
     assert passed
     assert stderr.count("guardring: PASS ") >= len(cells)
+
+
+@pytest.mark.parametrize("kit_name, cell", [("sky130", "ring_dnw"), ("sg13g2", "ring_nbl")])
+def test_built_rings_with_swapped_labels_fail(request, tmp_path, kit_name, cell):
+    build = request.getfixturevalue("built" if kit_name == "sky130" else "built_sg13g2")
+    kit = kits.get(kit_name)
+    print(f"swapping the VPW and VSS labels on the metal 1 of the {cell} built in {build.root}")
+    layout = db.Layout()
+    layout.read(str(build.gds(cell, kit_name)))
+    top = layout.cell(cell)
+    swap = {"VPW": "VSS", "VSS": "VPW"}
+    swapped = 0
+    for shape in list(top.shapes(layout.layer(*kit.text_layers["metal1"])).each()):
+        if shape.is_text() and shape.text_string in swap:
+            shape.text_string = swap[shape.text_string]
+            swapped += 1
+    assert swapped == 2
+    path = tmp_path / f"{cell}.gds"
+    layout.write(str(path))
+
+    intent = guardring.read_intent(build.root / "designs" / "primitives" / "intent.toml")
+    results = {result.ring.name: result for result in guardring.check(kit, path, [ring for ring in intent
+                                                                                   if ring.cell == cell])}
+    for result in results.values():
+        print(result.line)
+    metal = kit.names["metal1"]
+    assert f"{metal} carries a label of net VSS, not VPW" in results["pwell_tap"].message
+    assert f"{metal} carries a label of net VPW, not VSS" in results["substrate"].message
+    assert results["isolation"].passed, results["isolation"].message
 
 
 # Command line

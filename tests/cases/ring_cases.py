@@ -7,7 +7,7 @@ from design_folder import write_gds
 
 from wiscap import kits
 from wiscap.checks.guardring import RingIntent
-from wiscap.geometry import layer, rect, um
+from wiscap.geometry import layer, pin, rect, um, via
 from wiscap.primitives import guardring
 
 KIT = kits.get("sky130")
@@ -155,6 +155,41 @@ def nwell_loop_ring(cell, inner, short=0):
         cover.left += short
         rect(cell, KIT, "nwell", cover)
     return outer
+
+
+def labelled_dnw(nets=("VPW", "VDD", "VSS"), metal="metal1"):
+    """The rings of ring_dnw, each with a port on the middle of its bottom side, labelled from the innermost out.
+
+    On metal 1 the port is drawn on the ring's own metal, and on metal 2 it stands on a via down to it.
+    Returns the cell.
+    """
+    cell = new_cell()
+    pwell = substrate(cell, block(cell).enlarged(CLEARANCE, CLEARANCE), nets[0])
+    hole = pwell.outer.enlarged(CLEARANCE, CLEARANCE)
+    outer = isolation(cell, hole)
+    margin = (WELL_INSIDE + WELL_OUTSIDE - TAP) // 2
+    tap = hole.enlarged(margin, margin)
+    last = substrate(cell, outer.enlarged(CLEARANCE, CLEARANCE), nets[2])
+    bands = ((pwell.outer, pwell.inner), (tap.enlarged(TAP, TAP), tap), (last.outer, last.inner))
+    for net, (band_outer, band_inner) in zip(nets, bands):
+        label(cell, band_outer, band_inner, net, metal)
+    return cell
+
+
+def label(cell, outer, inner, net, metal="metal1"):
+    """A port of net at the middle of the bottom side of the ring between outer and inner."""
+    x = inner.center().x
+    if metal == "metal1":
+        box = db.Box(x - um(0.2), outer.bottom, x + um(0.2), inner.bottom)
+    else:
+        box = via(cell, KIT, x, (outer.bottom + inner.bottom) // 2, vertical=False)
+    pin(cell, KIT, net, metal, box)
+
+
+def port_text(cell, net, x, y, role="text"):
+    """A bare text on metal 1's text or pin layer, with no pin shape under it."""
+    layers = KIT.text_layers if role == "text" else KIT.pin_layers
+    cell.shapes(cell.layout().layer(*layers["metal1"])).insert(db.Text(net, db.Trans(x, y)))
 
 
 def slit(outer, inner, width, side="right"):

@@ -32,8 +32,8 @@ class Outcome:
         return f"{self.subject.label}: {'; '.join(self.reasons)}"
 
 
-def load_cell(path, cell, numbers):
-    """One top cell of a GDS file, flattened, holding only the given layers."""
+def load_cell(path, cell, numbers, flatten=True):
+    """One top cell of a GDS file, flattened unless told not to, holding only the given layers."""
     # Reject what is not GDS
     path = Path(path)
     if not path.is_file():
@@ -60,7 +60,8 @@ def load_cell(path, cell, numbers):
     if cell not in tops:
         raise LayoutError(f"{path} has no top cell {cell} (its top cells: {', '.join(tops) or 'none'})")
     top = layout.cell(cell)
-    top.flatten(-1, True)
+    if flatten:
+        top.flatten(-1, True)
     return layout, top
 
 

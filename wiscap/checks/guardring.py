@@ -148,6 +148,24 @@ def load(kit, gds_path, cell, names):
     return regions
 
 
+def port_labels(kit, gds_path, cell):
+    """Texts of the top cell on metal 1's text and pin layers, where LVS reads port names.
+
+    Texts in subcells are left out, since they name nets of the subcell and not of the top cell.
+    """
+    missing = [kind for kind, layers in (("text", kit.text_layers), ("pin", kit.pin_layers)) if "metal1" not in layers]
+    if missing:
+        raise LayoutError(f"kit {kit.name} has no {' or '.join(missing)} layer for metal1")
+    numbers = {kit.text_layers["metal1"], kit.pin_layers["metal1"]}
+    layout, top = load_cell(gds_path, cell, numbers, flatten=False)
+    labels = db.Texts()
+    for number in numbers:
+        index = layout.find_layer(db.LayerInfo(*number))
+        if index is not None:
+            labels += db.Texts(top.shapes(index))
+    return labels
+
+
 def pieces(region):
     """Connected pieces of a region; shapes that meet only at a corner stay apart."""
     return list(region.merged(True, 0).each())
@@ -176,19 +194,21 @@ def check(kit, gds_path, rings):
     validate(rings, "rings to check")
     try:
         regions = load(kit, gds_path, cells[0], needed_layers(rings, kit))
+        labels = port_labels(kit, gds_path, cells[0])
     except LayoutError as error:
         return [Result(ring, [str(error)]) for ring in rings]
-    return CellCheck(kit, rings, regions).results()
+    return CellCheck(kit, rings, regions, labels).results()
 
 
 class CellCheck:
     """The rings of one cell, each given the tap loop that fits its place in the declared nesting."""
 
-    def __init__(self, kit, rings, regions):
+    def __init__(self, kit, rings, regions, labels):
         self.kit = kit
         self.order = rings
         self.rings = {ring.name: ring for ring in rings}
         self.regions = regions
+        self.labels = labels
         base = next((ring.protects for ring in rings if ring.inner is None), "gates")
         self.base = base
         self.gates = (regions["poly"] & regions["active"] if base == "gates" else regions["mim"]).merged(True, 0)
@@ -329,6 +349,7 @@ class CellCheck:
             if not (protected - hole).is_empty():
                 reasons.append(f"does not enclose {what}")
             reasons += self.contacts(band, hole)
+        reasons += self.nets(ring, band)
         if ring.kind == "nwell":
             reasons += self.nwell(band, hole, protected, what)
         elif ring.kind == "isolation":
@@ -402,6 +423,22 @@ class CellCheck:
                 reasons.append(f"{names[name]} is open on every side{cornered or self.absent(name)}")
             elif bare:
                 reasons.append(f"{names[name]} is open on the {' and '.join(bare)} side{'s' if len(bare) > 1 else ''}")
+        return reasons
+
+    def nets(self, ring, band):
+        """Port labels on the ring's metal 1 that name a net other than its own; a ring without labels passes."""
+        # Read labels anywhere on a metal 1 piece over the loop, since the whole piece is one net
+        metal = self.regions["metal1"]
+        over = metal.interacting(metal & band)
+        found = {label.string for label in self.labels.interacting(over).each()}
+        layer = self.kit.names["metal1"]
+        reasons = []
+        if any(not net.strip() for net in found):
+            reasons.append(f"{layer} carries a label with no text")
+        others = sorted(net for net in found if net.strip() and net != ring.net)
+        if others:
+            plural = "s" if len(others) > 1 else ""
+            reasons.append(f"{layer} carries a label of net{plural} {' and '.join(others)}, not {ring.net}")
         return reasons
 
     def nwell(self, band, hole, protected, what):
