@@ -279,8 +279,49 @@ These cases fail against what they test. They stay in the suite as expected fail
 Known limits of the guard-ring check
 ------------------------------------
 
-The guard-ring check has these known limits, and no test case is written for them yet:
+The guard-ring check had three known limits. Each now has drawn cases in ``tests/cases/ring_cases.py`` and tests in ``tests/test_guardring_check.py``, on SKY130 geometry unless the table names a built cell. Run against the check as it stood before the mends, the cases of the table that must fail passed, except where the table says otherwise. The first limit is mended in part and the other two in full, so one case stays in the suite as a listed miss (``xfail`` with ``strict=True``).
 
-- Two nested rings of one kind drawn in swapped places cannot be told apart, because nets are not compared.
-- A cut in a corner square counts for both of its sides.
-- The ``nwell`` kind only checks that its n+ tap lies inside n-well.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 32 18
+
+   * - Limit
+     - Test
+     - What it shows
+     - State
+   * - Two nested rings of one kind drawn in swapped places could not be told apart
+     - ``test_swapped_rings_fail_on_their_labels``, ``test_built_rings_with_swapped_labels_fail``
+     - the rings of ``ring_dnw`` with the inner p+ ring labelled ``VSS`` and the outer one ``VPW`` fail on both p+ rings, and so do the built ``ring_dnw`` and ``ring_nbl`` with their two labels swapped
+     - mended where the nets are labelled on metal 1
+   * -
+     - ``test_rings_labelled_with_their_nets_pass``, ``test_closed_isolation_passes``
+     - rings labelled with their own nets pass, and rings without labels pass
+     - mended
+   * -
+     - ``test_label_at_the_metal_edge``, ``test_label_with_own_and_other_net_fails``, ``test_blank_label_fails``, ``test_label_in_a_subcell_is_not_read``, ``test_kit_without_label_layers_fails``
+     - a label of another net on the metal's outer edge fails and one 5 nm outside it is not read. A label of another net beside one of the ring's own net fails, and so does a label with no text. A label in a subcell is not read, and a kit without a text or pin layer for metal 1 fails every ring.
+     - mended
+   * -
+     - ``test_swapped_rings_labelled_on_metal2_fail``
+     - the swapped rings with their labels on metal 2, each above a via to its ring's metal 1, still pass
+     - listed miss
+   * - A cut in a corner square counted for both of its sides
+     - ``test_cuts_only_in_the_corners_are_open``
+     - a ring whose licon (or mcon) lies only in its four corner squares fails as open on every side
+     - mended
+   * -
+     - ``test_cut_at_the_corner_square``
+     - the left side's one cut counts with its edge on the corner square's edge, and fails as open on the left side 5 nm into the corner square
+     - mended
+   * - The ``nwell`` kind checked only that its n+ tap lies inside n-well
+     - ``test_nwell_over_the_hole``
+     - n-well over the hole that meets the n-well under the tap passes. Stopped 5 nm short, it leaves a strip of the hole uncovered, and stopped 0.9 um short it leaves part of a gate uncovered, and both fail.
+     - mended
+   * -
+     - ``test_nwell_only_under_the_tap_fails``, ``test_nwell_ring_without_nwell_fails``
+     - an n-well under the tap alone fails as not covering the gates, and a ring without n-well fails as having none
+     - mended. The ring without n-well failed before as well.
+
+Nets are compared through the port labels that LVS reads, which are the texts of the top cell on the kit's text and pin layers of metal 1. A label anywhere on a metal 1 piece that lies over a ring's tap loop names that ring's net, because the piece is one conductor. A label of another net therefore means either a ring on the wrong net or a short that LVS would report, so a correct ring is not failed for its labels. A ring with no such label is left undecided and passes, and that is why ``test_swapped_rings_labelled_on_metal2_fail`` stays a miss. The row labels its ring's net on metal 1 only when no metal 2 bar carries that net, and ``guardring.surround`` labels a ring only when the block has no pin on its net. The ring of ``mirror`` and the n-well ring of ``ring_nwell``, whose nets are carried by the source bar on metal 2, are therefore undecided on both kits. To judge them, the check would have to follow vias from the ring's metal 1 up to labelled metal.
+
+A cut counts for a side only where it lies wholly in that side's span between the corners of the hole, which is where the ring primitive draws its cut rows. An ``nwell`` ring must have n-well joined to its tap over all of its hole, since a separate well inside is not tied by that ring.

@@ -98,7 +98,7 @@ The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads t
 
 | Check | Intent table | Passes when |
 | --- | --- | --- |
-| guard ring | `[[ring]]`: kind, net and what the ring protects | the ring is found from the layout's shapes on every layer of its kind, forms one closed loop no narrower anywhere than the layer's minimum width, and encloses its gates, its MIM top plates or the inner ring it names |
+| guard ring | `[[ring]]`: kind, net and what the ring protects | the ring is found from the layout's shapes on every layer of its kind, forms one closed loop no narrower anywhere than the layer's minimum width, has cuts on each side between the corner squares, and encloses its gates, its MIM top plates or the inner ring it names. An n-well ring's n-well covers all of its hole, and no port label on a ring's metal 1 names another net |
 | centroid | `[[match]]`: groups, each named by its gate and drain nets (or its top-plate net for MIM units), and the unit counts | the area-weighted centroids of all groups lie within 5 nm of each other, with no unit missing and none of another size; a MIM unit counts where its top plate lies over metal 3 |
 | wiring balance | `[[balance]]`: partner nets and the design's limit in fF | C(A, X) equals C(B, X') within the limit for every partner pair (A, B) in `build/KIT/extracted/CELL.spice`, where X' is the partner of X or X itself for a shared net |
 | sizes | none | every device of `build/KIT/netlist/CELL.spice` is drawn in `build/KIT/extracted/CELL.spice`: grouped by model, gate, drain and source in either order, and body (or top and bottom plate), each group's fingers (W/nf, nf times, and L) or MIM units (W and L) are the same multiset in whole nm on both sides, with no device on either side that the other lacks |
