@@ -7,7 +7,7 @@ from design_folder import write_gds
 
 from wiscap import kits
 from wiscap.checks.guardring import RingIntent
-from wiscap.geometry import layer, rect, um
+from wiscap.geometry import layer, pin, rect, um, via
 from wiscap.primitives import guardring
 
 KIT = kits.get("sky130")
@@ -78,6 +78,22 @@ def cut_rows(cell, inner):
                 position += CUT + space
 
 
+def corner_cuts(cell, inner, names=tuple(CUT_SPACES)):
+    """One cut of each named layer in the middle of each corner square of a tap ring around inner."""
+    outer = inner.enlarged(TAP, TAP)
+    for x in ((outer.left + inner.left) // 2, (inner.right + outer.right) // 2):
+        for y in ((outer.bottom + inner.bottom) // 2, (inner.top + outer.top) // 2):
+            for name in names:
+                rect(cell, KIT, name, db.Box(x - CUT // 2, y - CUT // 2, x - CUT // 2 + CUT, y - CUT // 2 + CUT))
+
+
+def left_cut(cell, inner, name, into):
+    """One cut in the middle of the left side's band, its bottom edge reaching into the lower corner square by into."""
+    x = inner.left - TAP // 2
+    bottom = inner.bottom - into
+    rect(cell, KIT, name, db.Box(x - CUT // 2, bottom, x - CUT // 2 + CUT, bottom + CUT))
+
+
 def tap_ring(cell, inner, implant):
     """A tap ring of plain boxes with its implant and cut rows; returns its outer box."""
     for box in sides(inner, TAP).values():
@@ -124,6 +140,56 @@ def nested_pair():
     inner = substrate(cell, block(cell).enlarged(CLEARANCE, CLEARANCE), "VPW")
     outer = substrate(cell, inner.outer.enlarged(CLEARANCE, CLEARANCE))
     return cell, inner, outer
+
+
+def nwell_loop_ring(cell, inner, short=0):
+    """An n+ tap ring over an n-well loop, and an n-well box over its hole that stops short of the loop on the left.
+
+    Returns the tap's outer box. A short of 0 closes the n-well over the hole, and None leaves the box out.
+    """
+    outer = tap_ring(cell, inner, "nplus")
+    for box in sides(inner.enlarged(-NWELL_ENCLOSURE, -NWELL_ENCLOSURE), TAP + 2 * NWELL_ENCLOSURE).values():
+        rect(cell, KIT, "nwell", box)
+    if short is not None:
+        cover = inner.enlarged(-NWELL_ENCLOSURE, -NWELL_ENCLOSURE)
+        cover.left += short
+        rect(cell, KIT, "nwell", cover)
+    return outer
+
+
+def labelled_dnw(nets=("VPW", "VDD", "VSS"), metal="metal1"):
+    """The rings of ring_dnw, each with a port on the middle of its bottom side, labelled from the innermost out.
+
+    On metal 1 the port is drawn on the ring's own metal, and on metal 2 it stands on a via down to it.
+    Returns the cell.
+    """
+    cell = new_cell()
+    pwell = substrate(cell, block(cell).enlarged(CLEARANCE, CLEARANCE), nets[0])
+    hole = pwell.outer.enlarged(CLEARANCE, CLEARANCE)
+    outer = isolation(cell, hole)
+    margin = (WELL_INSIDE + WELL_OUTSIDE - TAP) // 2
+    tap = hole.enlarged(margin, margin)
+    last = substrate(cell, outer.enlarged(CLEARANCE, CLEARANCE), nets[2])
+    bands = ((pwell.outer, pwell.inner), (tap.enlarged(TAP, TAP), tap), (last.outer, last.inner))
+    for net, (band_outer, band_inner) in zip(nets, bands):
+        label(cell, band_outer, band_inner, net, metal)
+    return cell
+
+
+def label(cell, outer, inner, net, metal="metal1"):
+    """A port of net at the middle of the bottom side of the ring between outer and inner."""
+    x = inner.center().x
+    if metal == "metal1":
+        box = db.Box(x - um(0.2), outer.bottom, x + um(0.2), inner.bottom)
+    else:
+        box = via(cell, KIT, x, (outer.bottom + inner.bottom) // 2, vertical=False)
+    pin(cell, KIT, net, metal, box)
+
+
+def port_text(cell, net, x, y, role="text"):
+    """A bare text on metal 1's text or pin layer, with no pin shape under it."""
+    layers = KIT.text_layers if role == "text" else KIT.pin_layers
+    cell.shapes(cell.layout().layer(*layers["metal1"])).insert(db.Text(net, db.Trans(x, y)))
 
 
 def slit(outer, inner, width, side="right"):
