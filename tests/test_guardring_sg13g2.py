@@ -106,10 +106,8 @@ def test_marker_layers_leave_a_gap_open(tmp_path, kind):
 
 
 # Narrow Activ alone with Metal1 left whole, or Metal1 alone with Activ left whole
-CLIPPED = "the check reads Metal1 only over the tap loop, so Metal1 over a 0.15 um Activ bridge counts as 0.15 um"
 BRIDGES = [
-    pytest.param("tap", "tap.min_width", 0.0, True, marks=pytest.mark.xfail(strict=True, reason=CLIPPED),
-                 id="activ_at_minimum"),
+    pytest.param("tap", "tap.min_width", 0.0, True, id="activ_at_minimum"),
     pytest.param("tap", "tap.min_width", 0.005, False, id="activ_past_minimum"),
     pytest.param("metal1", "metal1.width", 0.0, True, id="metal1_at_minimum"),
     pytest.param("metal1", "metal1.width", 0.005, False, id="metal1_past_minimum"),
@@ -182,16 +180,21 @@ def test_one_open_ring_among_others(tmp_path, opened, how):
             assert passed, message
 
 
-# A PMOS row's Activ under pSD is on the same layer as a p+ tap, and its box holds every gate
-ROW_AS_TAP = "the check takes the PMOS row's own Activ under pSD for the p+ ring's loop and calls it open"
+# A row's own Activ is on the tap's layer, under pSD for a PMOS row and without it for an NMOS row,
+# and its box holds every gate, so it must never be taken for a ring's loop
 
-
-@pytest.mark.xfail(strict=True, reason=ROW_AS_TAP)
 def test_substrate_ring_alone_around_a_pmos_row(tmp_path):
     print("declaring only the p+ ring of the ring_nwell set, as protecting the gates")
     cell, _ = cases.nested_nwell()
     results = run(tmp_path, cell, ("substrate", "substrate", "VSS", "gates"))
     assert results["substrate"].passed, results["substrate"].message
+
+
+def test_isolation_ring_alone_around_an_nmos_row(tmp_path):
+    print("declaring only the isolation ring of the ring_nbl set, as protecting the gates")
+    cell, _ = cases.nested_nbl()
+    results = run(tmp_path, cell, ("isolation", "isolation", "VDD", "gates"))
+    assert results["isolation"].passed, results["isolation"].message
 
 
 # Implied roles

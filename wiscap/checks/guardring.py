@@ -234,8 +234,10 @@ class CellCheck:
 
     def candidates(self, ring):
         implant = IMPLANTS[ring.kind]
+        # Pass over loops that hold gates, which are a row's own diffusion where tap and active share a layer
         gates = self.gates.bbox()
-        return [(implant, index) for index, loop in enumerate(self.loops[implant]) if gates.inside(loop.bbox())]
+        return [(implant, index) for index, loop in enumerate(self.loops[implant])
+                if gates.inside(loop.bbox()) and self.gates.overlapping(db.Region(loop)).is_empty()]
 
     def footprint(self, ring, option):
         """Everything of a ring that an outer ring must enclose: its tap loop, and its wells when it has them."""
@@ -380,11 +382,13 @@ class CellCheck:
             return f"{tap} is open or missing: the {tap} loops around {what} belong to ring {' and '.join(owners)}"
         return f"does not enclose {what}: no {tap} loop lies around it"
 
-    def narrow(self, region, name):
+    def narrow(self, region, name, near=None):
         """Where a ring's layer is narrower than the kit allows, which no fab would keep closed."""
         limit = self.kit.rules[MIN_WIDTHS[name]]
         dbu = self.kit.dbu
-        pairs = region.width_check(round(limit / dbu))
+        pairs = region.width_check(round(limit / dbu)).polygons()
+        if near is not None:
+            pairs = pairs.interacting(near)
         if pairs.is_empty():
             return ""
         where = pairs.bbox().center()
@@ -401,8 +405,13 @@ class CellCheck:
             metal = self.regions[name] & band
             if not (hole - holes(pieces(metal))).is_empty():
                 reasons.append(f"{names[name]} is open{self.absent(name)}")
-            elif self.narrow(metal, name):
-                reasons.append(f"{names[name]} is open: {self.narrow(metal, name)}")
+                continue
+
+            # Measure the metal itself, not its part over the tap, since a tap at its own minimum
+            # width is narrower than the metal's minimum on some kits
+            whole = self.regions[name].interacting(band)
+            if self.narrow(whole, name, band):
+                reasons.append(f"{names[name]} is open: {self.narrow(whole, name, band)}")
 
         # Count a cut for a side only when it lies wholly in that side's span between the hole's corners,
         # since a cut in a corner square would otherwise count for both of its sides
