@@ -279,7 +279,7 @@ These cases fail against what they test. They stay in the suite as expected fail
 Known limits of the guard-ring check
 ------------------------------------
 
-The guard-ring check had three known limits. Each now has drawn cases in ``tests/cases/ring_cases.py`` and tests in ``tests/test_guardring_check.py``, on SKY130 geometry unless the table names a built cell. Run against the check as it stood before the mends, the cases of the table that must fail passed, except where the table says otherwise. The first limit is mended in part and the other two in full, so one case stays in the suite as a listed miss (``xfail`` with ``strict=True``).
+The guard-ring check had three known limits, and the SG13G2 cases of ``tests/test_guardring_sg13g2.py`` found two more, which are the last two rows of the table. Each of the three now has drawn cases in ``tests/cases/ring_cases.py`` and tests in ``tests/test_guardring_check.py``, on SKY130 geometry unless the table names a built cell. Run against the check as it stood before the mends, the cases of the table that must fail passed, except where the table says otherwise. The first limit is mended in part and the other two in full, so one case stays in the suite as a listed miss (``xfail`` with ``strict=True``).
 
 .. list-table::
    :header-rows: 1
@@ -321,6 +321,14 @@ The guard-ring check had three known limits. Each now has drawn cases in ``tests
      - ``test_nwell_only_under_the_tap_fails``, ``test_nwell_ring_without_nwell_fails``
      - an n-well under the tap alone fails as not covering the gates, and a ring without n-well fails as having none
      - mended. The ring without n-well failed before as well.
+   * - On SG13G2 a row's own Activ was taken for a ring's tap loop, because Activ is both tap and active there and the row's box holds every gate
+     - ``tests/test_guardring_sg13g2.py::test_substrate_ring_alone_around_a_pmos_row``, ``test_isolation_ring_alone_around_an_nmos_row``
+     - the p+ ring of the ``ring_nwell`` set declared alone around its PMOS row, and the isolation ring of the ``ring_nbl`` set declared alone around its NMOS row, pass. Both failed as open before the mend.
+     - mended: a loop that overlaps a gate is not a tap loop
+   * - Metal 1 was measured only where it lies over the tap, so on SG13G2, whose Activ minimum (0.15 um) is below that of Metal1 (0.16 um), whole Metal1 over a legal Activ bridge read as open
+     - ``tests/test_guardring_sg13g2.py::test_bridge_at_the_minimum_width``
+     - an Activ bridge of 0.15 um under whole Metal1 passes and one of 0.145 um fails as open, on a p+ and an n+ ring. A Metal1 bridge of 0.16 um over whole Activ passes and one of 0.155 um fails.
+     - mended: the width is measured on the metal pieces that touch the tap
 
 Nets are compared through the port labels that LVS reads, which are the texts of the top cell on the kit's text and pin layers of metal 1. A label anywhere on a metal 1 piece that lies over a ring's tap loop names that ring's net, because the piece is one conductor. A label of another net therefore means either a ring on the wrong net or a short that LVS would report, so a correct ring is not failed for its labels. A ring with no such label is left undecided and passes, and that is why ``test_swapped_rings_labelled_on_metal2_fail`` stays a miss. The row labels its ring's net on metal 1 only when no metal 2 bar carries that net, and ``guardring.surround`` labels a ring only when the block has no pin on its net. The ring of ``mirror`` and the n-well ring of ``ring_nwell``, whose nets are carried by the source bar on metal 2, are therefore undecided on both kits. To judge them, the check would have to follow vias from the ring's metal 1 up to labelled metal.
 
