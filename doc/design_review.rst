@@ -70,8 +70,8 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - the ``nmos`` of SG13G2 draws HeatTrans 51/0 and TEXT 63/0, which no check knows
      - serious
      - each check reads only its own layers and ignores the rest
-     - the checks on the SG13G2 demonstration cells. The built ``diffpair`` and ``mirror`` of SG13G2 hold the PCell's HeatTrans 51/0 and TEXT 63/0 and its unlabelled pin shapes, and ``make check`` passes the guard-ring, centroid, balance and size checks on both (``tests/test_build.py`` runs them on a fresh build). On SKY130 the guard-ring check loads only the layers of its ring kinds, and ``tests/test_guardring_check.py::test_other_layers_do_not_close_a_gap`` lays pin, marker and text shapes over a gap without changing the verdict.
-     - shown in part. The SG13G2 n-well and buried-layer rings and their check are not built yet (``unbuilt:checks:sg13g2``, ``unbuilt:primitives_sg13g2:ring_nbl``).
+     - the checks on the SG13G2 demonstration cells. The four built SG13G2 cells (``diffpair``, ``mirror``, ``ring_nwell`` and ``ring_nbl``) hold the PCells' HeatTrans 51/0 and TEXT 63/0 and their unlabelled pin shapes, and ``make check`` passes the guard-ring, centroid, balance and size checks on all of them (``tests/test_build.py::test_sg13g2_checks_pass`` runs them on a fresh build). The guard-ring check loads only the layers of its ring kinds. ``tests/test_guardring_check.py::test_other_layers_do_not_close_a_gap`` on SKY130 and ``tests/test_guardring_sg13g2.py::test_marker_layers_leave_a_gap_open`` on SG13G2 lay pin, marker and text shapes (HeatTrans and TEXT on SG13G2) over a gap in a ring without changing the verdict.
+     - shown
    * - R9
      - Steps of the work order were far larger than three hours
      - one step held the whole SG13G2 OTA, its study, benches, layout and faults
