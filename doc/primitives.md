@@ -64,7 +64,7 @@ On SG13G2 a row accepts the following sizes.
 
 The 30 nm on each side keeps the strip bars a Metal2 space (0.21 um) from the gate pads, which sit 0.18 um off the diffusion. Metal2 wider than 0.39 um needs 0.24 um of space, so the bars stop at 0.38 um and are spread over wider fingers. The upper limits of 10 um are the kit's PCell maxima. A PMOS row sits in an n-well ring whose n+ tap is Activ without pSD, with NWell reaching 0.24 um past the tap, and the size cases close a substrate ring around it. SG13G2 has no MIM array in wiscap yet.
 
-The test `tests/test_sizes.py` draws every case of `tests/cases/sizes.toml` (SKY130) and `tests/cases/sizes_sg13g2.toml` (SG13G2), runs each kit's drawn cases through signoff's DRC and LVS in one run, extracts them, and compares every device with its schematic by the size check. The SKY130 list holds two or more cases for each kind of failure that random sizes once showed (bars off the grid, gate pads under metal 1's minimum area, sizes that the generator rounds, wide strip bars), the refusals for narrow fingers and short L, and both ends of every range. The SG13G2 list holds both ends of every range, sizes off the kit's steps, fingers of 5 and 10 um with spread bars, eight units a side, a 1:3 mirror, two dummies a side, PMOS pairs and mirrors, and six random sizes drawn once with a fixed seed. A refused case must fail before the kit's generator runs, with the words that the list gives. The cases of a list are drawn in parallel over the cores that the process may use.
+The test `tests/test_sizes.py` draws every case of `tests/cases/sizes.toml` (SKY130) and `tests/cases/sizes_sg13g2.toml` (SG13G2), runs each kit's drawn cases through signoff's DRC and LVS in one run, extracts them, and compares every device with its schematic by the size check. The SKY130 list holds two or more cases for each kind of failure that random sizes once showed (bars off the grid, gate pads under metal 1's minimum area, sizes that the generator rounds, wide strip bars), the refusals for narrow fingers and short L, and both ends of every range. The SG13G2 list holds both ends of every range, sizes off the kit's steps, fingers of 5 and 10 um with spread bars, eight units a side, a 1:3 mirror, two dummies a side, PMOS pairs and mirrors, pairs in the `nBuLay` isolation ring (from the narrowest finger to 10 um, L up to 10 um and twelve units a side), and six random sizes drawn once with a fixed seed. A refused case must fail before the kit's generator runs, with the words that the list gives. The cases of a list are drawn in parallel over the cores that the process may use.
 
 Contact rows of a ring are centred on their side and snapped down onto the 5 nm grid. Without the snap, a finger width of an odd count of 5 nm steps (1.375 um, say) left half a grid step beside the rows, and every ring contact failed SG13G2's off-grid rule. Each KLayout run has a temporary folder of its own, because the kit's PCell library writes and deletes fixed file names there, and two runs at once failed with `KLayout has no SG13_dev library`.
 
