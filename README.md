@@ -113,11 +113,11 @@ These times were measured on 2026-12-21 on the 8-core development machine. The r
 | --- | --- | --- | --- |
 | `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits | 8 | 187 s | 6.8 core-minutes |
 | the same | 2 (`taskset -c 0,1`) | 265 s | 6.4 core-minutes |
-| `pytest tests/test_sizes.py` alone (37 SKY130 and 30 SG13G2 size cases, 22 and 21 of them drawn, run through DRC and LVS and extracted) | 2 (`taskset -c 6,7`) | 74 s | 2.2 core-minutes |
+| `pytest tests/test_sizes.py` alone (37 SKY130 and 38 SG13G2 size cases, 22 and 26 of them drawn, run through DRC and LVS and extracted) | 2 (`taskset -c 0,1`) | 84 s | 2.5 core-minutes |
 | `wiscap build primitives --kit sky130` with an empty device cache (five cells) | 8 | 1.9 s | 1.9 s |
 | the same with a warm device cache | 8 | 0.6 s | 0.5 s |
-| `wiscap build primitives --kit sg13g2` with an empty device cache (two cells) | 8 | 5.0 s | 5.0 s |
-| the same with a warm device cache | 8 | 0.3 s | 0.3 s |
+| `wiscap build primitives --kit sg13g2` with an empty device cache (four cells) | 8 | 9.6 s | 9.6 s |
+| the same with a warm device cache | 8 | 0.7 s | 0.6 s |
 
 Before the SG13G2 backend the CI run took 103 s and 3.1 core-minutes on eight cores. KLayout starts once for each SG13G2 device that the cache lacks, about 2 s a device, which takes most of the SG13G2 build and of the SG13G2 half of the size test.
 
