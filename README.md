@@ -112,7 +112,7 @@ These times were measured on 2026-12-21 on the 8-core development machine. The r
 | Run | Cores | Wall time | Core time (user plus system) |
 | --- | --- | --- | --- |
 | `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits | 8 | 213 s | 7.4 core-minutes |
-| the same | 2 (`taskset -c 0,1`) | 265 s | 6.4 core-minutes |
+| the same | 2 (`taskset -c 0,1`) | 266 s | 6.3 core-minutes |
 | `pytest tests/test_sizes.py` alone (37 SKY130 and 38 SG13G2 size cases, 22 and 26 of them drawn, run through DRC and LVS and extracted) | 2 (`taskset -c 0,1`) | 84 s | 2.5 core-minutes |
 | `wiscap build primitives --kit sky130` with an empty device cache (five cells) | 8 | 1.9 s | 1.9 s |
 | the same with a warm device cache | 8 | 0.6 s | 0.5 s |
