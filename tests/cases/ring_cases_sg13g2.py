@@ -3,7 +3,7 @@
 import klayout.db as db
 
 import design_folder
-from ring_cases import slit
+from ring_cases import DNW_RINGS, PAIR_RINGS, slit
 
 from wiscap import kits
 from wiscap.geometry import layer, rect, um
@@ -19,18 +19,10 @@ NWELL_ENCLOSURE = um(KIT.rules["nwell.tap_enclosure"])
 ACTIVE_IMPLANT = um(KIT.rules["implant.active_enclosure"])
 
 # The rings of ring_nbl and ring_nwell, as the primitives' intent declares them
-NBL_RINGS = (
-    ("pwell_tap", "substrate", "VPW", "gates"),
-    ("isolation", "isolation", "VDD", "ring:pwell_tap"),
-    ("substrate", "substrate", "VSS", "ring:isolation"),
-)
+NBL_RINGS = DNW_RINGS
 NWELL_RINGS = (
     ("nwell", "nwell", "VDD", "gates"),
     ("substrate", "substrate", "VSS", "ring:nwell"),
-)
-PAIR_RINGS = (
-    ("inner", "substrate", "VPW", "gates"),
-    ("outer", "substrate", "VSS", "ring:inner"),
 )
 
 def new_cell(name=CELL):
