@@ -203,18 +203,18 @@ def slit(outer, inner, width, side="right"):
     return db.Box(middle - width // 2, low, middle + width - width // 2, high)
 
 
-def cut(cell, names, box):
-    """Remove box from the named layers."""
+def cut(cell, names, box, kit=KIT):
+    """Remove box from the named roles."""
     for name in names:
-        shapes = cell.shapes(layer(cell.layout(), KIT, name))
+        shapes = cell.shapes(layer(cell.layout(), kit, name))
         left = db.Region(shapes) - db.Region(box)
         shapes.clear()
         shapes.insert(left)
 
 
-def redraw(cell, name, *boxes):
-    """Replace everything on one layer by boxes."""
-    shapes = cell.shapes(layer(cell.layout(), KIT, name))
+def redraw(cell, name, *boxes, kit=KIT):
+    """Replace everything on one role's layer by boxes."""
+    shapes = cell.shapes(layer(cell.layout(), kit, name))
     shapes.clear()
     for box in boxes:
         shapes.insert(box)

@@ -3,10 +3,11 @@
 import klayout.db as db
 
 import design_folder
+import ring_cases
 from ring_cases import DNW_RINGS, PAIR_RINGS, slit
 
 from wiscap import kits
-from wiscap.geometry import layer, rect, um
+from wiscap.geometry import rect, um
 from wiscap.primitives import guardring
 
 KIT = kits.get("sg13g2")
@@ -105,17 +106,8 @@ def gap(ring, width, side="right"):
 
 
 def cut(cell, names, box):
-    """Remove box from the named roles."""
-    for name in names:
-        shapes = cell.shapes(layer(cell.layout(), KIT, name))
-        left = db.Region(shapes) - db.Region(box)
-        shapes.clear()
-        shapes.insert(left)
+    ring_cases.cut(cell, names, box, kit=KIT)
 
 
 def redraw(cell, name, *boxes):
-    """Replace everything on one role's layer by boxes."""
-    shapes = cell.shapes(layer(cell.layout(), KIT, name))
-    shapes.clear()
-    for box in boxes:
-        shapes.insert(box)
+    ring_cases.redraw(cell, name, *boxes, kit=KIT)
