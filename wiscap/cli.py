@@ -54,14 +54,18 @@ def build(root, design, kit_name):
     schematics = root / "designs" / design / kit_name
     netlist_dir = root / "build" / kit_name / "netlist"
     gds_dir = root / "build" / kit_name / "gds"
+    draw = getattr(module, "draw", None)
     for cell in kit_cells(module, kit_name):
         progress(f"netlisting {design}/{kit_name}/{cell}.sch")
         path = netlist.write(schematics / f"{cell}.sch", kit, netlist_dir)
         circuit = netlist.read_cell(path, cell)
+        if draw is None:
+            progress(f"{cell} has no layout yet; wrote its netlist only")
+            continue
         progress(f"drawing {cell} on {kit_name}")
         layout = db.Layout()
         layout.dbu = kit.dbu
-        block = module.draw(kit, cell, circuit, layout)
+        block = draw(kit, cell, circuit, layout)
         target = gds_dir / f"{cell}.gds"
         write_gds(layout, block.cell, target)
         progress(f"wrote {target.relative_to(root)}")
