@@ -1,0 +1,273 @@
+"""Converter schematics and symbols, SKY130"""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+
+from wiscap.xschem import Instance, ports_of, schematic, symbol  # noqa: E402
+
+KIT_SYMBOLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem"
+
+
+def transistor(model, name, length, width, fingers, drain, gate, source, body):
+    return Instance(f"sky130_fd_pr/{model}.sym", name, {"D": drain, "G": gate, "S": source, "B": body},
+                    f"L={length} W={width} nf={fingers} mult=1 model={model} spiceprefix=X")
+
+
+def nfet(*arguments):
+    return transistor("nfet_01v8", *arguments)
+
+
+def pfet(*arguments):
+    return transistor("pfet_01v8", *arguments)
+
+
+def nfet_lvt(*arguments):
+    return transistor("nfet_01v8_lvt", *arguments)
+
+
+def pfet_lvt(*arguments):
+    return transistor("pfet_01v8_lvt", *arguments)
+
+
+def mim(name, side, top, bottom):
+    """A square cap_mim_m3_1 unit, top plate (capm) first."""
+    return Instance("sky130_fd_pr/cap_mim_m3_1.sym", name, {"c0": top, "c1": bottom},
+                    f"W={side} L={side} MF=1 model=cap_mim_m3_1 spiceprefix=X")
+
+
+def cell(name, instance, *nets):
+    """An instance of another cell of this folder, nets in the order of its ports."""
+    ports = [net for _, net in CELLS[name]["ports"]]
+    if len(nets) != len(ports):
+        raise ValueError(f"{instance} gives {len(nets)} nets to {name}, which has {len(ports)} ports")
+    return Instance(f"{name}.sym", instance, dict(zip(ports, nets)))
+
+
+SUPPLIES = [("iopin", "VDD"), ("iopin", "VSS")]
+SWITCH_PORTS = [("iopin", "A"), ("iopin", "B"), ("ipin", "C"), ("ipin", "CB")] + SUPPLIES
+
+CELLS = {}
+
+# Switches near VCM, of low-Vt devices because standard ones lose their drive there at ss and -40 C
+CELLS["tg"] = {
+    "ports": SWITCH_PORTS,
+    "devices": [nfet_lvt("MN", 0.15, 2, 1, "A", "C", "B", "VSS"),
+                pfet_lvt("MP", 0.35, 4, 1, "A", "CB", "B", "VDD")],
+}
+CELLS["tgs"] = {
+    "ports": SWITCH_PORTS,
+    "devices": [nfet_lvt("MN", 0.15, 0.42, 1, "A", "C", "B", "VSS"),
+                pfet_lvt("MP", 0.35, 1, 1, "A", "CB", "B", "VDD")],
+}
+
+# Electrode switches to VREFN and VREFP, standard-Vt since both levels lie outside the dead zone
+# Both devices conduct on either edge, so the rising and the falling electrode move alike and the
+# mass node sees little of a common-mode kick. The pfet is 0.25 um long, since at 0.15 um it leaks
+# about 7 nA per um of width at ff and 125 C.
+CELLS["tge"] = {
+    "ports": SWITCH_PORTS,
+    "devices": [nfet("MN", 0.15, 1, 1, "A", "C", "B", "VSS"),
+                pfet("MP", 0.25, 3, 1, "A", "CB", "B", "VDD")],
+}
+
+# Bias mirror from IBIAS
+CELLS["bias"] = {
+    "ports": [("ipin", "IBIAS"), ("iopin", "IB")] + SUPPLIES,
+    "devices": [nfet("MD", 16, 2, 1, "IBIAS", "IBIAS", "VSS", "VSS"),
+                nfet("MO", 16, 2, 1, "IB", "IBIAS", "VSS", "VSS")],
+}
+
+# Clock logic, with pfets 0.25 um long to keep their leakage at ff and 125 C small
+CELLS["clk_inv"] = {
+    "ports": [("ipin", "A"), ("opin", "Y")] + SUPPLIES,
+    "devices": [nfet("MN", 0.15, 0.42, 1, "Y", "A", "VSS", "VSS"),
+                pfet("MP", 0.25, 0.84, 1, "Y", "A", "VDD", "VDD")],
+}
+CELLS["clk_drv"] = {
+    "ports": [("ipin", "A"), ("opin", "Y")] + SUPPLIES,
+    "devices": [nfet("MN", 0.15, 0.84, 1, "Y", "A", "VSS", "VSS"),
+                pfet("MP", 0.25, 1.68, 1, "Y", "A", "VDD", "VDD")],
+}
+CELLS["clk_nor2"] = {
+    "ports": [("ipin", "A"), ("ipin", "B"), ("opin", "Y")] + SUPPLIES,
+    "devices": [nfet("MNA", 0.15, 0.42, 1, "Y", "A", "VSS", "VSS"),
+                nfet("MNB", 0.15, 0.42, 1, "Y", "B", "VSS", "VSS"),
+                pfet("MPA", 0.25, 1.68, 1, "MID", "A", "VDD", "VDD"),
+                pfet("MPB", 0.25, 1.68, 1, "Y", "B", "MID", "VDD")],
+}
+
+# Delay stage, whose slow node is loaded by a long second stage
+# A MOS capacitor with its drain tied to its source simulates as about 1 fF in these models,
+# so it cannot set the delay.
+CELLS["clk_dly"] = {
+    "ports": [("ipin", "A"), ("opin", "Y")] + SUPPLIES,
+    "devices": [nfet("MN1", 2, 0.42, 1, "SLOW", "A", "VSS", "VSS"),
+                pfet("MP1", 2, 0.84, 1, "SLOW", "A", "VDD", "VDD"),
+                nfet("MN2", 2.5, 2, 1, "Y", "SLOW", "VSS", "VSS"),
+                pfet("MP2", 2.5, 2, 1, "Y", "SLOW", "VDD", "VDD")],
+}
+
+# Folded-cascode amplifier with its own bias from IB
+# Ratioed current sources are repeated units of nf=1 rather than fingers, because the models
+# choose their bin and their corner shift from a device's total width, so that a replica of nf=1
+# would not track a source of nf=4.
+def units(model, prefix, first, count, length, width, drain, gate, source, body):
+    return [model(f"{prefix}{first + index}", length, width, 1, drain, gate, source, body) for index in range(count)]
+
+
+CELLS["ota"] = {
+    "ports": [("ipin", "INP"), ("ipin", "INN"), ("opin", "OUTP"), ("opin", "OUTN"), ("ipin", "CMFB"),
+              ("opin", "CMREF"), ("iopin", "IB")] + SUPPLIES,
+    "devices": [
+        # Input pair, tail and folding sources
+        nfet("M1", 1, 40, 4, "FOLDN", "INP", "TAIL", "VSS"),
+        nfet("M2", 1, 40, 4, "FOLDP", "INN", "TAIL", "VSS"),
+        *units(nfet, "M", 3, 8, 4, 4, "TAIL", "TAIL_BIAS", "VSS", "VSS"),
+        *units(pfet, "M", 11, 4, 4, 4, "FOLDP", "IB", "VDD", "VDD"),
+        *units(pfet, "M", 15, 4, 4, 4, "FOLDN", "IB", "VDD", "VDD"),
+
+        # Output cascodes and the sinks under common-mode control
+        pfet("M19", 2, 7, 1, "OUTP", "PCASCODE_BIAS", "FOLDP", "VDD"),
+        pfet("M20", 2, 7, 1, "OUTN", "PCASCODE_BIAS", "FOLDN", "VDD"),
+        nfet("M21", 3, 4, 1, "OUTP", "NCASCODE_BIAS", "SINKP", "VSS"),
+        nfet("M22", 3, 4, 1, "OUTN", "NCASCODE_BIAS", "SINKN", "VSS"),
+        *units(nfet, "M", 23, 4, 4, 0.5, "SINKP", "CMFB", "VSS", "VSS"),
+        *units(nfet, "M", 27, 4, 4, 0.5, "SINKN", "CMFB", "VSS", "VSS"),
+
+        # Reference diode and tail bias
+        pfet("M31", 3.5, 4, 1, "IB", "IB", "VDD", "VDD"),
+        pfet("M32", 5.5, 4, 1, "TAIL_BIAS", "IB", "VDD", "VDD"),
+        nfet("M33", 4, 4, 1, "TAIL_BIAS", "TAIL_BIAS", "VSS", "VSS"),
+
+        # Pmos cascode bias, two devices in series for a channel longer than the models cover
+        pfet("M34", 12, 0.5, 1, "PCASCODE_MID", "PCASCODE_BIAS", "VDD", "VDD"),
+        pfet("M35", 12, 0.5, 1, "PCASCODE_BIAS", "PCASCODE_BIAS", "PCASCODE_MID", "VDD"),
+        nfet("M36", 4, 2, 1, "PCASCODE_BIAS", "TAIL_BIAS", "VSS", "VSS"),
+
+        # Nmos cascode bias, whose low-Vt diode keeps the sinks and cascodes saturated at 0.7 V out
+        pfet("M37", 15, 4, 1, "NCASCODE_BIAS", "IB", "VDD", "VDD"),
+        nfet("M38", 3, 0.6, 1, "NCASCODE_BIAS", "NCASCODE_BIAS", "NCASCODE_LOW", "VSS"),
+        nfet_lvt("M39", 2, 3, 1, "NCASCODE_LOW", "NCASCODE_LOW", "VSS", "VSS"),
+
+        # Quarter-scale replica of one half, whose diode-connected sink unit sets CMREF
+        pfet("M40", 4, 4, 1, "REPLICA_FOLD", "IB", "VDD", "VDD"),
+        nfet("M41", 1, 5, 1, "REPLICA_FOLD", "INP", "REPLICA_TAIL", "VSS"),
+        nfet("M42", 1, 5, 1, "REPLICA_FOLD", "INN", "REPLICA_TAIL", "VSS"),
+        nfet("M43", 4, 4, 1, "REPLICA_TAIL", "TAIL_BIAS", "VSS", "VSS"),
+        pfet("M44", 2, 1.75, 1, "CMREF", "PCASCODE_BIAS", "REPLICA_FOLD", "VDD"),
+        nfet("M45", 3, 1, 1, "CMREF", "NCASCODE_BIAS", "REPLICA_SINK", "VSS"),
+        nfet("M46", 4, 0.5, 1, "REPLICA_SINK", "CMREF", "VSS", "VSS"),
+    ],
+}
+
+# Non-overlapping phases, each gate waiting for the delayed copy of the other phase
+CELLS["clkgen"] = {
+    "ports": [("ipin", "CLK"), ("opin", "P1"), ("opin", "P1B"), ("opin", "P1E"), ("opin", "P1EB"),
+              ("opin", "P2"), ("opin", "P2B")] + SUPPLIES,
+}
+CELLS["clkgen"]["devices"] = [
+    cell("clk_inv", "XIN0", "CLK", "CKB", "VDD", "VSS"),
+    cell("clk_inv", "XIN1", "CKB", "CK", "VDD", "VSS"),
+    cell("clk_nor2", "XNOR1", "CKB", "P2LATE", "E1", "VDD", "VSS"),
+    cell("clk_nor2", "XNOR2", "CK", "P1LATE", "E2", "VDD", "VSS"),
+    cell("clk_inv", "XE1A", "E1", "E1B", "VDD", "VSS"),
+    cell("clk_drv", "XE1B", "E1B", "P1E", "VDD", "VSS"),
+    cell("clk_drv", "XE1C", "E1", "P1EB", "VDD", "VSS"),
+    cell("clk_dly", "XD1", "E1", "M1", "VDD", "VSS"),
+    cell("clk_inv", "XM1A", "M1", "M1B", "VDD", "VSS"),
+    cell("clk_drv", "XM1B", "M1B", "P1", "VDD", "VSS"),
+    cell("clk_drv", "XM1C", "M1", "P1B", "VDD", "VSS"),
+    cell("clk_inv", "XM2A", "E2", "M2B", "VDD", "VSS"),
+    cell("clk_drv", "XM2B", "M2B", "P2", "VDD", "VSS"),
+    cell("clk_drv", "XM2C", "E2", "P2B", "VDD", "VSS"),
+    cell("clk_dly", "XF1", "P1", "P1LATE", "VDD", "VSS"),
+    cell("clk_dly", "XF2", "P2", "P2LATE", "VDD", "VSS"),
+]
+
+# Converter
+CELLS["cvc"] = {
+    "ports": [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "IBIAS"), ("ipin", "VREFP"), ("ipin", "VREFN"),
+              ("ipin", "VCM"), ("ipin", "CLK"), ("iopin", "SENSE_P"), ("iopin", "SENSE_N"),
+              ("iopin", "SENSE_MASS"), ("opin", "OUTP"), ("opin", "OUTN")],
+}
+FEEDBACK_UNIT = 7.6
+REPLICA = 27.25
+CMFB_UNIT = 5
+CELLS["cvc"]["devices"] = [
+    # Phases and bias
+    cell("clkgen", "XCLK", "CLK", "P1", "P1B", "P1E", "P1EB", "P2", "P2B", "VDD", "VSS"),
+    cell("bias", "XBIAS", "IBIAS", "IB", "VDD", "VSS"),
+
+    # Amplifier, with the mass node on its non-inverting input
+    cell("ota", "XOTA", "SENSE_MASS", "INR", "OUTP", "OUTN", "CMFB", "CMREF", "IB", "VDD", "VSS"),
+
+    # Electrodes, driven in antiphase
+    cell("tge", "XSP1", "SENSE_P", "VREFN", "P1", "P1B", "VDD", "VSS"),
+    cell("tge", "XSP2", "SENSE_P", "VREFP", "P2", "P2B", "VDD", "VSS"),
+    cell("tge", "XSN1", "SENSE_N", "VREFP", "P1", "P1B", "VDD", "VSS"),
+    cell("tge", "XSN2", "SENSE_N", "VREFN", "P2", "P2B", "VDD", "VSS"),
+
+    # Replica of the mass node
+    mim("CR", REPLICA, "INR", "VSS"),
+
+    # Feedback capacitors, top plate on the input
+    mim("CFM1", FEEDBACK_UNIT, "SENSE_MASS", "PLM"),
+    mim("CFM2", FEEDBACK_UNIT, "SENSE_MASS", "PLM"),
+    mim("CFR1", FEEDBACK_UNIT, "INR", "PLR"),
+    mim("CFR2", FEEDBACK_UNIT, "INR", "PLR"),
+
+    # Output-side plates, on VCM in reset and on the output in amplification
+    cell("tg", "XPM1", "PLM", "VCM", "P1", "P1B", "VDD", "VSS"),
+    cell("tg", "XPM2", "PLM", "OUTN", "P2", "P2B", "VDD", "VSS"),
+    cell("tg", "XPR1", "PLR", "VCM", "P1", "P1B", "VDD", "VSS"),
+    cell("tg", "XPR2", "PLR", "OUTP", "P2", "P2B", "VDD", "VSS"),
+
+    # Unity-gain T-switches, whose middle sits on VCM in amplification
+    cell("tgs", "XTM1", "OUTN", "TM", "P1", "P1B", "VDD", "VSS"),
+    cell("tgs", "XTM2", "TM", "SENSE_MASS", "P1E", "P1EB", "VDD", "VSS"),
+    cell("tgs", "XTM3", "TM", "VCM", "P2", "P2B", "VDD", "VSS"),
+    cell("tgs", "XTR1", "OUTP", "TR", "P1", "P1B", "VDD", "VSS"),
+    cell("tgs", "XTR2", "TR", "INR", "P1E", "P1EB", "VDD", "VSS"),
+    cell("tgs", "XTR3", "TR", "VCM", "P2", "P2B", "VDD", "VSS"),
+
+    # Common-mode feedback, sensing through Cc and refreshing Cs from VCM and CMREF in amplification
+    # Cs leaves CMFB on the early phase, while its other plate still sits on the driven output, so
+    # that the charge of the later switch never reaches CMFB. Opened together, the two moved the
+    # output common mode by 12 mV at tt.
+    mim("CCP", CMFB_UNIT, "CMFB", "OUTP"),
+    mim("CCN", CMFB_UNIT, "CMFB", "OUTN"),
+    mim("CSP", CMFB_UNIT, "SP2", "SP1"),
+    mim("CSN", CMFB_UNIT, "SN2", "SN1"),
+    cell("tgs", "XCP1", "SP1", "OUTP", "P1", "P1B", "VDD", "VSS"),
+    cell("tgs", "XCP2", "SP2", "CMFB", "P1E", "P1EB", "VDD", "VSS"),
+    cell("tgs", "XCP3", "SP1", "VCM", "P2", "P2B", "VDD", "VSS"),
+    cell("tgs", "XCP4", "SP2", "CMREF", "P2", "P2B", "VDD", "VSS"),
+    cell("tgs", "XCN1", "SN1", "OUTN", "P1", "P1B", "VDD", "VSS"),
+    cell("tgs", "XCN2", "SN2", "CMFB", "P1E", "P1EB", "VDD", "VSS"),
+    cell("tgs", "XCN3", "SN1", "VCM", "P2", "P2B", "VDD", "VSS"),
+    cell("tgs", "XCN4", "SN2", "CMREF", "P2", "P2B", "VDD", "VSS"),
+]
+
+
+def main(folder):
+    def locate(name):
+        return KIT_SYMBOLS / name if name.startswith("sky130_fd_pr/") else folder / name
+
+    # Write every symbol first, since the schematics place them
+    for name, parts in CELLS.items():
+        path = folder / f"{name}.sym"
+        path.write_text(symbol(parts["ports"]))
+        print(f"schematics: wrote {path}", file=sys.stderr)
+    for name, parts in CELLS.items():
+        path = folder / f"{name}.sch"
+        path.write_text(schematic(name, parts["ports"], parts["devices"], locate))
+        print(f"schematics: wrote {path}", file=sys.stderr)
+        assert ports_of(path) == [tuple(port) for port in parts["ports"]]
+
+
+if __name__ == "__main__":
+    main(Path(__file__).resolve().parent)
