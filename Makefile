@@ -5,12 +5,16 @@ PYTHON ?= python3
 WISCAP = PYTHONPATH=$(CURDIR) $(PYTHON) -m wiscap.cli
 KITS = sky130 sg13g2
 
+# Designs on each kit; the converter is drawn on SKY130 first
+DESIGNS_sky130 = primitives cvc
+DESIGNS_sg13g2 = primitives
+
 .PHONY: all build extract check signoff test
 
 all: build extract check signoff
 
 build:
-	for kit in $(KITS); do $(WISCAP) build primitives --kit $$kit || exit 1; done
+	$(foreach kit,$(KITS),$(foreach design,$(DESIGNS_$(kit)),$(WISCAP) build $(design) --kit $(kit) && )) true
 
 # Each kit's extraction goes to its own folder, since both kits draw cells of the same names
 extract:
@@ -22,7 +26,7 @@ check:
 
 # Run the configurations one after another, since each spreads over every core
 signoff:
-	for kit in $(KITS); do signoff run signoff/primitives_$$kit.toml || exit 1; done
+	$(foreach kit,$(KITS),$(foreach design,$(DESIGNS_$(kit)),signoff run signoff/$(design)_$(kit).toml && )) true
 
 test:
 	$(PYTHON) -m pytest tests
