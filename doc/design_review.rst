@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-This table holds every finding of the design review of the plan, with the case that fails without its fix, its severity, the fix that the plan now carries and the test or run in this project that shows it. R1 to R12 come from the first table of the design review of the plan, R13 to R17 from its section "Second round" and R18 to R24 from its section "Review of the revised converter plan".
+This table holds every finding of the design review of the plan, with the case that fails without its fix, its severity, the fix that the plan now carries and the test or run in this project that shows it. R1 to R12 come from the first table of the design review of the plan, R13 to R17 from its section "Second round", R18 to R24 from its section "Review of the revised converter plan", R25 to R28 from its section "Probe of the kits' models for the converter" and R29 to R33 from its section "Review of the plan after the model probe".
 
-A finding is serious when it would make a row of the specification unmeetable, hide a planted fault, or leave a check unable to pass or fail. The design review of the plan grades R18 to R24 itself. The state is "shown" when the named test or run shows the fix, "shown in part" with what is still missing, or "not built yet" with its key in ``signoff/pending`` where the list has one.
+A finding is serious when it would make a row of the specification unmeetable, hide a planted fault, or leave a check unable to pass or fail. The design review of the plan grades R18 to R33 itself. The state is "shown" when the named test or run shows the fix, "shown in part" with what is still missing, or "not built yet" with its key in ``signoff/pending`` where the list has one.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - serious
      - no measured trim, and two large units a side, so that one missing unit moves the sensitivity by 30 to 40 % (see R22)
      - the ``[[fault]]`` entry for the removed unit in both converter configurations
-     - not built yet (``unbuilt:fault:missing_feedback_unit``)
+     - shown in part. The converter has two units of 120 fF a side and no trim. ``signoff/cvc_sky130.toml`` has the ``missing_feedback_unit`` fault (a unit on the mass side) and ``missing_feedback_unit_replica`` (a unit on the replica side), and in ``signoff run signoff/cvc_sky130.toml`` of the CI run on 2026-12-22 signoff caught both through ``sensitivity/schematic``, at 12.9 to 14.8 mV/fF and 11.65 to 14.3 mV/fF over the three corners. The layout does not exist yet, so the faults act on the schematic alone, and SG13G2 has no converter (``unbuilt:fault:missing_feedback_unit``).
    * - R4
      - xschem wrote the top level as a comment
      - by default the netlist holds ``**.subckt``, so LVS finds no cell and the netlist reader no pins, and with an empty HOME xschem can write nothing
@@ -85,14 +85,14 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - serious
      - OTA designed for 70 dB at the common-mode point and 64 dB at full swing at ``ss_hot``, with the 1/(A beta) of each corner counted in the sensitivity margin
      - the nonlinearity of the transfer bench at ``ss_hot``, and a table of gain against swing in the design study
-     - not built yet (``cvc_sky130:spec:nonlinearity``, ``cvc_sg13g2:spec:nonlinearity``, ``unbuilt:cvc_sky130:study``)
+     - shown in part on the SKY130 schematic. ``ota_ac`` reads 90.4 dB at ``ss_hot`` (95.0 dB at tt, 96.6 dB at ``ff_cold``), and the transfer bench's nonlinearity on 9 points is 0.0020 % at ``ss_hot`` and 0.0024 % at worst, in ``signoff run signoff/cvc_sky130.toml`` of the CI run on 2026-12-22. The sensitivity at each corner includes the finite gain, because the bench runs the transistor-level OTA. The gain against swing belongs to the study (``unbuilt:cvc_sky130:study``), and the layout and SG13G2 are not built yet (``cvc_sky130:spec:nonlinearity``, ``cvc_sg13g2:spec:nonlinearity``).
    * - R11
      - Settling needed more gm per microampere than weak inversion gives at 125 C
      - 13 uS from 0.6 uA needs a gm/ID of 21.7 per volt, above the limit of about 19 at 125 C, which leaves 0.10 % of settling error against 0.05 %
      - serious
      - about 0.8 uA per input device at ``ss_hot``, a folded-cascode core of 3.2 uA and a switched-capacitor CMFB
      - the settling row at ``ss_hot``
-     - not built yet (``cvc_sky130:spec:settling``, ``cvc_sg13g2:spec:settling``, ``unbuilt:cvc_sky130:ota``)
+     - shown in part on the SKY130 schematic. The nfet input devices run at 1.17 uA each, with 22.7 uS at ``ss_hot``, and the settling error at the end of the amplification phase is 0.0028 % at ``ss_hot`` and 0.0050 % at worst (``ff_cold``) in the CI run on 2026-12-22. The loop's time constant of 0.216 us at tt lies within 10 % of 1/(2 pi GBW beta), 0.197 us, in ``tests/test_cvc_sky130.py::test_loop_time_constant_by_hand``. The layout and SG13G2 are not built yet (``cvc_sky130:spec:settling``, ``cvc_sg13g2:spec:settling``).
    * - R12
      - The pending list holds the blocks of the next release
      - no release can be cut until the modulator, the comparator and the bandgap are built
@@ -169,7 +169,7 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - minor
      - the plan states 30 % (replica side) and 40 % (mass side), and the fault is caught at tt with 12.8 mV/fF
      - the ``missing_feedback_unit`` fault entry
-     - not built yet (``unbuilt:fault:missing_feedback_unit``)
+     - shown on the SKY130 schematic. With a unit removed on the replica side the sensitivity reads 11.65 mV/fF at ``ss_hot``, 0.15 mV/fF outside the row, and further outside at tt and ``ff_cold`` (up to 14.3 mV/fF), and with a unit removed on the mass side 12.9 to 14.8 mV/fF, in the ``missing_feedback_unit_replica`` and ``missing_feedback_unit`` faults of ``signoff run signoff/cvc_sky130.toml`` in the CI run on 2026-12-22. SG13G2 is ``unbuilt:fault:missing_feedback_unit``.
    * - R23
      - The study had no OTA bench, clock generator or bias
      - those blocks carry 2.0 uA of the 10 uA budget, close to the whole margin of 2.3 uA
@@ -184,6 +184,69 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - the SG13G2 pair drawn after its own study
      - step 12
      - not built yet (``unbuilt:cvc_sg13g2:study``)
+   * - R25
+     - SKY130 loses switch gate drive at mid-supply in the cold as well
+     - at ss, -40 C and 1.62 V a transmission gate of 5/0.15 um reads 303 kOhm at 0.90 V, against 88 kOhm for charging 1.5 pF to 0.05 % in 1 us
+     - serious
+     - every switched node outside the dead zone, or a switch of low-Vt devices, a longer channel or a boosted gate
+     - the study's table of each switch's worst on-resistance at the slow cold crossing, and the settling bench there
+     - shown in part. ``VCM`` is 0.9 V, and every switch that passes ``VCM`` or an output is a transmission gate of ``nfet_01v8_lvt`` and ``pfet_01v8_lvt``. ``signoff sim doc/cvc_sky130/switches.toml switch_on --schematic`` gives at ss_cold at most 7.5 kOhm for the switch that moves a ``CF`` plate (``tg``, 0.7 to 1.1 V, against 200 kOhm), 40 kOhm for the T-switches and the common-mode switches (``tgs``) and 3.0 kOhm for the electrode switches (``tge``, at 0.3 and 1.49 V, standard-Vt). The settling bench at the crossing belongs to the study (``unbuilt:cvc_sky130:study``).
+   * - R26
+     - Leakage of off switches at 125 C swamps the offset row
+     - a SKY130 transmission gate of 5/0.15 um with half the supply across it leaks 2.4 nA at ``ss_hot`` and 73 nA at the fast hot crossing, 5 fF and 150 fF of equivalent sensor change
+     - serious
+     - every switch on an OTA input or a feedback plate has the input common-mode level on both sides when it is off, and both inputs see the same switches
+     - the study's output drift over the amplification phase at ``ss_hot`` and at the fast hot crossing
+     - not built yet (``unbuilt:cvc_sky130:study``). The switches of both inputs are alike, and the input-side switch of each T-switch has ``VCM`` on both sides while it is off.
+   * - R27
+     - A SKY130 pfet input pair needs more current than budgeted
+     - 13 uS at ``ss_hot`` needs 0.79 to 0.93 uA a pfet, against 0.8 uA budgeted
+     - minor
+     - an nfet input, or a pfet input that takes its current from the margin
+     - the study's supply current by branch
+     - shown on the SKY130 schematic. The OTA has an nfet input pair at 1.17 uA a device (22.7 uS at ``ss_hot``), and the converter draws 5.92 uA at worst against 10 uA in the CI run on 2026-12-22. ``tests/test_cvc_sky130.py::test_supply_current_is_the_sum_of_branches`` compares 5.90 uA at tt with the sum of the branches, 5.96 uA. The supply table by branch of the study is ``unbuilt:cvc_sky130:study``.
+   * - R28
+     - A single-stage folded cascode cannot reach 60 dB on SG13G2
+     - with 13 uS of input gm at 0.8 uA a side the output branch reaches 49 to 51 dB at ``ss_hot``
+     - serious
+     - gain boosting, a second stage, or nfets shown long enough, chosen in the SG13G2 study
+     - the OTA gain row of ``cvc_sg13g2`` at ``ss_hot``, and the review of the SG13G2 study
+     - not built yet (``unbuilt:cvc_sg13g2:study``, ``cvc_sg13g2:spec:ota_gain``)
+   * - R29
+     - Clearing ``CF`` in reset leaves the whole OTA offset on the output
+     - an input pair with 3.2 to 5.2 mV of offset at 3 sigma gives 0.32 to 0.52 fF at 10 mV/fF against a CDS share of 0.05 fF
+     - serious
+     - the output-side plate of each ``CF`` held at ``VCM`` in reset while the OTA is in unity gain, with input and output common mode equal
+     - the transfer bench's output at zero change with a planted 5 mV input offset at tt, and the offset row over 40 samples
+     - shown in part. ``tests/test_cvc_sky130.py::test_input_offset_is_stored_on_cf`` puts 5 mV in series with the OTA's input of the converter's schematic, and the output at zero change stays under 0.05 fF referred to the input, while the same case with ``CF`` shorted in reset reads 5 mV over the sensitivity within 20 %. The offset bench is ``cvc_sky130:spec:offset``.
+   * - R30
+     - The OTA gain row could not be measured with a switched-capacitor CMFB
+     - with the CMFB's switches frozen its control node has no DC path, so the output common mode is set by leakage
+     - serious
+     - the AC bench replaces each switched capacitor by its averaged resistor, closes the differential loop at DC only, fails on an output common mode more than 10 mV from ``VCM`` or a device out of saturation, and its gain is compared once with the settled transient
+     - ``ota_ac`` on the schematic at every corner, compared with the transfer bench at tt
+     - shown on the SKY130 schematic. ``benches/sky130/ota_ac.sp`` feeds each averaged Cs resistor from the outputs' common mode, since the converter connects Cs to the outputs only in reset, and fails as asked (``tests/test_cvc_benches.py``: an output common mode 10.1 mV off fails and 9.9 mV passes, in both directions, and a margin of -1 mV on the first or the last device checked fails). ``tests/test_cvc_sky130.py::test_static_gain_matches_the_ota_bench`` compares the gain from the settled transient, 94.2 dB, with ``ota_ac``'s 95.0 dB at tt.
+   * - R31
+     - The leakage rule could not hold on the output-side plates
+     - the output moves by 0.2 V, so the switches on ``CF``'s output plate, the CMFB capacitors and the unity-gain path never see equal levels
+     - minor
+     - equal levels for every off switch on an input or an input-side plate (a T-switch in the unity-gain path), and leakage times node resistance under 0.08 mV for every other switch on the input, ``CF`` or output nodes
+     - the study's output drift at ``ss_hot`` and the fast hot crossing
+     - shown in part. The unity-gain path is a T-switch whose middle is tied to ``VCM`` in the amplification phase. The drift and the leakage of each switch belong to the study (``unbuilt:cvc_sky130:study``).
+   * - R32
+     - The long-nfet option for the SG13G2 gain was ruled out by the probe's own figures
+     - four times the length gains 5.4 dB, from 49 to 51 dB
+     - minor
+     - the SG13G2 study compares a pfet input with boosted nfet cascodes against a two-stage OTA
+     - the SG13G2 study
+     - not built yet (``unbuilt:cvc_sg13g2:study``)
+   * - R33
+     - The supply row could net ``VREFN`` against ``VREFP``
+     - each electrode takes charge from ``VREFP`` and returns it to ``VREFN``, so a signed sum drops the 0.24 uA of excitation
+     - minor
+     - the power bench sums the magnitude of each source's average current over ``VDD``, ``VREFP``, ``VREFN``, ``VCM`` and ``IBIAS``
+     - the power bench, with a case in which a source that returns charge counts by its magnitude
+     - shown. ``benches/sky130/power.sp`` adds the magnitudes. ``tests/test_cvc_benches.py::test_reference_current_counts_by_magnitude`` adds 1 uA from ``VREFP`` to ``VREFN`` to a stand-in converter, and then the reverse, and the figure rises by the hand value in both orders (2.0 and 1.05 uA), where a signed sum would not move.
 
 Second review of the plan
 -------------------------

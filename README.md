@@ -2,7 +2,7 @@
 
 wiscap places and wires analog devices for matching on open PDKs. The kit's own generators draw each transistor, and wiscap arranges the fingers of matched devices in common-centroid order, adds dummies, routes every net on equal terms and closes a guard ring around the block. Every device size comes from the xschem schematic, so the layout follows the schematic and never the other way round.
 
-This release draws on SKY130 (1.8 V devices) and IHP SG13G2 (1.2 V CMOS). On SKY130 the differential pair, the current mirror and the common-centroid MIM array are built, with substrate, n-well and deep n-well isolation rings. On SG13G2 the same primitives draw the pair and the mirror with substrate, n-well and `nBuLay` isolation rings. Four layout checks read the built layout and its extraction on both kits: every ring is closed, every matched set has one centroid, mirror-partner nets see equal coupling, and every device is drawn with the W, L and finger count of its schematic to the nm. The SG13G2 MIM array and the switched-capacitor converter that proves the library are listed as open in `signoff/pending`.
+This release draws on SKY130 (1.8 V devices) and IHP SG13G2 (1.2 V CMOS). On SKY130 the differential pair, the current mirror and the common-centroid MIM array are built, with substrate, n-well and deep n-well isolation rings. On SG13G2 the same primitives draw the pair and the mirror with substrate, n-well and `nBuLay` isolation rings. Four layout checks read the built layout and its extraction on both kits: every ring is closed, every matched set has one centroid, mirror-partner nets see equal coupling, and every device is drawn with the W, L and finger count of its schematic to the nm. The switched-capacitor converter that proves the library is drawn on SKY130 as a transistor-level schematic and meets every row that its benches measure there at the three corners. Its layout, its SG13G2 version and the SG13G2 MIM array are listed as open in `signoff/pending`.
 
 ## Getting started
 
@@ -19,10 +19,10 @@ make test    # pytest
 
 | Target | Does |
 | --- | --- |
-| `make build` | netlists every schematic with xschem into `build/KIT/netlist/` and draws every cell into `build/KIT/gds/`, for both kits |
+| `make build` | netlists every schematic with xschem into `build/KIT/netlist/` and draws every cell into `build/KIT/gds/`, for both kits, and netlists the SKY130 converter, which has no layout yet |
 | `make extract` | `signoff extract` on each kit's configuration, into `build/KIT/extracted/` |
 | `make check` | the guard-ring, centroid and wiring-balance checks on every cell that `designs/DESIGN/intent.toml` lists, and the size check on every cell, on both kits (`make check ONLY=guardring KITS=sg13g2` runs one check on one kit) |
-| `make signoff` | `signoff run` whole on each configuration, one after another |
+| `make signoff` | `signoff run` whole on each configuration (`primitives_sky130`, `cvc_sky130`, `primitives_sg13g2`), one after another |
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test`, signs off every configuration and prints `signoff/pending`.
 
@@ -92,6 +92,21 @@ All four cells are clean in the kit's KLayout DRC, LVS and extraction, and the r
 
 The random offset of the pair and the random error of the mirror on both kits, as the sigma of 30 mismatch samples beside a Pelgrom hand calculation, are in `doc/primitives.md` under "Random mismatch".
 
+## Converter
+
+The capacitance-to-voltage converter on SKY130 is in `designs/cvc/sky130/`: the `cvc` cell with the ports VDD, VSS, IBIAS, VREFP, VREFN, VCM, CLK, SENSE_P, SENSE_N, SENSE_MASS, OUTP and OUTN, and the `ota`, switch, clock-generator and bias cells that it places. `designs/cvc/sky130/schematics.py` writes every schematic and symbol. Until the layout exists, `signoff run signoff/cvc_sky130.toml` holds the schematic to the locked specification at tt, ss_hot and ff_cold with the benches `transfer`, `power`, `settling` and `ota_ac` in `benches/sky130/`. These figures come from that run in `HOME=$(mktemp -d) bash .ci/run` on a fresh clone on 2026-12-22.
+
+| Row | Limit | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| sensitivity | 8.5 to 11.5 mV/fF | 9.909 | 9.081 | 10.829 |
+| nonlinearity | at most 0.1 % | 0.00008 | 0.0020 | 0.0024 |
+| supply current | at most 10 uA | 5.90 | 5.92 | 5.91 |
+| settling error | at most 0.05 % | 0.00005 | 0.0028 | 0.0050 |
+| OTA gain | at least 60 dB | 95.0 | 90.4 | 96.6 |
+| OTA phase margin | at least 60 degrees | 70.4 | 73.2 | 68.1 |
+
+The offset and noise rows have no bench yet. The same run caught both planted faults, a feedback unit removed on the mass side and on the replica side. `doc/cvc_sky130.md` describes the design, its levels and switches, and the hand calculations that each figure is compared with.
+
 ## Sizes
 
 Every primitive is drawn clean in DRC and LVS over the sizes below, and refuses any other size before the kit's generator runs, with a message that gives the nearest size that it draws. `tests/test_sizes.py` holds both ends of each range and the sizes that once failed, for each kit (`tests/cases/sizes.toml` and `tests/cases/sizes_sg13g2.toml`), and runs the drawn ones through signoff's DRC and LVS and the size check.
@@ -107,11 +122,15 @@ Every primitive is drawn clean in DRC and LVS over the sizes below, and refuses 
 
 ## CI time
 
-These times were measured on 2026-12-21 on the 8-core development machine. The rows with two cores ran on two of them under `taskset`, the others on all eight. The 2-core measurement of the whole converter that its budget needs is listed in `signoff/pending`.
+These times were measured on the 8-core development machine, on 2026-12-21 and, for the rows with the converter, on 2026-12-22. The rows with two cores ran on two of them under `taskset`, the others on all eight. The 2-core measurement of the whole converter laid out, which its budget needs, is listed in `signoff/pending`.
 
 | Run | Cores | Wall time | Core time (user plus system) |
 | --- | --- | --- | --- |
-| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits | 8 | 213 s | 7.4 core-minutes |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits and the converter's schematic (2026-12-22) | 8 | 425 s | 14.4 core-minutes |
+| `signoff run signoff/cvc_sky130.toml` alone, the converter's schematic at three corners and its two faults (2026-12-22) | 8 | 58 s | 3.8 core-minutes |
+| the same | 2 | 101 s | 3.3 core-minutes |
+| `pytest tests/test_cvc_benches.py tests/test_cvc_sky130.py tests/test_cvc_schematics.py`, the converter's tests (2026-12-22) | 8 | 116 s | 2.5 core-minutes |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits, before the converter (2026-12-21) | 8 | 213 s | 7.4 core-minutes |
 | the same | 2 (`taskset -c 0,1`) | 266 s | 6.3 core-minutes |
 | `pytest tests/test_sizes.py` alone (37 SKY130 and 38 SG13G2 size cases, 22 and 26 of them drawn, run through DRC and LVS and extracted) | 2 (`taskset -c 0,1`) | 84 s | 2.5 core-minutes |
 | `wiscap build primitives --kit sky130` with an empty device cache (five cells) | 8 | 1.9 s | 1.9 s |
@@ -127,11 +146,12 @@ Before the SG13G2 backend the CI run took 103 s and 3.1 core-minutes on eight co
 | --- | --- |
 | `wiscap/kits/` | `kits.get(name)`, the SKY130 backend, which draws devices with Magic's generators, and the SG13G2 backend, which draws the kit's PCells in KLayout and adds their gate pads; both map the layer roles onto their layers and cache devices under `build/devices/` |
 | `wiscap/geometry.py` | vias, cut rows and labelled pins |
+| `wiscap/xschem.py` | schematics and symbols written from lists of instances, for the generated schematics |
 | `wiscap/netlist.py` | xschem netlisting and the netlist reader |
 | `wiscap/primitives/` | the common-centroid row, the differential pair, the mirror, the MIM array and the guard ring |
 | `wiscap/checks/` | the guard-ring, centroid, wiring-balance and size checks, and the reader of extracted netlists |
 | `wiscap/cli.py` | `wiscap build` and `wiscap check` |
-| `designs/` | schematics and layout scripts of the demonstration cells |
+| `designs/` | schematics and layout scripts of the demonstration cells, and the converter's schematics |
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | configurations, the locked specification and the pending list |
 | `tests/` | pytest tests, their cases in `tests/cases/` |
