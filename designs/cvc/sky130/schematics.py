@@ -197,6 +197,41 @@ CELLS["cvc"] = {
 FEEDBACK_UNIT = 7.6
 REPLICA = 27.25
 CMFB_UNIT = 5
+def feedback_half(side, node, plate, output, tee):
+    """Feedback capacitor of one input, its output-side plate's switches and its unity-gain T-switch."""
+    return [
+        # Feedback units, top plate on the input
+        mim(f"CF{side}1", FEEDBACK_UNIT, node, plate),
+        mim(f"CF{side}2", FEEDBACK_UNIT, node, plate),
+
+        # Output-side plate, on VCM in reset and on the output in amplification
+        cell("tg", f"XP{side}1", plate, "VCM", "P1", "P1B", "VDD", "VSS"),
+        cell("tg", f"XP{side}2", plate, output, "P2", "P2B", "VDD", "VSS"),
+
+        # T-switch from the output, whose middle sits on VCM in amplification
+        cell("tgs", f"XT{side}1", output, tee, "P1", "P1B", "VDD", "VSS"),
+        cell("tgs", f"XT{side}2", tee, node, "P1E", "P1EB", "VDD", "VSS"),
+        cell("tgs", f"XT{side}3", tee, "VCM", "P2", "P2B", "VDD", "VSS"),
+    ]
+
+
+def common_mode_half(side, output, near, far):
+    """Cc from one output to CMFB, and its Cs, refreshed from VCM and CMREF in amplification.
+
+    Cs leaves CMFB on the early phase, while its other plate still sits on the driven output, so
+    that the charge of the later switch never reaches CMFB. Opened together, the two moved the
+    output common mode by 12 mV at tt.
+    """
+    return [
+        mim(f"CC{side}", CMFB_UNIT, "CMFB", output),
+        mim(f"CS{side}", CMFB_UNIT, far, near),
+        cell("tgs", f"XC{side}1", near, output, "P1", "P1B", "VDD", "VSS"),
+        cell("tgs", f"XC{side}2", far, "CMFB", "P1E", "P1EB", "VDD", "VSS"),
+        cell("tgs", f"XC{side}3", near, "VCM", "P2", "P2B", "VDD", "VSS"),
+        cell("tgs", f"XC{side}4", far, "CMREF", "P2", "P2B", "VDD", "VSS"),
+    ]
+
+
 CELLS["cvc"]["devices"] = [
     # Phases and bias
     cell("clkgen", "XCLK", "CLK", "P1", "P1B", "P1E", "P1EB", "P2", "P2B", "VDD", "VSS"),
@@ -214,42 +249,13 @@ CELLS["cvc"]["devices"] = [
     # Replica of the mass node
     mim("CR", REPLICA, "INR", "VSS"),
 
-    # Feedback capacitors, top plate on the input
-    mim("CFM1", FEEDBACK_UNIT, "SENSE_MASS", "PLM"),
-    mim("CFM2", FEEDBACK_UNIT, "SENSE_MASS", "PLM"),
-    mim("CFR1", FEEDBACK_UNIT, "INR", "PLR"),
-    mim("CFR2", FEEDBACK_UNIT, "INR", "PLR"),
+    # Feedback of the mass input from OUTN and of the replica input from OUTP
+    *feedback_half("M", "SENSE_MASS", "PLM", "OUTN", "TM"),
+    *feedback_half("R", "INR", "PLR", "OUTP", "TR"),
 
-    # Output-side plates, on VCM in reset and on the output in amplification
-    cell("tg", "XPM1", "PLM", "VCM", "P1", "P1B", "VDD", "VSS"),
-    cell("tg", "XPM2", "PLM", "OUTN", "P2", "P2B", "VDD", "VSS"),
-    cell("tg", "XPR1", "PLR", "VCM", "P1", "P1B", "VDD", "VSS"),
-    cell("tg", "XPR2", "PLR", "OUTP", "P2", "P2B", "VDD", "VSS"),
-
-    # Unity-gain T-switches, whose middle sits on VCM in amplification
-    cell("tgs", "XTM1", "OUTN", "TM", "P1", "P1B", "VDD", "VSS"),
-    cell("tgs", "XTM2", "TM", "SENSE_MASS", "P1E", "P1EB", "VDD", "VSS"),
-    cell("tgs", "XTM3", "TM", "VCM", "P2", "P2B", "VDD", "VSS"),
-    cell("tgs", "XTR1", "OUTP", "TR", "P1", "P1B", "VDD", "VSS"),
-    cell("tgs", "XTR2", "TR", "INR", "P1E", "P1EB", "VDD", "VSS"),
-    cell("tgs", "XTR3", "TR", "VCM", "P2", "P2B", "VDD", "VSS"),
-
-    # Common-mode feedback, sensing through Cc and refreshing Cs from VCM and CMREF in amplification
-    # Cs leaves CMFB on the early phase, while its other plate still sits on the driven output, so
-    # that the charge of the later switch never reaches CMFB. Opened together, the two moved the
-    # output common mode by 12 mV at tt.
-    mim("CCP", CMFB_UNIT, "CMFB", "OUTP"),
-    mim("CCN", CMFB_UNIT, "CMFB", "OUTN"),
-    mim("CSP", CMFB_UNIT, "SP2", "SP1"),
-    mim("CSN", CMFB_UNIT, "SN2", "SN1"),
-    cell("tgs", "XCP1", "SP1", "OUTP", "P1", "P1B", "VDD", "VSS"),
-    cell("tgs", "XCP2", "SP2", "CMFB", "P1E", "P1EB", "VDD", "VSS"),
-    cell("tgs", "XCP3", "SP1", "VCM", "P2", "P2B", "VDD", "VSS"),
-    cell("tgs", "XCP4", "SP2", "CMREF", "P2", "P2B", "VDD", "VSS"),
-    cell("tgs", "XCN1", "SN1", "OUTN", "P1", "P1B", "VDD", "VSS"),
-    cell("tgs", "XCN2", "SN2", "CMFB", "P1E", "P1EB", "VDD", "VSS"),
-    cell("tgs", "XCN3", "SN1", "VCM", "P2", "P2B", "VDD", "VSS"),
-    cell("tgs", "XCN4", "SN2", "CMREF", "P2", "P2B", "VDD", "VSS"),
+    # Common-mode feedback
+    *common_mode_half("P", "OUTP", "SP1", "SP2"),
+    *common_mode_half("N", "OUTN", "SN1", "SN2"),
 ]
 
 
