@@ -52,27 +52,27 @@ SWITCH_PORTS = [("iopin", "A"), ("iopin", "B"), ("ipin", "C"), ("ipin", "CB")] +
 
 CELLS = {}
 
+def transmission_gate(nmos, pmos, nmos_width, pmos_width, nmos_length, pmos_length):
+    return {"ports": SWITCH_PORTS,
+            "devices": [nmos("MN", nmos_length, nmos_width, 1, "A", "C", "B", "VSS"),
+                        pmos("MP", pmos_length, pmos_width, 1, "A", "CB", "B", "VDD")]}
+
+
+def inverter(nmos_width, pmos_width):
+    return {"ports": [("ipin", "A"), ("opin", "Y")] + SUPPLIES,
+            "devices": [nfet("MN", 0.15, nmos_width, 1, "Y", "A", "VSS", "VSS"),
+                        pfet("MP", 0.25, pmos_width, 1, "Y", "A", "VDD", "VDD")]}
+
+
 # Switches near VCM, of low-Vt devices because standard ones lose their drive there at ss and -40 C
-CELLS["tg"] = {
-    "ports": SWITCH_PORTS,
-    "devices": [nfet_lvt("MN", 0.15, 2, 1, "A", "C", "B", "VSS"),
-                pfet_lvt("MP", 0.35, 4, 1, "A", "CB", "B", "VDD")],
-}
-CELLS["tgs"] = {
-    "ports": SWITCH_PORTS,
-    "devices": [nfet_lvt("MN", 0.15, 0.42, 1, "A", "C", "B", "VSS"),
-                pfet_lvt("MP", 0.35, 1, 1, "A", "CB", "B", "VDD")],
-}
+CELLS["tg"] = transmission_gate(nfet_lvt, pfet_lvt, 2, 4, 0.15, 0.35)
+CELLS["tgs"] = transmission_gate(nfet_lvt, pfet_lvt, 0.42, 1, 0.15, 0.35)
 
 # Electrode switches to VREFN and VREFP, standard-Vt since both levels lie outside the dead zone
 # Both devices conduct on either edge, so the rising and the falling electrode move alike and the
 # mass node sees little of a common-mode kick. The pfet is 0.25 um long, since at 0.15 um it leaks
 # about 7 nA per um of width at ff and 125 C.
-CELLS["tge"] = {
-    "ports": SWITCH_PORTS,
-    "devices": [nfet("MN", 0.15, 1, 1, "A", "C", "B", "VSS"),
-                pfet("MP", 0.25, 3, 1, "A", "CB", "B", "VDD")],
-}
+CELLS["tge"] = transmission_gate(nfet, pfet, 1, 3, 0.15, 0.25)
 
 # Bias mirror from IBIAS
 CELLS["bias"] = {
@@ -82,16 +82,8 @@ CELLS["bias"] = {
 }
 
 # Clock logic, with pfets 0.25 um long to keep their leakage at ff and 125 C small
-CELLS["clk_inv"] = {
-    "ports": [("ipin", "A"), ("opin", "Y")] + SUPPLIES,
-    "devices": [nfet("MN", 0.15, 0.42, 1, "Y", "A", "VSS", "VSS"),
-                pfet("MP", 0.25, 0.84, 1, "Y", "A", "VDD", "VDD")],
-}
-CELLS["clk_drv"] = {
-    "ports": [("ipin", "A"), ("opin", "Y")] + SUPPLIES,
-    "devices": [nfet("MN", 0.15, 0.84, 1, "Y", "A", "VSS", "VSS"),
-                pfet("MP", 0.25, 1.68, 1, "Y", "A", "VDD", "VDD")],
-}
+CELLS["clk_inv"] = inverter(0.42, 0.84)
+CELLS["clk_drv"] = inverter(0.84, 1.68)
 CELLS["clk_nor2"] = {
     "ports": [("ipin", "A"), ("ipin", "B"), ("opin", "Y")] + SUPPLIES,
     "devices": [nfet("MNA", 0.15, 0.42, 1, "Y", "A", "VSS", "VSS"),
