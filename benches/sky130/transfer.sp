@@ -34,6 +34,7 @@ Clp outp 0 {cload}
 Cln outn 0 {cload}
 
 * Hold the common-mode feedback node and the outputs at their reset levels
+* The switched-capacitor feedback has no DC path, so the reset phase's operating point needs them.
 .ic v(xdut.cmfb)={cmfb_init} v(outp)={vcm} v(outn)={vcm}
 
 .control

@@ -72,7 +72,7 @@ The common-mode feedback is switched-capacitor and sits outside the cell, at its
 | OTA gain (dB) | at least 60 | 95.0 | 90.4 | 96.6 |
 | OTA phase margin (degrees) | at least 60 | 70.4 | 73.2 | 68.1 |
 
-The benches print more than the rows judge.
+The benches print more than the rows judge. They read the converter's inner nets `CMFB`, `CMREF` and `INR`, which the layout must therefore label in its top cell.
 
 | Figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
