@@ -45,7 +45,7 @@ Standard-Vt switches lose their gate drive between about 0.65 V and 1.13 V at ss
 | `tgs` | lvt nfet 0.42/0.15, lvt pfet 1/0.35 | T-switches, common-mode feedback | 0.9 V, 0.7 to 1.1 V | 40 kOhm at ss_cold |
 | `tge` | nfet 1/0.15, pfet 3/0.25 | electrodes to `VREFN` and `VREFP` | 0.3 V and 1.49 V | 3.0 kOhm at ss_cold |
 
-The resistances come from `signoff sim doc/cvc_sky130/switches.toml switch_on --schematic --out build/study/switches`, which runs `benches/sky130/switch_on.sp` at the three corners and at the crossings ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.62 V, 125 C). The switch that moves each `CF` plate sits in the loop in series with about 207 fF and may have at most 200 kOhm. Charging 1.5 pF to 0.05 % in 1 us allows 88 kOhm. The pfets of the electrode switches and of the clock logic are 0.25 um long, because at 0.15 um they leak about 7 nA per um of width at ff and 125 C.
+The resistances come from `signoff sim doc/cvc_sky130/switches.toml switch_on --schematic --out build/study/switches`, run after `make build` on 2026-12-22, which runs `benches/sky130/switch_on.sp` at the three corners and at the crossings ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.62 V, 125 C). The switch that moves each `CF` plate sits in the loop in series with about 207 fF and may have at most 200 kOhm. Charging 1.5 pF to 0.05 % in 1 us allows 88 kOhm. The pfets of the electrode switches and of the clock logic are 0.25 um long, because at 0.15 um they leak about 7 nA per um of width at ff and 125 C.
 
 ## OTA
 
