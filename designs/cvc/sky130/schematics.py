@@ -161,21 +161,24 @@ CELLS["clkgen"] = {
     "ports": [("ipin", "CLK"), ("opin", "P1"), ("opin", "P1B"), ("opin", "P1E"), ("opin", "P1EB"),
               ("opin", "P2"), ("opin", "P2B")] + SUPPLIES,
 }
+
+
+def phase_driver(prefix, source, middle, output, complement):
+    """A phase and its complement for transmission gates, both driven from one logic node."""
+    return [cell("clk_inv", f"{prefix}A", source, middle, "VDD", "VSS"),
+            cell("clk_drv", f"{prefix}B", middle, output, "VDD", "VSS"),
+            cell("clk_drv", f"{prefix}C", source, complement, "VDD", "VSS")]
+
+
 CELLS["clkgen"]["devices"] = [
     cell("clk_inv", "XIN0", "CLK", "CKB", "VDD", "VSS"),
     cell("clk_inv", "XIN1", "CKB", "CK", "VDD", "VSS"),
     cell("clk_nor2", "XNOR1", "CKB", "P2LATE", "E1", "VDD", "VSS"),
     cell("clk_nor2", "XNOR2", "CK", "P1LATE", "E2", "VDD", "VSS"),
-    cell("clk_inv", "XE1A", "E1", "E1B", "VDD", "VSS"),
-    cell("clk_drv", "XE1B", "E1B", "P1E", "VDD", "VSS"),
-    cell("clk_drv", "XE1C", "E1", "P1EB", "VDD", "VSS"),
+    *phase_driver("XE1", "E1", "E1B", "P1E", "P1EB"),
     cell("clk_dly", "XD1", "E1", "M1", "VDD", "VSS"),
-    cell("clk_inv", "XM1A", "M1", "M1B", "VDD", "VSS"),
-    cell("clk_drv", "XM1B", "M1B", "P1", "VDD", "VSS"),
-    cell("clk_drv", "XM1C", "M1", "P1B", "VDD", "VSS"),
-    cell("clk_inv", "XM2A", "E2", "M2B", "VDD", "VSS"),
-    cell("clk_drv", "XM2B", "M2B", "P2", "VDD", "VSS"),
-    cell("clk_drv", "XM2C", "E2", "P2B", "VDD", "VSS"),
+    *phase_driver("XM1", "M1", "M1B", "P1", "P1B"),
+    *phase_driver("XM2", "E2", "M2B", "P2", "P2B"),
     cell("clk_dly", "XF1", "P1", "P1LATE", "VDD", "VSS"),
     cell("clk_dly", "XF2", "P2", "P2LATE", "VDD", "VSS"),
 ]
