@@ -29,14 +29,14 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - serious
      - bound of 28 fF on SKY130 and 8 fF on SG13G2
      - the offset row of ``cvc_sky130`` and ``cvc_sg13g2`` over 40 samples, and the offset table of the design study
-     - not built yet (``cvc_sky130:spec:offset``, ``cvc_sg13g2:spec:offset``)
+     - shown in part. The SKY130 converter has no excitation-driven capacitor on chip, so that share is 0 in the offset table of ``doc/cvc_sky130_study.md``, where the charge-injection mismatch reads 0.070 fF at 3 sigma over 30 samples of ``benches/sky130/injection.sp``. The offset row over 40 samples is not built yet (``cvc_sky130:spec:offset``, ``cvc_sg13g2:spec:offset``).
    * - R3
      - A measured sensitivity trim would hide the missing feedback unit
      - with four units a side and a trim of 20 % either way, one missing unit raises the sensitivity by 16.7 %, which the trim search pulls back
      - serious
      - no measured trim, and two large units a side, so that one missing unit moves the sensitivity by 30 to 40 % (see R22)
      - the ``[[fault]]`` entry for the removed unit in both converter configurations
-     - shown in part. The converter has two units of 120 fF a side and no trim. ``signoff/cvc_sky130.toml`` has the ``missing_feedback_unit`` fault (a unit on the mass side) and ``missing_feedback_unit_replica`` (a unit on the replica side), and in ``signoff run signoff/cvc_sky130.toml`` of the CI run on 2026-12-22 signoff caught both through ``sensitivity/schematic``, at 12.9 to 14.8 mV/fF and 11.65 to 14.3 mV/fF over the three corners. The layout does not exist yet, so the faults act on the schematic alone, and SG13G2 has no converter (``unbuilt:fault:missing_feedback_unit``).
+     - shown in part. The converter has two units of 120 fF a side and no trim. ``signoff/cvc_sky130.toml`` has the ``missing_feedback_unit`` fault (a unit on the mass side) and ``missing_feedback_unit_replica`` (a unit on the replica side), and in ``signoff run signoff/cvc_sky130.toml`` on 2026-12-22, after the feedback wiring was added to the schematic, signoff caught both through ``sensitivity/schematic``, at 12.73 to 14.41 mV/fF and 11.53 to 13.93 mV/fF over the three corners. The layout does not exist yet, so the faults act on the schematic alone, and SG13G2 has no converter (``unbuilt:fault:missing_feedback_unit``).
    * - R4
      - xschem wrote the top level as a comment
      - by default the netlist holds ``**.subckt``, so LVS finds no cell and the netlist reader no pins, and with an empty HOME xschem can write nothing
@@ -85,14 +85,14 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - serious
      - OTA designed for 70 dB at the common-mode point and 64 dB at full swing at ``ss_hot``, with the 1/(A beta) of each corner counted in the sensitivity margin
      - the nonlinearity of the transfer bench at ``ss_hot``, and a table of gain against swing in the design study
-     - shown in part on the SKY130 schematic. ``ota_ac`` reads 90.4 dB at ``ss_hot`` (95.0 dB at tt, 96.6 dB at ``ff_cold``), and the transfer bench's nonlinearity on 9 points is 0.0020 % at ``ss_hot`` and 0.0024 % at worst, in ``signoff run signoff/cvc_sky130.toml`` of the CI run on 2026-12-22. The sensitivity at each corner includes the finite gain, because the bench runs the transistor-level OTA. The gain against swing belongs to the study (``unbuilt:cvc_sky130:study``), and the layout and SG13G2 are not built yet (``cvc_sky130:spec:nonlinearity``, ``cvc_sg13g2:spec:nonlinearity``).
+     - shown on the SKY130 schematic. ``benches/sky130/ota_swing.sp`` reads 90.4 dB at the common-mode point and at least 83.9 dB over 0.2 V a side at ``ss_hot``, and 93.9 and 92.2 dB at the slow cold crossing, and the nonlinearity that the gain predicts lies beside the transfer bench's at every corner, 0.0012 % against 0.0019 % at ``ss_hot`` (the gain-against-swing table of ``doc/cvc_sky130_study.md``). The transfer bench's nonlinearity is 0.004 % at worst over the three corners and four crossings, and the finite gain costs at most 0.02 % of sensitivity. The layout and SG13G2 are not built yet (``cvc_sky130:spec:nonlinearity``, ``cvc_sg13g2:spec:nonlinearity``).
    * - R11
      - Settling needed more gm per microampere than weak inversion gives at 125 C
      - 13 uS from 0.6 uA needs a gm/ID of 21.7 per volt, above the limit of about 19 at 125 C, which leaves 0.10 % of settling error against 0.05 %
      - serious
      - about 0.8 uA per input device at ``ss_hot``, a folded-cascode core of 3.2 uA and a switched-capacitor CMFB
      - the settling row at ``ss_hot``
-     - shown in part on the SKY130 schematic. The nfet input devices run at 1.17 uA each, with 22.7 uS at ``ss_hot``, and the settling error at the end of the amplification phase is 0.0028 % at ``ss_hot`` and 0.0050 % at worst (``ff_cold``) in the CI run on 2026-12-22. The loop's time constant of 0.216 us at tt lies within 10 % of 1/(2 pi GBW beta), 0.197 us, in ``tests/test_cvc_sky130.py::test_loop_time_constant_by_hand``. The layout and SG13G2 are not built yet (``cvc_sky130:spec:settling``, ``cvc_sg13g2:spec:settling``).
+     - shown in part on the SKY130 schematic. The nfet input devices run at 1.17 uA each, with 22.7 uS at ``ss_hot``, and the settling error at the end of the amplification phase is 0.0027 % at ``ss_hot`` and 0.0049 % at worst (``ff_cold``) in ``signoff run signoff/cvc_sky130.toml`` on 2026-12-22, and under 0.0050 % at every crossing in the study. The loop's time constant of 0.215 us at tt lies within 10 % of 1/(2 pi GBW beta), 0.196 us, in ``tests/test_cvc_sky130.py::test_loop_time_constant_by_hand``. The layout and SG13G2 are not built yet (``cvc_sky130:spec:settling``, ``cvc_sg13g2:spec:settling``).
    * - R12
      - The pending list holds the blocks of the next release
      - no release can be cut until the modulator, the comparator and the bandgap are built
@@ -106,14 +106,14 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - serious
      - the transfer, settling, power and OTA benches at every crossing, on the schematic in each study and on the extracted netlist at the end
      - the crossing table of the study (steps 6 and 12) and the extracted crossing runs (step 16)
-     - not built yet (``unbuilt:cvc_sky130:study``, ``unbuilt:cvc_sg13g2:study``, ``unbuilt:crossings:sky130``, ``unbuilt:crossings:sg13g2``)
+     - shown in part. ``doc/cvc_sky130_study.md`` has the crossing table of the SKY130 schematic: the transfer bench on its 9 points, settling, power and ``ota_ac`` at the three corners and at ss_cold, ff_hot, ss_hot_caplow and ff_cold_caphigh (``doc/cvc_sky130/crossings.toml``), from ``signoff sim doc/cvc_sky130/study.toml`` on 2026-12-22, with the command beside it. No crossing misses a row. The extracted runs and SG13G2 are not built yet (``unbuilt:crossings:sky130``, ``unbuilt:cvc_sg13g2:study``, ``unbuilt:crossings:sg13g2``).
    * - R14
      - The OTA was laid out before the study fixed its input common mode
      - with ``SENSE_MASS`` driven by 1.2 V, ``CF`` = 240 fF and ``cstray`` = 0.5 pF, both inputs move by 0.48 V, the sensor sees 0.72 V and the sensitivity is 6 mV/fF instead of 10
      - serious
      - the study moved to step 6, ahead of the OTA, with the choice of drive settled by R18
      - a transfer run of the chosen topology at every corner, with the input common-mode excursion printed by the transfer bench
-     - not built yet (``unbuilt:cvc_sky130:study``, ``unbuilt:cvc_sky130:benches``)
+     - shown on the SKY130 schematic. The transfer bench prints the input common-mode excursion at every corner and crossing of the study, 27.6 to 79.6 mV, against an input range whose lower end lies 282 to 428 mV below ``VCM`` (``benches/sky130/ota_icmr.sp``), and the sensitivity is 9.100 to 10.739 mV/fF. The OTA is not refined or laid out yet (``unbuilt:cvc_sky130:ota``).
    * - R15
      - Equal wiring per group gave wrong ratios for unequal counts
      - groups of 1 and 4 units of 120 fF with 1 fF of wiring each give 121 fF and 120.25 fF per unit, 0.5 % apart against 0.1 %
@@ -141,7 +141,7 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - serious
      - ``SENSE_P`` and ``SENSE_N`` driven in antiphase, and ``SENSE_MASS`` sensed against a replica node
      - the transfer runs of the study with the input excursion at every corner, and the offset bench over 40 samples
-     - not built yet (``unbuilt:cvc_sky130:study``, ``unbuilt:cvc_sky130:benches``)
+     - shown in part on the SKY130 schematic. ``SENSE_P`` and ``SENSE_N`` are driven in antiphase and ``SENSE_MASS`` is sensed against a MIM replica. The study prints the input excursion at every corner and crossing (at most 79.6 mV, 85 mV with 0.4 pF of stray) and the sensitivity with ``cstray`` from 0.4 to 0.6 pF, 8.878 to 11.052 mV/fF over the five passive combinations, all inside the row. The offset bench over 40 samples is not built yet (``cvc_sky130:spec:offset``, ``unbuilt:cvc_sky130:benches``).
    * - R19
      - Mirror-partner balance passes 1 fF of offset under the antiphase drive
      - each drive net coupling 1 fF to the input on its own half and nothing to the other passes C(A, X) = C(B, X'), yet moves 2 VEX x 1 fF of charge, an offset of 1 fF
@@ -155,28 +155,28 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - serious
      - the transfer bench on its 9 or more points at every crossing
      - the crossing table of the study (step 6)
-     - not built yet (``unbuilt:cvc_sky130:study``, ``unbuilt:crossings:sky130``, ``unbuilt:crossings:sg13g2``)
+     - shown in part. Every transfer run of the SKY130 study, at the three corners and four crossings, used the bench's 9 points, and ``tests/test_cvc_benches.py`` finds odd bends of either sign at their hand values on 9 points. The extracted runs and SG13G2 are not built yet (``unbuilt:crossings:sky130``, ``unbuilt:crossings:sg13g2``).
    * - R21
      - The wiring of the array is larger than the sensitivity margin
      - 6 fF of wiring on a unit of 120 fF is 5 % against 2.8 % of margin, so a converter centred on the MIM alone reads 8.24 mV/fF at ss_hot once extracted, below 8.5 mV/fF
      - serious
      - the sensitivity centred on the plate-to-plate ``CF`` with its wiring, from the step-3 array in the study and from the extracted pair in step 7
      - the sensitivity row at ss_hot on the schematic with the measured wiring (step 6) and on the extracted pair (step 7)
-     - not built yet (``cvc_sky130:spec:sensitivity``, ``unbuilt:cvc_sky130:study``)
+     - shown in part on the SKY130 schematic. The wiring of two units of the extracted ``caparray`` (12.2 fF between the plates, 42.2 fF from the top plate and 4.7 fF from the bottom plate to the other nets) is in the converter's schematic as six capacitors, and ``VEX`` of 1.247 V centres the sensitivity between the passive corners: 9.881 mV/fF at tt, 9.100 at ``ss_hot`` and 10.739 at ``ff_cold``, 7.1 % inside the row on either side, in ``signoff run signoff/cvc_sky130.toml`` on 2026-12-22. ``tests/test_cvc_sky130.py`` compares the sensitivity at tt and at ``ss_hot`` with hand values that include the wiring. The re-centring on the extracted pair is not built yet (``unbuilt:caparray:own_plates``, ``cvc_sky130:spec:sensitivity``).
    * - R22
      - The fault margin of one missing unit was stated for the wrong topology
      - with the charge entering the mass node alone, a missing unit on the replica side reads 11.2 mV/fF at ss_hot, inside the window
      - minor
      - the plan states 30 % (replica side) and 40 % (mass side), and the fault is caught at tt with 12.8 mV/fF
      - the ``missing_feedback_unit`` fault entry
-     - shown on the SKY130 schematic. With a unit removed on the replica side the sensitivity reads 11.65 mV/fF at ``ss_hot``, 0.15 mV/fF outside the row, and further outside at tt and ``ff_cold`` (up to 14.3 mV/fF), and with a unit removed on the mass side 12.9 to 14.8 mV/fF, in the ``missing_feedback_unit_replica`` and ``missing_feedback_unit`` faults of ``signoff run signoff/cvc_sky130.toml`` in the CI run on 2026-12-22. SG13G2 is ``unbuilt:fault:missing_feedback_unit``.
+     - shown on the SKY130 schematic. With a unit removed on the replica side the sensitivity reads 11.53 mV/fF at ``ss_hot``, 0.03 mV/fF outside the row, and further outside at tt and ``ff_cold`` (up to 13.93 mV/fF), and with a unit removed on the mass side 12.73 to 14.41 mV/fF, in the ``missing_feedback_unit_replica`` and ``missing_feedback_unit`` faults of ``signoff run signoff/cvc_sky130.toml`` on 2026-12-22. SG13G2 is ``unbuilt:fault:missing_feedback_unit``.
    * - R23
      - The study had no OTA bench, clock generator or bias
      - those blocks carry 2.0 uA of the 10 uA budget, close to the whole margin of 2.3 uA
      - minor
      - a first AC bench, clock generator and bias belong to step 6
      - the power and OTA benches in step 6
-     - not built yet (``unbuilt:cvc_sky130:study``, ``unbuilt:cvc_sky130:clock_bias``)
+     - shown on the SKY130 schematic. The converter has its clock generator, its bias and ``ota_ac``, and the study's supply table by branch gives 4.36 uA for the OTA with its CMFB, 1.53 uA for the bias and 0.07 uA for the clock generator, 5.95 uA in all at worst (``benches/sky130/branches.sp``, the branches adding up to the ``VDD`` source within 0.22 %).
    * - R24
      - The SG13G2 converter pair was to be drawn before it is sized
      - with ``VREFP`` inside the 1.08 V supply, ``CF`` is at most 216 fF on SG13G2
@@ -190,21 +190,21 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - serious
      - every switched node outside the dead zone, or a switch of low-Vt devices, a longer channel or a boosted gate
      - the study's table of each switch's worst on-resistance at the slow cold crossing, and the settling bench there
-     - shown in part. ``VCM`` is 0.9 V, and every switch that passes ``VCM`` or an output is a transmission gate of ``nfet_01v8_lvt`` and ``pfet_01v8_lvt``. ``signoff sim doc/cvc_sky130/switches.toml switch_on --schematic`` gives at ss_cold at most 7.5 kOhm for the switch that moves a ``CF`` plate (``tg``, 0.7 to 1.1 V, against 200 kOhm), 40 kOhm for the T-switches and the common-mode switches (``tgs``) and 3.0 kOhm for the electrode switches (``tge``, at 0.3 and 1.49 V, standard-Vt). The settling bench at the crossing belongs to the study (``unbuilt:cvc_sky130:study``).
+     - shown on the SKY130 schematic. ``VCM`` is 0.9 V, and every switch that passes ``VCM`` or an output is a transmission gate of ``nfet_01v8_lvt`` and ``pfet_01v8_lvt``. The study's switch table gives each switch's worst on-resistance at ss_cold beside the most that its node allows: 7.5 kOhm against 200 kOhm for the switch in the amplification loop, 39.8 kOhm against 164 kOhm for each half of a T-switch, and 2.6 kOhm against 132 kOhm for the electrode switches (``signoff sim doc/cvc_sky130/switches.toml switch_on``). The settling bench at ss_cold reads 0.00003 %.
    * - R26
      - Leakage of off switches at 125 C swamps the offset row
      - a SKY130 transmission gate of 5/0.15 um with half the supply across it leaks 2.4 nA at ``ss_hot`` and 73 nA at the fast hot crossing, 5 fF and 150 fF of equivalent sensor change
      - serious
      - every switch on an OTA input or a feedback plate has the input common-mode level on both sides when it is off, and both inputs see the same switches
      - the study's output drift over the amplification phase at ``ss_hot`` and at the fast hot crossing
-     - not built yet (``unbuilt:cvc_sky130:study``). The switches of both inputs are alike, and the input-side switch of each T-switch has ``VCM`` on both sides while it is off.
+     - shown on the SKY130 schematic. Both inputs see the same switches, and the input-side switch of each T-switch has ``VCM`` on both sides while it is off. ``benches/sky130/switch_off.sp`` gives each off switch's leakage, at most 0.005 pA into an input from the channel at ff_hot and 5.2 pA with the junctions that a layout draws (``doc/add_junctions.py``), and ``benches/sky130/drift.sp`` gives the drift over the amplification phase, at most 0.00003 fF on the schematic and 0.0042 fF with junctions, at ``ss_hot``, the fast hot crossing and every other corner it ran (``doc/cvc_sky130_study.md``, "Leakage"). On the copy with junctions the drift bench refuses ss_cold and ff_cold on the output common mode, which is a listed open point of the study.
    * - R27
      - A SKY130 pfet input pair needs more current than budgeted
      - 13 uS at ``ss_hot`` needs 0.79 to 0.93 uA a pfet, against 0.8 uA budgeted
      - minor
      - an nfet input, or a pfet input that takes its current from the margin
      - the study's supply current by branch
-     - shown on the SKY130 schematic. The OTA has an nfet input pair at 1.17 uA a device (22.7 uS at ``ss_hot``), and the converter draws 5.92 uA at worst against 10 uA in the CI run on 2026-12-22. ``tests/test_cvc_sky130.py::test_supply_current_is_the_sum_of_branches`` compares 5.90 uA at tt with the sum of the branches, 5.96 uA. The supply table by branch of the study is ``unbuilt:cvc_sky130:study``.
+     - shown on the SKY130 schematic. The OTA has an nfet input pair at 1.17 uA a device (22.7 uS at ``ss_hot``), and the study's supply table by branch gives 3.40 uA for the folded-cascode core and 5.95 uA in all at worst against 10 uA. ``tests/test_cvc_sky130.py::test_supply_current_is_the_sum_of_branches`` compares 5.92 uA at tt with the sum of the branches by design, 5.98 uA.
    * - R28
      - A single-stage folded cascode cannot reach 60 dB on SG13G2
      - with 13 uS of input gm at 0.8 uA a side the output branch reaches 49 to 51 dB at ``ss_hot``
@@ -218,7 +218,7 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - serious
      - the output-side plate of each ``CF`` held at ``VCM`` in reset while the OTA is in unity gain, with input and output common mode equal
      - the transfer bench's output at zero change with a planted 5 mV input offset at tt, and the offset row over 40 samples
-     - shown in part. ``tests/test_cvc_sky130.py::test_input_offset_is_stored_on_cf`` puts 5 mV in series with the OTA's input of the converter's schematic, and the output at zero change stays under 0.05 fF referred to the input, while the same case with ``CF`` shorted in reset reads 5 mV over the sensitivity within 20 %. The offset bench is ``cvc_sky130:spec:offset``.
+     - shown in part. ``tests/test_cvc_sky130.py::test_input_offset_is_stored_on_cf`` puts 5 mV in series with the OTA's input of the converter's schematic, and the output at zero change reads -0.0047 fF referred to the input, under 0.05 fF, while the same case with ``CF`` shorted in reset reads 0.488 fF against 5 mV over the sensitivity, 0.506 fF. The offset bench is ``cvc_sky130:spec:offset``.
    * - R30
      - The OTA gain row could not be measured with a switched-capacitor CMFB
      - with the CMFB's switches frozen its control node has no DC path, so the output common mode is set by leakage
@@ -232,7 +232,7 @@ A finding is serious when it would make a row of the specification unmeetable, h
      - minor
      - equal levels for every off switch on an input or an input-side plate (a T-switch in the unity-gain path), and leakage times node resistance under 0.08 mV for every other switch on the input, ``CF`` or output nodes
      - the study's output drift at ``ss_hot`` and the fast hot crossing
-     - shown in part. The unity-gain path is a T-switch whose middle is tied to ``VCM`` in the amplification phase. The drift and the leakage of each switch belong to the study (``unbuilt:cvc_sky130:study``).
+     - shown on the SKY130 schematic. The unity-gain path is a T-switch whose middle is tied to ``VCM`` in the amplification phase. The leakage into an output at ff_hot is 8 pA from the channel and 36 pA with junctions, which the loop's output resistance of about 350 kOhm turns into 0.013 mV, against 0.08 mV, and the drift over the phase is in R26's run.
    * - R32
      - The long-nfet option for the SG13G2 gain was ruled out by the probe's own figures
      - four times the length gains 5.4 dB, from 49 to 51 dB
@@ -266,12 +266,12 @@ A second review of the plan was filed as an issue with three cases. Each of them
      - The crossing runs used only the shortest bench. On SG13G2 at ss, -40 C and 1.08 V a switch at mid-supply has about 0.54 V of gate drive, which can stop the converter settling while the power bench reads a normal current.
      - R13
      - at every crossing the transfer bench runs on its 9 or more points, together with the settling, power and OTA benches, on the schematic in each study and on the extracted netlist
-     - not built yet (``unbuilt:crossings:sky130``, ``unbuilt:crossings:sg13g2``)
+     - shown in part. The SKY130 schematic ran at every crossing in ``doc/cvc_sky130_study.md`` (see R13). The extracted runs and SG13G2 are not built yet (``unbuilt:crossings:sky130``, ``unbuilt:crossings:sg13g2``).
    * - 2
      - The OTA was laid out before the study fixed its input common mode. With ``SENSE_MASS`` driven by 1.2 V of excitation and ``CF`` = 240 fF, the inputs move by 0.48 V and the sensitivity is 6 mV/fF instead of 10.
      - R14, R18
      - the study (step 6) runs before the OTA (steps 8 and 9), and ``SENSE_P`` and ``SENSE_N`` are driven in antiphase while ``SENSE_MASS`` is sensed against a replica
-     - not built yet (``unbuilt:cvc_sky130:study``)
+     - shown on the SKY130 schematic. The study in ``doc/cvc_sky130_study.md`` sets the OTA's input range, load and feedback factor before the OTA is refined, and its transfer runs keep the input excursion under 80 mV and the sensitivity at 9.100 to 10.739 mV/fF (see R14 and R18).
    * - 3
      - Equal wiring per group gives wrong ratios for unequal counts. Groups of 1 and 4 units of 120 fF with 1 fF of wiring each are 0.5 % apart.
      - R15

@@ -159,3 +159,21 @@ def test_sg13g2_open_ring_fault_is_found(tmp_path):
                    for line in rings), cell
     assert len(rings) == 7 and all("is open" in line for line in rings)
     assert "guardring: 0 of 7 rings passed" in check.stderr
+
+
+def test_wiring_capacitor_is_not_drawn(tmp_path, monkeypatch):
+    from wiscap import cli, netlist
+
+    # Give a drawn design a schematic that holds a capacitor with a value and no model
+    design = tmp_path / "designs" / "wired"
+    (design / "sky130").mkdir(parents=True)
+    (design / "layout.py").write_text('CELLS = ("wired",)\n\ndef draw(kit, cell, circuit, layout):\n'
+                                      '    raise AssertionError("drawn")\n')
+    (design / "sky130" / "wired.sch").write_text("v {}\n")
+    spice = tmp_path / "wired.spice"
+    spice.write_text(".subckt wired D G VSS\nXM1 D G VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1\n"
+                     "CW1 D VSS 12.2f m=1\n.ends\n")
+    monkeypatch.setattr(netlist, "write", lambda schematic, kit, out: spice)
+    print("building a drawn cell whose schematic holds a wiring capacitor")
+    assert cli.main(["build", "wired", "--kit", "sky130", "--root", str(tmp_path)]) == 1
+    assert not (tmp_path / "build" / "sky130" / "gds").exists()

@@ -254,19 +254,20 @@ def test_switch_on_resistance_by_hand():
     # Point a copy of the study's configuration at the stand-in
     config = folder / "switches.toml"
     text = (PROJECT / "doc/cvc_sky130/switches.toml").read_text()
-    config.write_text(text.replace("build/sky130/netlist/cvc.spice", str((folder / "cvc.spice").relative_to(PROJECT))))
+    config.write_text(text.replace('netlists = "build/sky130/netlist"', f'netlists = "{folder.relative_to(PROJECT)}"'))
     command = ["signoff", "sim", str(config.relative_to(PROJECT)), "switch_on", "--schematic", "--corner", "tt",
                "--out", str(out.relative_to(PROJECT))]
     print("running switch_on on the stand-in switches", flush=True)
     run = subprocess.run(command, cwd=PROJECT, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
     values = {row: recorded(out / "spec" / "values.csv", row)
-              for row in ("tg_swing", "tgs_swing", "tg_vcm", "tge_vrefn", "tge_vrefp")}
+              for row in ("tg_swing", "tgs_swing", "tg_vcm", "tgs_cmfb", "tge_vrefn", "tge_vrefp")}
     print(values)
 
     # The worst over 0.7 to 1.1 V is each peak, whether it lies low or high in the range
     assert values["tg_swing"] == pytest.approx(10, rel=0.01)
     assert values["tgs_swing"] == pytest.approx(30, rel=0.01)
     assert values["tg_vcm"] == pytest.approx(2, rel=0.01)
+    assert values["tgs_cmfb"] == pytest.approx(17, rel=0.01)
     assert values["tge_vrefn"] == pytest.approx(1 + 2 * 0.3, rel=0.01)
-    assert values["tge_vrefp"] == pytest.approx(1 + 2 * 1.49, rel=0.01)
+    assert values["tge_vrefp"] == pytest.approx(1 + 2 * (0.3 + VEX), rel=0.01)

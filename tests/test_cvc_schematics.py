@@ -58,13 +58,23 @@ def test_converter_ports(netlists):
     assert circuit.ports == PORTS
 
 
+# Capacitors that stand for the feedback pair's wiring until the pair is drawn, in fF
+FEEDBACK_WIRING = {"CWM1": ("SENSE_MASS", "PLM", 12.2), "CWM2": ("SENSE_MASS", "VSS", 42.24),
+                   "CWM3": ("PLM", "VSS", 4.74), "CWR1": ("INR", "PLR", 12.2), "CWR2": ("INR", "VSS", 42.24),
+                   "CWR3": ("PLR", "VSS", 4.74)}
+
+
 @pytest.mark.parametrize("cell", ["cvc", "ota"])
-def test_no_ideal_element(netlists, cell):
-    # Every element is a call of a kit device or of a cell of the converter
+def test_no_ideal_element_but_the_feedback_wiring(netlists, cell):
+    # Every element is a call of a kit device or of a cell of the converter, or a wiring capacitor
     elements = [line.split()[0] for line in (netlists / f"{cell}.spice").read_text().splitlines()
                 if line and line[0].isalpha()]
     print(f"{cell}: {len(elements)} elements")
-    assert elements and all(element.upper().startswith("X") for element in elements)
+    ideal = sorted(element.upper() for element in elements if not element.upper().startswith("X"))
+    assert elements and ideal == (sorted(FEEDBACK_WIRING) if cell == "cvc" else [])
+    wiring = netlist.read_cell(netlists / f"{cell}.spice", cell).wiring
+    assert {name: (first, second, round(value * 1e15, 2)) for name, (first, second, value) in wiring.items()} == \
+        (FEEDBACK_WIRING if cell == "cvc" else {})
 
 
 def test_feedback_units(netlists):

@@ -1,9 +1,11 @@
 """SKY130 converter schematic against hand calculations"""
 
+import csv
 import math
 import os
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -16,8 +18,11 @@ from wiscap import kits, netlist
 SCHEMATICS = PROJECT / "designs" / "cvc" / "sky130"
 BENCH = (PROJECT / "benches" / "sky130" / "transfer.sp").read_text()
 VEX = float(re.search(r"^\.param vex = (\S+)$", BENCH, re.M).group(1))
-CNODE = 1.5e-12
 FEEDBACK_UNIT = 7.6
+# Wiring of two feedback units on the extracted caparray cell at tt, between the plates and from
+# the top plate to every other net
+WIRING = 2 * 6.10e-15
+CNODE = 1.5e-12 + 2 * 21.12e-15
 
 
 @pytest.fixture(scope="module")
@@ -42,11 +47,12 @@ def variant(netlists, name, change):
     return folder
 
 
-def mim_unit(side):
-    """A cap_mim_m3_1 unit from the kit's typical area capacitance and its drawn-width offset."""
-    values = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice").read_text()
-    area = float(re.search(r"sw_cap_mim_ca = \{([0-9.]+e[+-]?[0-9]+)", values).group(1))
-    offset = float(re.search(r"sw_cap_mim_dw = \{([0-9.]+e[+-]?[0-9]+)", values).group(1)) * 1e6
+def mim_unit(side, corner="nom"):
+    """A cap_mim_m3_1 unit from the kit's area capacitance and drawn-width offset at one passive corner."""
+    values = (Path(os.environ["PDK_ROOT"]) / f"sky130A/libs.tech/combined/continuous/parameters_cap_{corner}.spice").read_text()
+    number = r"\{(-?[0-9.]+(?:e[+-]?[0-9]+)?)\+corner_factor\*(-?[0-9.]+(?:e[+-]?[0-9]+)?)"
+    area = sum(float(part) for part in re.search(r"sw_cap_mim_ca = " + number, values).groups())
+    offset = sum(float(part) for part in re.search(r"sw_cap_mim_dw = " + number, values).groups()) * 1e6
     return area * (side + offset) ** 2
 
 
@@ -54,11 +60,37 @@ def test_sensitivity_is_the_charge_over_cf(netlists):
     status, output, values = simulate("transfer", netlists, ["sensitivity", "nonlinearity", "static_gain"])
     assert status == 0, output
 
-    # Two units a side, each 2 fF/um2 over its side grown by the kit's 0.15 um
-    feedback = 2 * mim_unit(FEEDBACK_UNIT)
+    # Two units a side, each 2 fF/um2 over its side grown by the kit's 0.15 um, and their wiring
+    feedback = 2 * mim_unit(FEEDBACK_UNIT) + WIRING
     expected = 2 * VEX / feedback * 1e-12
     print(f"sensitivity {values['sensitivity']:.4f} mV/fF, 2 VEX / CF {expected:.4f} mV/fF with CF {feedback * 1e15:.2f} fF")
     assert values["sensitivity"] == pytest.approx(expected, rel=0.02)
+
+
+def test_sensitivity_at_the_high_passive_corner_by_hand(netlists):
+    # Run ss_hot, where CF and the replica are both 11.5 % up, with 0.1 pF more on the mass node
+    out = netlists.parent / "transfer_ss_hot"
+    shutil.rmtree(out, ignore_errors=True)
+    command = ["signoff", "sim", "tests/cases/cvc_case.toml", "transfer", "--schematic", "--corner", "ss_hot",
+               "--at", "cstray=6e-13", "-D", f"netlists={netlists.relative_to(PROJECT)}",
+               "--out", str(out.relative_to(PROJECT))]
+    print("running transfer at ss_hot with cstray 0.6 pF", flush=True)
+    run = subprocess.run(command, cwd=PROJECT, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    with open(out / "spec" / "values.csv", newline="") as table:
+        found = [float(entry["value"]) for entry in csv.DictReader(table) if entry["row"] == "sensitivity"]
+    assert len(found) == 1
+
+    # The inputs share the full-scale step, so the mass node (Cm) and the replica (Cr) weigh the charge:
+    # VOUT = 2 dC VEX / CF x 2 / (1 + (Cm + CF) / (Cr + CF)), with the same wiring and OTA input on both
+    feedback = 2 * mim_unit(FEEDBACK_UNIT, "high") + WIRING
+    replica = mim_unit(27.25, "high")
+    shared = 2 * 21.12e-15 + 0.224e-12
+    mass = 2 * 0.5e-12 + 0.6e-12 + shared
+    expected = 2 * VEX / feedback * 1e-12 * 2 / (1 + (mass + feedback) / (replica + shared + feedback))
+    print(f"sensitivity {found[0]:.4f} mV/fF, by hand {expected:.4f} mV/fF with CF {feedback * 1e15:.2f} fF "
+          f"and the replica at {replica * 1e12:.4f} pF")
+    assert found[0] == pytest.approx(expected, rel=0.01)
 
 
 def test_static_gain_matches_the_ota_bench(netlists):
@@ -77,7 +109,7 @@ def test_loop_time_constant_by_hand(netlists):
     assert status == 0, output
 
     # tau = 1 / (2 pi GBW beta), with beta = CF / (CF + Cnode), leaving out the amplifier's input
-    feedback = 2 * mim_unit(FEEDBACK_UNIT)
+    feedback = 2 * mim_unit(FEEDBACK_UNIT) + WIRING
     beta = feedback / (feedback + CNODE)
     expected = 1 / (2 * math.pi * ota["ota_unity_gain"] * 1e6 * beta) * 1e6
     print(f"time constant {settling['time_constant']:.4f} us, by hand {expected:.4f} us at beta {beta:.4f}")

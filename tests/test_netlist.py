@@ -39,6 +39,11 @@ GARBLED = {
     "sg13g2_nf": (".subckt tiny D G VSS\nMM1 D G VSS VSS sg13_lv_nmos w=4u l=0.5u nf=2 m=1\n.ends\n").encode(),
     "sky130_ng": (".subckt tiny D G VSS\nXM1 D G VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ng=2\n.ends\n").encode(),
     "unknown_device": (".subckt tiny D G VSS\nXR1 D VSS sky130_fd_pr__res_xhigh_po_0p35 W=0.35 L=2\n.ends\n").encode(),
+    "capacitor_value": (".subckt tiny D G VSS\n" + DEVICE + "CW1 D VSS 12.2q m=1\n.ends\n").encode(),
+    "capacitor_multiplier": (".subckt tiny D G VSS\n" + DEVICE + "CW1 D VSS 12.2f m=2\n.ends\n").encode(),
+    "capacitor_negative": (".subckt tiny D G VSS\n" + DEVICE + "CW1 D VSS -12.2f m=1\n.ends\n").encode(),
+    "capacitor_outside": (".subckt tiny D G VSS\n" + DEVICE + ".ends\nCW1 D VSS 12.2f\n").encode(),
+    "capacitor_twice": (".subckt tiny D G VSS\n" + DEVICE + "CW1 D VSS 1f\nCW1 G VSS 1f\n.ends\n").encode(),
 }
 
 
@@ -124,6 +129,17 @@ def test_read_ordinary_spice_forms(tmp_path, case):
     device = netlist.read_cell(path, "tiny").device("XM1")
     assert device.nets == {"D": "D", "G": "G", "S": "VSS", "B": "VSS"}
     assert (device.width, device.length, device.fingers) == (4.0, 0.5, 2)
+
+
+def test_read_wiring_capacitors(tmp_path):
+    print("reading capacitors that carry a value and no model")
+    path = tmp_path / "tiny.spice"
+    path.write_text(".subckt tiny D G VSS\n" + DEVICE + "CW1 D G 12.20f m=1\nCW2 G VSS 4.5e-14\n.ends\n")
+    circuit = netlist.read_cell(path, "tiny")
+    assert set(circuit.devices) == {"XM1"}
+    assert circuit.wiring["CW1"][:2] == ("D", "G")
+    assert circuit.wiring["CW1"][2] == pytest.approx(12.2e-15)
+    assert circuit.wiring["CW2"][2] == pytest.approx(45e-15)
 
 
 def test_read_sg13g2_devices(tmp_path):

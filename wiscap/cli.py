@@ -62,6 +62,12 @@ def build(root, design, kit_name):
         if draw is None:
             progress(f"{cell} has no layout yet; wrote its netlist only")
             continue
+
+        # Refuse to draw wiring that the extraction must supply
+        if circuit.wiring:
+            raise ValueError(f"{cell}: the schematic holds the capacitors {', '.join(sorted(circuit.wiring))} "
+                             f"with a value and no kit model; they stand for wiring, which a drawn cell "
+                             f"gets from its extraction, so take them out before the cell is drawn")
         progress(f"drawing {cell} on {kit_name}")
         layout = db.Layout()
         layout.dbu = kit.dbu

@@ -85,6 +85,8 @@ class Circuit:
     name: str
     ports: list
     devices: dict
+    # Capacitors with a value and no model, by name: (first net, second net, farads)
+    wiring: dict = field(default_factory=dict)
 
     def device(self, name):
         """A device by its netlist name (XMA, MMA) or by its name in the schematic (MA)."""
@@ -160,6 +162,28 @@ class _KitDevices(db.NetlistSpiceReaderDelegate):
 
 
 STATEMENTS = (".subckt", ".ends", ".end", ".param", ".include", ".lib", ".option", ".global")
+SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?f?$", re.IGNORECASE)
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9,
+               "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def _plain_capacitor(path, number, words):
+    """The nets and value of a C element that carries a value and no model, or None for any other element."""
+    if words[0][0].lower() != "c" or len(words) < 4 or "=" in words[3]:
+        return None
+    value = SPICE_VALUE.match(words[3])
+    if value is None:
+        if convention(words[3]) is None and all("=" in word for word in words[4:]):
+            raise NetlistError(f"{path}:{number}: cannot read the value {words[3]} of the capacitor {words[0]}")
+        return None
+    extra = [word for word in words[4:] if word.lower() != "m=1"]
+    if extra:
+        raise NetlistError(f"{path}:{number}: the capacitor {words[0]} has {' '.join(extra)}; "
+                           f"write its whole value and no multiplier")
+    farads = float(value.group(1)) * SPICE_SCALE.get((value.group(2) or "").lower(), 1)
+    if not farads > 0:
+        raise NetlistError(f"{path}:{number}: the capacitor {words[0]} has {words[3]}, not a positive value")
+    return words[1].upper(), words[2].upper(), farads
 
 
 def _statements(path, text):
@@ -209,8 +233,10 @@ def _check_words(where, given, written):
 def _scan(path):
     """Refuse lines that the SPICE reader would skip with no more than a warning.
 
-    Returns the statements as one text, and the calls of kit devices inside each subcircuit, keyed by
-    upper-case subcircuit and device name, each with its line number and its parameters as written.
+    Returns the statements as one text, the calls of kit devices inside each subcircuit, keyed by
+    upper-case subcircuit and device name, each with its line number and its parameters as written,
+    and the capacitors that carry a value and no model, by subcircuit. Those capacitors stand for
+    wiring and are left out of the text, since they are no kit device.
     """
     try:
         text = path.read_text(encoding="ascii")
@@ -219,10 +245,21 @@ def _scan(path):
     defined = set()
     called = []
     kit_calls = {}
+    wiring = {}
+    kept = []
     inside = None
     statements = _statements(path, text)
     for number, words in statements:
         first = words[0].lower()
+        capacitor = _plain_capacitor(path, number, words)
+        if capacitor is not None:
+            if inside is None:
+                raise NetlistError(f"{path}:{number}: the capacitor {words[0]} stands outside every subcircuit")
+            if words[0].upper() in wiring.setdefault(inside, {}):
+                raise NetlistError(f"{path}:{number}: a second capacitor {words[0]} in {inside}")
+            wiring[inside][words[0].upper()] = capacitor
+            continue
+        kept.append((number, words))
         if first == ".subckt" and len(words) > 1:
             defined.add(words[1].lower())
             inside = words[1].upper()
@@ -269,7 +306,7 @@ def _scan(path):
     for number, model in called:
         if model not in defined and convention(model) is None:
             raise NetlistError(f"{path}:{number}: {model} is neither a kit device nor defined here")
-    return "\n".join(" ".join(words) for _, words in statements) + "\n", kit_calls
+    return "\n".join(" ".join(words) for _, words in kept) + "\n", kit_calls, wiring
 
 
 def _check_values(where, device):
@@ -285,7 +322,7 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist; run the schematic through xschem first")
-    clean, kit_calls = _scan(path)
+    clean, kit_calls, wiring = _scan(path)
     delegate = _KitDevices()
     netlist = db.Netlist()
     try:
@@ -310,7 +347,8 @@ def read(path):
     circuits = {}
     for circuit in netlist.each_circuit():
         ports = [pin.name() for pin in circuit.each_pin()]
-        circuits[circuit.name] = Circuit(circuit.name, ports, delegate.found.get(circuit.name, {}))
+        circuits[circuit.name] = Circuit(circuit.name, ports, delegate.found.get(circuit.name, {}),
+                                         wiring.get(circuit.name, {}))
     if not circuits:
         raise NetlistError(f"{path}: no .subckt; netlist with top_is_subckt set")
     return circuits

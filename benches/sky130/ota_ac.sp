@@ -3,8 +3,8 @@ OTA open-loop response with the amplification-phase load
 * Set the load, the common-mode level and the bias
 .param fs = 100k
 .param cload = 0.5p
-.param cf = 240f
-.param cnode = 1.5p
+.param cf = 252f
+.param cnode = 1.54p
 .param cc = 53f
 .param cs = 53f
 .param vcm = 0.9

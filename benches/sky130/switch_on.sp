@@ -1,8 +1,12 @@
 Converter switches, on-resistance over the levels they pass
 
-* Set the step across each switch
+* Set the step across each switch, and the references as the converter's benches set them
 .param step = 10m
+.param vex = 1.247
+.param vrefn = 0.3
 .csparam step = step
+.csparam vrefn = vrefn
+.csparam vrefp = {vrefn + vex}
 
 * Hold every switch on, each between a swept level and that level plus the step
 Xtg level tg_far on off vdd 0 tg
@@ -32,9 +36,12 @@ meas dc tgs_swing_kohm max tgs_kohm from=0.7 to=1.1
 meas dc tg_vcm_kohm find tg_kohm at=0.9
 meas dc tgs_vcm_kohm find tgs_kohm at=0.9
 
+* Take the common-mode feedback's switches over the sink gate's levels at the corners
+meas dc tgs_cmfb_kohm max tgs_kohm from=0.5 to=0.8
+
 * Take the electrode switches at VREFN and VREFP
-meas dc tge_vrefn_kohm find tge_kohm at=0.3
-meas dc tge_vrefp_kohm find tge_kohm at=1.49
+meas dc tge_vrefn_kohm find tge_kohm at=$&vrefn
+meas dc tge_vrefp_kohm find tge_kohm at=$&vrefp
 .endc
 
 .end

@@ -1,7 +1,7 @@
 Converter transfer over the sensor change
 
 * Set the references
-.param vex = 1.19
+.param vex = 1.247
 .param vrefn = 0.3
 .param vcm = 0.9
 .param ibias = 0.5u

@@ -126,3 +126,36 @@ name = "ota_unity_gain"
 figure = "ota_ac.unity_gain_mhz"
 unit = "MHz"
 stretch = true
+
+[[bench]]
+name = "clock_phases"
+deck = "benches/sky130/clock_phases.sp"
+cell = "cvc"
+
+[[spec]]
+name = "reset_to_amplify"
+figure = "clock_phases.reset_to_amplify_ns"
+unit = "ns"
+stretch = true
+at = {fs = 100000, csensor = 5e-13, cstray = 5e-13, cload = 5e-13}
+
+[[spec]]
+name = "amplify_to_reset"
+figure = "clock_phases.amplify_to_reset_ns"
+unit = "ns"
+stretch = true
+at = {fs = 100000, csensor = 5e-13, cstray = 5e-13, cload = 5e-13}
+
+[[spec]]
+name = "nonoverlap"
+figure = "clock_phases.nonoverlap_ns"
+unit = "ns"
+stretch = true
+at = {fs = 100000, csensor = 5e-13, cstray = 5e-13, cload = 5e-13}
+
+[[spec]]
+name = "early_lead"
+figure = "clock_phases.early_lead_ns"
+unit = "ns"
+stretch = true
+at = {fs = 100000, csensor = 5e-13, cstray = 5e-13, cload = 5e-13}

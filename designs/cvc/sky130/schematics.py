@@ -1,6 +1,7 @@
 """Converter schematics and symbols, SKY130"""
 
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 from wiscap.xschem import Instance, ports_of, schematic, symbol  # noqa: E402
 
 KIT_SYMBOLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem"
+XSCHEM_DEVICES = Path(shutil.which("xschem") or "/usr/local/bin/xschem").resolve().parents[1] / "share/xschem/xschem_library"
 
 
 def transistor(model, name, length, width, fingers, drain, gate, source, body):
@@ -37,6 +39,11 @@ def mim(name, side, top, bottom):
     """A square cap_mim_m3_1 unit, top plate (capm) first."""
     return Instance("sky130_fd_pr/cap_mim_m3_1.sym", name, {"c0": top, "c1": bottom},
                     f"W={side} L={side} MF=1 model=cap_mim_m3_1 spiceprefix=X")
+
+
+def capacitor(name, value, plus, minus):
+    """A capacitor of xschem's own library, for wiring that is not drawn yet."""
+    return Instance("devices/capa.sym", name, {"p": plus, "m": minus}, f"value={value} m=1")
 
 
 def cell(name, instance, *nets):
@@ -192,12 +199,22 @@ CELLS["cvc"] = {
 FEEDBACK_UNIT = 7.6
 REPLICA = 27.25
 CMFB_UNIT = 5
+
+# Wiring of one 7.6 um feedback unit, from the extracted caparray cell at tt: between its plates,
+# from its top plate to every other net, and from its bottom plate to every other net. It stands
+# in for the feedback pair's own extraction until the pair is drawn.
+UNIT_WIRING = {"plates": 6.10, "top": 21.12, "bottom": 2.37}
 def feedback_half(side, node, plate, output, tee):
     """Feedback capacitor of one input, its output-side plate's switches and its unity-gain T-switch."""
     return [
         # Feedback units, top plate on the input
         mim(f"CF{side}1", FEEDBACK_UNIT, node, plate),
         mim(f"CF{side}2", FEEDBACK_UNIT, node, plate),
+
+        # Wiring of the two units, lumped as the extraction would write it
+        capacitor(f"CW{side}1", f"{2 * UNIT_WIRING['plates']:.2f}f", node, plate),
+        capacitor(f"CW{side}2", f"{2 * UNIT_WIRING['top']:.2f}f", node, "VSS"),
+        capacitor(f"CW{side}3", f"{2 * UNIT_WIRING['bottom']:.2f}f", plate, "VSS"),
 
         # Output-side plate, on VCM in reset and on the output in amplification
         cell("tg", f"XP{side}1", plate, "VCM", "P1", "P1B", "VDD", "VSS"),
@@ -256,7 +273,11 @@ CELLS["cvc"]["devices"] = [
 
 def main(folder):
     def locate(name):
-        return KIT_SYMBOLS / name if name.startswith("sky130_fd_pr/") else folder / name
+        if name.startswith("sky130_fd_pr/"):
+            return KIT_SYMBOLS / name
+        if name.startswith("devices/"):
+            return XSCHEM_DEVICES / name
+        return folder / name
 
     # Write every symbol first, since the schematics place them
     for name, parts in CELLS.items():

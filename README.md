@@ -98,14 +98,14 @@ The capacitance-to-voltage converter on SKY130 is in `designs/cvc/sky130/`: the 
 
 | Row | Limit | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| sensitivity | 8.5 to 11.5 mV/fF | 9.909 | 9.081 | 10.829 |
-| nonlinearity | at most 0.1 % | 0.00008 | 0.0020 | 0.0024 |
-| supply current | at most 10 uA | 5.90 | 5.92 | 5.91 |
-| settling error | at most 0.05 % | 0.00005 | 0.0028 | 0.0050 |
+| sensitivity | 8.5 to 11.5 mV/fF | 9.881 | 9.100 | 10.739 |
+| nonlinearity | at most 0.1 % | 0.00009 | 0.0019 | 0.0028 |
+| supply current | at most 10 uA | 5.92 | 5.94 | 5.93 |
+| settling error | at most 0.05 % | 0.00005 | 0.0027 | 0.0049 |
 | OTA gain | at least 60 dB | 95.0 | 90.4 | 96.6 |
-| OTA phase margin | at least 60 degrees | 70.4 | 73.2 | 68.1 |
+| OTA phase margin | at least 60 degrees | 70.6 | 73.4 | 68.4 |
 
-The offset and noise rows have no bench yet. The same run caught both planted faults, a feedback unit removed on the mass side and on the replica side. `doc/cvc_sky130.md` describes the design, its levels and switches, and the hand calculations that each figure is compared with.
+The offset and noise rows have no bench yet. The same run caught both planted faults, a feedback unit removed on the mass side and on the replica side. `doc/cvc_sky130.md` describes the design, its levels and switches, and the hand calculations that each figure is compared with. `doc/cvc_sky130_study.md` is its design study: the same benches at four crossings of the operating range beside the three corners, the sensitivity against stray capacitance, switch resistance and leakage, supply current by branch, offset shares, a noise estimate and the requirements of the OTA. Its study configurations in `doc/cvc_sky130/` run outside CI with `signoff sim`.
 
 ## Sizes
 
