@@ -126,10 +126,11 @@ These times were measured on the 8-core development machine, on 2026-12-21 and, 
 
 | Run | Cores | Wall time | Core time (user plus system) |
 | --- | --- | --- | --- |
-| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits and the converter's schematic (2026-12-22) | 8 | 425 s | 14.4 core-minutes |
-| `signoff run signoff/cvc_sky130.toml` alone, the converter's schematic at three corners and its two faults (2026-12-22) | 8 | 58 s | 3.8 core-minutes |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits, the converter's schematic and its study's tests (2026-12-22) | 8 | 645 s | 20.1 core-minutes |
+| the same, before the study's benches and tests (2026-12-22) | 8 | 425 s | 14.4 core-minutes |
+| `signoff run signoff/cvc_sky130.toml` alone, the converter's schematic at three corners and its two faults, before the study (2026-12-22) | 8 | 58 s | 3.8 core-minutes |
 | the same | 2 | 101 s | 3.3 core-minutes |
-| `pytest tests/test_cvc_benches.py tests/test_cvc_sky130.py tests/test_cvc_schematics.py`, the converter's tests (2026-12-22) | 8 | 116 s | 2.5 core-minutes |
+| `pytest tests/test_cvc_*.py`, the converter's tests with those of its study's benches (2026-12-22) | 8 | 307 s | 6.8 core-minutes |
 | `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits, before the converter (2026-12-21) | 8 | 213 s | 7.4 core-minutes |
 | the same | 2 (`taskset -c 0,1`) | 266 s | 6.3 core-minutes |
 | `pytest tests/test_sizes.py` alone (37 SKY130 and 38 SG13G2 size cases, 22 and 26 of them drawn, run through DRC and LVS and extracted) | 2 (`taskset -c 0,1`) | 84 s | 2.5 core-minutes |
