@@ -55,7 +55,7 @@ The passive crossings repeat ss_hot and ff_cold here. Run: `signoff sim doc/cvc_
 | excitation | `VREFN` 0.3 V, `VREFP` 1.547 V | `VEX` = 1.247 V |
 | common mode | `VCM` | 0.9 V |
 
-The feedback pair is not drawn yet, so the schematic carries its wiring as six capacitors (`CWM1` to `CWM3`, `CWR1` to `CWR3`), lumped as an extraction writes them. Their values come from the extracted `caparray` cell of 7.6 um units (`signoff extract signoff/primitives_sky130.toml --to build/sky130/extracted`), where two units of group `CA` have 12.2 fF between `CA` and `BOT`, and 42.2 fF from `CA` and 4.7 fF from `BOT` to the other nets. `wiscap build` refuses to draw a cell whose schematic holds such a capacitor, so they must leave the schematic when the pair's own extraction replaces them.
+The feedback pair is not drawn yet, so the schematic carries its wiring as six capacitors (`CWM1` to `CWM3`, `CWR1` to `CWR3`), lumped as an extraction writes them. Their values come from the extracted `caparray` cell of 7.6 um units (`signoff extract signoff/primitives_sky130.toml --to build/sky130/extracted`), where the two units of group `CA` have 12.2 fF between `CA` and `BOT` and 42.2 fF from `CA` to the other nets, and `BOT` has 2.37 fF a unit to the dummy net and the substrate. `wiscap build` refuses to draw a cell whose schematic holds such a capacitor, so they must leave the schematic when the pair's own extraction replaces them.
 
 ## Corners and crossings
 
@@ -78,7 +78,7 @@ The study configuration `doc/cvc_sky130/study.toml` includes the locked limits w
 | sensitivity (mV/fF) | 8.5 to 11.5 | 9.881 | 9.100 | 10.739 | 9.881 | 9.879 | 10.734 | 9.101 |
 | nonlinearity (%) | 0.1 | 0.00009 | 0.0019 | 0.0028 | 0.00014 | 0.0019 | 0.0037 | 0.0009 |
 | supply current (uA) | 10 | 5.924 | 5.940 | 5.934 | 5.846 | 5.944 | 5.940 | 5.935 |
-| settling error (%) | 0.05 | 0.00005 | 0.0027 | 0.0049 | 0.00003 | below 1e-6 | 0.0033 | 0.0042 |
+| settling error (%) | 0.05 | 0.00005 | 0.0027 | 0.0049 | 0.00003 | 0 | 0.0033 | 0.0042 |
 | OTA gain (dB) | 60 | 95.0 | 90.4 | 96.6 | 93.9 | 89.8 | 90.4 | 96.6 |
 | OTA phase margin (degrees) | 60 | 70.6 | 73.4 | 68.4 | 67.8 | 73.5 | 73.4 | 68.4 |
 | OTA unity-gain frequency (MHz) | | 5.78 | 4.51 | 7.00 | 6.92 | 4.50 | 4.51 | 7.00 |
@@ -91,7 +91,7 @@ At ff_hot the output at the end of the amplification phase and the output 15 us 
 
 ![Transfer and deviation from the end-point line at every corner](cvc_sky130/transfer.svg)
 
-The same transfer run on a copy of the netlists in which every transistor has the drain and source junctions that its layout will draw (`python3 doc/add_junctions.py`, see "Leakage") changed no sensitivity by more than 0.001 mV/fF and kept every nonlinearity under 0.004 %.
+The same transfer run on a copy of the netlists in which every transistor has the drain and source junctions that its layout will draw (`python3 doc/add_junctions.py`, see "Leakage") changed no sensitivity by more than 0.001 mV/fF and kept every nonlinearity at or under 0.0044 % (`signoff sim` of the transfer bench with the library pointed at that copy).
 
 ## Sensitivity
 
@@ -229,7 +229,7 @@ With 4.5 us for 7.6 time constants, the loop needs a time constant of at most 0.
 | ss_hot | 4.51 | 0.140 | 0.253 | 0.266 | 0.0027 |
 | ff_cold | 7.00 | 0.111 | 0.205 | 0.233 | 0.0049 |
 | ss_cold | 6.92 | 0.125 | 0.184 | 0.141 | 0.00003 |
-| ff_hot | 4.50 | 0.125 | 0.283 | 0.276 | below 1e-6 |
+| ff_hot | 4.50 | 0.125 | 0.283 | 0.276 | 0 |
 
 The settling error is largest at ff_cold, where the input kick is largest, and stays under a tenth of the row everywhere. At ss_cold the simulated time constant is 23 % shorter than the hand value, and the cause was not traced.
 
