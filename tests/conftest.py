@@ -1,5 +1,7 @@
 """Shared test fixtures"""
 
+import csv
+import math
 import os
 import shutil
 import subprocess
@@ -34,6 +36,36 @@ def require_tools(kit="sky130"):
     missing = [tool for tool in TOOLS[kit] if shutil.which(tool) is None]
     assert not missing, f"tools not on PATH: {', '.join(missing)}"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+
+
+def recorded(path, row):
+    """One row's value at tt from the values.csv that signoff sim leaves, whatever test conditions it ran at."""
+    with open(path, newline="") as table:
+        found = [entry for entry in csv.DictReader(table)
+                 if entry["row"] == row and entry["where"].split()[0] == "tt"]
+    assert len(found) == 1, f"{path}: {len(found)} values of {row} at tt"
+    assert found[0]["netlist"] == "schematic", f"{path}: {row} comes from the {found[0]['netlist']}"
+    value = float(found[0]["value"])
+    assert math.isfinite(value), f"{path}: {row} is {found[0]['value']}"
+    return value
+
+
+def signoff_sim(config, bench, out, rows, *options):
+    """Run one bench of a configuration at tt on the schematic netlists.
+
+    Returns the exit status, the output with the bench's own run logs, and the rows it recorded.
+    """
+    shutil.rmtree(out, ignore_errors=True)
+    command = ["signoff", "sim", str(Path(config).relative_to(PROJECT)) if Path(config).is_absolute() else str(config),
+               bench, "--schematic", "--corner", "tt", "--out", str(out.relative_to(PROJECT)), *options]
+    print(f"running {bench} into {out.relative_to(PROJECT)}", flush=True)
+    run = subprocess.run(command, cwd=PROJECT, capture_output=True, text=True, timeout=600)
+    values = {}
+    if run.returncode == 0:
+        values = {row: recorded(out / "spec" / "values.csv", row) for row in rows}
+        print(f"{out.parent.name}: {values}", flush=True)
+    logs = "".join(log.read_text(errors="replace") for log in sorted((out / "spec" / bench).glob("*/run.log")))
+    return run.returncode, run.stdout + run.stderr + logs, values
 
 
 def copy_designs(root):

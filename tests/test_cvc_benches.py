@@ -1,15 +1,13 @@
 """Converter benches on an ideal stand-in"""
 
-import csv
 import math
 import re
 import shutil
-import subprocess
 from string import Template
 
 import pytest
 
-from conftest import CASES, PROJECT
+from conftest import CASES, PROJECT, signoff_sim
 
 CONFIG = "tests/cases/cvc_case.toml"
 STANDIN = Template((CASES / "cvc_standin.spice").read_text())
@@ -34,31 +32,9 @@ def standin(name, **values):
     return folder
 
 
-def recorded(path, row):
-    """One row's value at tt from the values.csv that signoff sim leaves, whatever test conditions it ran at."""
-    with open(path, newline="") as table:
-        found = [entry for entry in csv.DictReader(table)
-                 if entry["row"] == row and entry["where"].split()[0] == "tt"]
-    assert len(found) == 1, f"{path}: {len(found)} values of {row} at tt"
-    assert found[0]["netlist"] == "schematic", f"{path}: {row} comes from the {found[0]['netlist']}"
-    value = float(found[0]["value"])
-    assert math.isfinite(value), f"{path}: {row} is {found[0]['value']}"
-    return value
-
-
 def simulate(bench, folder, rows):
     """Run one bench at tt on the stand-in; return the exit status, the output and the rows it recorded."""
-    out = folder / bench
-    shutil.rmtree(out, ignore_errors=True)
-    command = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", "tt",
-               "-D", f"netlists={folder.relative_to(PROJECT)}", "--out", str(out.relative_to(PROJECT))]
-    print(f"running {bench} on {folder.name}", flush=True)
-    run = subprocess.run(command, cwd=PROJECT, capture_output=True, text=True, timeout=600)
-    values = {}
-    if run.returncode == 0:
-        values = {row: recorded(out / "spec" / "values.csv", row) for row in rows}
-        print(f"{folder.name}: {values}", flush=True)
-    return run.returncode, run.stdout + run.stderr, values
+    return signoff_sim(CONFIG, bench, folder / bench, rows, "-D", f"netlists={folder.relative_to(PROJECT)}")
 
 
 def test_sensitivity_is_the_charge_over_cf():
@@ -248,21 +224,14 @@ def test_switch_on_resistance_by_hand():
     folder = PROJECT / "build" / "cases" / "cvc_benches" / "switches"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(CASES / "switch_standin.spice", folder / "cvc.spice")
-    out = folder / "sim"
-    shutil.rmtree(out, ignore_errors=True)
 
     # Point a copy of the study's configuration at the stand-in
     config = folder / "switches.toml"
     text = (PROJECT / "doc/cvc_sky130/switches.toml").read_text()
     config.write_text(text.replace('netlists = "build/sky130/netlist"', f'netlists = "{folder.relative_to(PROJECT)}"'))
-    command = ["signoff", "sim", str(config.relative_to(PROJECT)), "switch_on", "--schematic", "--corner", "tt",
-               "--out", str(out.relative_to(PROJECT))]
-    print("running switch_on on the stand-in switches", flush=True)
-    run = subprocess.run(command, cwd=PROJECT, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    values = {row: recorded(out / "spec" / "values.csv", row)
-              for row in ("tg_swing", "tgs_swing", "tg_vcm", "tgs_cmfb", "tge_vrefn", "tge_vrefp")}
-    print(values)
+    status, output, values = signoff_sim(config, "switch_on", folder / "sim",
+                                         ["tg_swing", "tgs_swing", "tg_vcm", "tgs_cmfb", "tge_vrefn", "tge_vrefp"])
+    assert status == 0, output
 
     # The worst over 0.7 to 1.1 V is each peak, whether it lies low or high in the range
     assert values["tg_swing"] == pytest.approx(10, rel=0.01)

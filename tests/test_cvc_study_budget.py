@@ -1,15 +1,12 @@
 """Budget benches of the converter study on stand-ins"""
 
-import csv
 import math
 import re
-import shutil
-import subprocess
 from string import Template
 
 import pytest
 
-from conftest import CASES, PROJECT
+from conftest import CASES, PROJECT, signoff_sim
 
 CONFIG = "doc/cvc_sky130/budget.toml"
 BENCHES = PROJECT / "benches" / "sky130"
@@ -44,30 +41,10 @@ def folder(name, cvc, ota=EMPTY_OTA):
     return path
 
 
-def recorded(path, row):
-    """One row's value at tt from the values.csv that signoff sim leaves."""
-    with open(path, newline="") as table:
-        found = [entry for entry in csv.DictReader(table)
-                 if entry["row"] == row and entry["where"].split()[0] == "tt"]
-    assert len(found) == 1, f"{path}: {len(found)} values of {row} at tt"
-    value = float(found[0]["value"])
-    assert math.isfinite(value), f"{path}: {row} is {found[0]['value']}"
-    return value
-
-
 def simulate(bench, netlists, rows):
     """Run one bench at tt without mismatch samples; return the exit status, the output and the rows."""
-    out = netlists / bench
-    shutil.rmtree(out, ignore_errors=True)
-    command = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", "tt", "--samples", "0",
-               "-D", f"netlists={netlists.relative_to(PROJECT)}", "--out", str(out.relative_to(PROJECT))]
-    print(f"running {bench} on {netlists.name}", flush=True)
-    run = subprocess.run(command, cwd=PROJECT, capture_output=True, text=True, timeout=600)
-    values = {}
-    if run.returncode == 0:
-        values = {row: recorded(out / "spec" / "values.csv", row) for row in rows}
-        print(f"{netlists.name}: {values}", flush=True)
-    return run.returncode, run.stdout + run.stderr, values
+    return signoff_sim(CONFIG, bench, netlists / bench, rows, "--samples", "0",
+                       "-D", f"netlists={netlists.relative_to(PROJECT)}")
 
 
 def test_decks_keep_the_transfer_bench_parameters():

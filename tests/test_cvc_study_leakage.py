@@ -1,15 +1,12 @@
 """Converter leakage benches on stand-ins"""
 
-import csv
 import math
 import re
-import shutil
-import subprocess
 from string import Template
 
 import pytest
 
-from conftest import CASES, PROJECT
+from conftest import CASES, PROJECT, signoff_sim
 
 SWITCH_STANDIN = Template((CASES / "leakage_switch_standin.spice").read_text())
 CONVERTER_STANDIN = Template((CASES / "leakage_cvc_standin.spice").read_text())
@@ -33,32 +30,11 @@ RESISTANCES = {"tg": 1e12, "tgs": 2e12, "tge": 4e12}
 CONVERTER = {"gain": 1e3, "leak": 0, "replica_leak": 0, "shift": 0}
 
 
-def recorded(path, row):
-    """One row's value at tt from the values.csv that signoff sim leaves."""
-    with open(path, newline="") as table:
-        found = [entry for entry in csv.DictReader(table)
-                 if entry["row"] == row and entry["where"].split()[0] == "tt"]
-    assert len(found) == 1, f"{path}: {len(found)} values of {row} at tt"
-    value = float(found[0]["value"])
-    assert math.isfinite(value), f"{path}: {row} is {found[0]['value']}"
-    return value
-
-
 def run_bench(config, bench, folder, rows, options=()):
     """Point a copy of a study configuration at the stand-in netlists in folder and run one bench at tt."""
     copy = folder / config.name
     copy.write_text(config.read_text().replace("build/sky130/netlist", str(folder.relative_to(PROJECT))))
-    out = folder / "sim"
-    shutil.rmtree(out, ignore_errors=True)
-    command = ["signoff", "sim", str(copy.relative_to(PROJECT)), bench, "--schematic", "--corner", "tt",
-               "--out", str(out.relative_to(PROJECT)), *options]
-    print(f"running {bench} on {folder.name}", flush=True)
-    run = subprocess.run(command, cwd=PROJECT, capture_output=True, text=True, timeout=600)
-    values = {}
-    if run.returncode == 0:
-        values = {row: recorded(out / "spec" / "values.csv", row) for row in rows}
-        print(f"{folder.name}: {values}", flush=True)
-    return run.returncode, run.stdout + run.stderr, values
+    return signoff_sim(copy, bench, folder / "sim", rows, *options)
 
 
 # Switches held off

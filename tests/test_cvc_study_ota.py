@@ -1,15 +1,12 @@
 """OTA study benches on a stand-in amplifier"""
 
-import csv
 import math
-import shutil
-import subprocess
 from string import Template
 
 import numpy
 import pytest
 
-from conftest import CASES, PROJECT
+from conftest import CASES, PROJECT, signoff_sim
 
 STUDY = PROJECT / "doc/cvc_sky130/ota_study.toml"
 STANDIN = Template((CASES / "ota_study_standin.spice").read_text())
@@ -46,33 +43,9 @@ def standin(name, **values):
     return folder
 
 
-def recorded(path, row):
-    """One row's value at tt from the values.csv that signoff sim leaves."""
-    with open(path, newline="") as table:
-        found = [entry for entry in csv.DictReader(table) if entry["row"] == row and entry["where"] == "tt"]
-    assert len(found) == 1, f"{path}: {len(found)} values of {row} at tt"
-    assert found[0]["netlist"] == "schematic", f"{path}: {row} comes from the {found[0]['netlist']}"
-    value = float(found[0]["value"])
-    assert math.isfinite(value), f"{path}: {row} is {found[0]['value']}"
-    return value
-
-
 def simulate(bench, folder, rows, config=None):
-    """Run one bench at tt; return the exit status, the output and the rows it recorded."""
-    config = config or folder / "ota_study.toml"
-    out = folder / bench
-    shutil.rmtree(out, ignore_errors=True)
-    command = ["signoff", "sim", str(config.relative_to(PROJECT)), bench, "--schematic", "--corner", "tt",
-               "--out", str(out.relative_to(PROJECT))]
-    print(f"running {bench} on {folder.name}", flush=True)
-    run = subprocess.run(command, cwd=PROJECT, capture_output=True, text=True, timeout=600)
-    values = {}
-    if run.returncode == 0:
-        values = {row: recorded(out / "spec" / "values.csv", row) for row in rows}
-        print(f"{folder.name}: {values}", flush=True)
-    log = out / "spec" / bench / "tt" / "run.log"
-    output = run.stdout + run.stderr + (log.read_text() if log.exists() else "")
-    return run.returncode, output, values
+    """Run one bench at tt; return the exit status, the output with the bench's log and the rows it recorded."""
+    return signoff_sim(config or folder / "ota_study.toml", bench, folder / bench, rows)
 
 
 def input_error(output, gain, even, cubic):
