@@ -20,7 +20,7 @@ build:
 extract:
 	for kit in $(KITS); do signoff extract signoff/primitives_$$kit.toml --to build/$$kit/extracted || exit 1; done
 
-# ONLY=guardring (or centroid, balance, sizes) runs one check alone
+# ONLY=guardring (or centroid, balance, sizes, nets, dummies) runs one check alone
 check:
 	for kit in $(KITS); do $(WISCAP) check primitives --kit $$kit $(if $(ONLY),--only $(ONLY)) || exit 1; done
 

@@ -320,6 +320,32 @@ Random sizes within what the library accepted were once drawn as pairs, mirrors,
      - a finger at most 30 um wide and 20 um long, and a MIM side from 2 to 30 um, each refused past its end
      - ``pair_finger_30``, ``pair_finger_30p01``, ``pair_l20``, ``pair_l20p01``, ``array_30``, ``array_30p01``, ``array_1p99``, ``pair_units_16``, ``mirror_1to8``
 
+Floating metal and missing dummies
+----------------------------------
+
+A seeded random draw of small bugs planted in the drawing code found three layouts of the SKY130 ``caparray`` that LVS passes, because LVS merges parallel devices, drops dummies whose terminals are all tied and does not report metal that joins nothing. Each is now a patch in ``tests/faults/``, which ``tests/test_layout_faults.py`` applies to a copy, builds, extracts with ``signoff extract`` and runs through the named-net, dummy and size checks. The verdicts and figures in the table come from ``signoff run signoff/primitives_sky130.toml`` in a patched copy of the project at commit 4645ee1 on 2026-12-22, where DRC, LVS and every ``caparray_ac`` row passed in all three cases. The size check already fails the two cases that change the device count, and so signoff's ``faults`` row failed in those two copies, because the ``rounded_length`` fault first runs the size check on the copy as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 26 22
+
+   * - Case
+     - What the layout loses
+     - What the extraction shows
+     - Caught by
+   * - ``floating_end_dummies``
+     - the via from each dummy at the ends of the middle row to its strap
+     - 20 dummy units on ``DUM`` and one on each of two unnamed nets. The worst ratio error moves from 0.0116 % to 0.0094 %
+     - named nets, dummies (20 of 22) and sizes
+   * - ``short_tracks``
+     - the tracks stop one pitch short of the right-hand tie columns, so the ties float and every group is fed from its left end
+     - 5 unnamed nets, each tied to node 0 by signoff. The wiring falls from 277.7 to 267.7 fF, and the wiring-balance check passes with a worst difference of 0.024 fF
+     - named nets alone. signoff ends in ``SIGNOFF PASS``
+   * - ``missing_dummy_column``
+     - the right-hand column of three dummy units, with its straps
+     - 19 dummy units on ``DUM``, no unnamed net. The worst ratio error moves to 0.0176 %
+     - dummies (19 of 22) and sizes
+
 Listed misses
 -------------
 

@@ -124,7 +124,11 @@ def test_sg13g2_checks_pass(extracted_sg13g2):
                  "sizes: PASS cell ring_nwell: 4 devices in 14 fingers, every W and L as in the schematic to the nm",
                  "sizes: PASS cell ring_nbl: 4 devices in 18 fingers, every W and L as in the schematic to the nm",
                  "sizes: 4 of 4 cells passed",
-                 "wiscap: primitives on sg13g2: passed guardring, centroid, balance, sizes"):
+                 "nets: PASS cell ring_nbl: 8 nets, each named in the schematic",
+                 "nets: 4 of 4 cells passed",
+                 "dummies: PASS cell ring_nbl: set pair has 2 dummy fingers on VPW, as the intent gives",
+                 "dummies: 4 of 4 cells passed",
+                 "wiscap: primitives on sg13g2: passed guardring, centroid, balance, sizes, nets, dummies"):
         assert line in lines, f"no line '{line}'"
     for cell in ("diffpair", "ring_nbl"):
         assert any(line.startswith(f"balance: PASS set drains of {cell} (worst ") for line in lines)

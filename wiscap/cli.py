@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from wiscap import kits, netlist
-from wiscap.checks import balance, centroid, guardring, sizes
+from wiscap.checks import balance, centroid, dummies, guardring, nets, sizes
 
 
 def progress(message):
@@ -77,7 +77,8 @@ def build(root, design, kit_name):
         progress(f"wrote {target.relative_to(root)}")
 
 
-CHECKS = {"guardring": guardring, "centroid": centroid, "balance": balance, "sizes": sizes}
+CHECKS = {"guardring": guardring, "centroid": centroid, "balance": balance, "sizes": sizes, "nets": nets,
+          "dummies": dummies}
 
 
 def check(root, design, kit_name, only=None):

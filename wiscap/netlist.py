@@ -80,6 +80,13 @@ class Device:
         return int(round(self.params.get(self.written.fingers, 1)))
 
 
+@dataclass(frozen=True)
+class Call:
+    """A call of another subcircuit of the netlist, by the element's name and the subcircuit's."""
+    name: str
+    cell: str
+
+
 @dataclass
 class Circuit:
     name: str
@@ -87,6 +94,8 @@ class Circuit:
     devices: dict
     # Capacitors with a value and no model, by name: (first net, second net, farads)
     wiring: dict = field(default_factory=dict)
+    nets: set = field(default_factory=set)
+    calls: list = field(default_factory=list)
 
     def device(self, name):
         """A device by its netlist name (XMA, MMA) or by its name in the schematic (MA)."""
@@ -347,8 +356,17 @@ def read(path):
     circuits = {}
     for circuit in netlist.each_circuit():
         ports = [pin.name() for pin in circuit.each_pin()]
-        circuits[circuit.name] = Circuit(circuit.name, ports, delegate.found.get(circuit.name, {}),
-                                         wiring.get(circuit.name, {}))
+        devices = delegate.found.get(circuit.name, {})
+        capacitors = wiring.get(circuit.name, {})
+
+        # Collect every net, and the calls of other subcircuits, which KLayout names without their X
+        calls = []
+        for call in circuit.each_subcircuit():
+            calls.append(Call(f"X{call.name}", call.circuit_ref().name))
+        nets = set(ports) | {net.name for net in circuit.each_net()}
+        nets.update(net for device in devices.values() for net in device.nets.values())
+        nets.update(net for first, second, _ in capacitors.values() for net in (first, second))
+        circuits[circuit.name] = Circuit(circuit.name, ports, devices, capacitors, nets, calls)
     if not circuits:
         raise NetlistError(f"{path}: no .subckt; netlist with top_is_subckt set")
     return circuits
@@ -360,6 +378,27 @@ def read_cell(path, cell):
         return circuits[cell.upper()]
     except KeyError:
         raise NetlistError(f"{path}: no subcircuit {cell}, only {', '.join(circuits)}") from None
+
+
+def flat_nets(circuits, cell):
+    """Every net of a cell and of the subcircuits that it calls, named as a flat netlist names them.
+
+    A net n inside the call x1 becomes x1_n, and a pin takes the name of the net that the call joins
+    it to. Names are upper case, as KLayout reads them.
+    """
+    names = set()
+    if cell.upper() not in circuits:
+        raise NetlistError(f"no subcircuit {cell}, only {', '.join(circuits)}")
+
+    def walk(name, prefix):
+        circuit = circuits[name]
+        pins = set(circuit.ports)
+        names.update(f"{prefix}{net}" for net in circuit.nets if not prefix or net not in pins)
+        for call in circuit.calls:
+            walk(call.cell, f"{prefix}{call.name}_")
+
+    walk(cell.upper(), "")
+    return names
 
 
 def write(schematic, kit, out_dir):

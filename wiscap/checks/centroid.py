@@ -13,7 +13,7 @@ from wiscap.checks import IntentError, Outcome, LayoutError, check_cells, intent
 
 KINDS = {"gates": ("gate", "drain"), "mim": ("top",)}
 KEYS = ("cell", "name", "kind", "groups")
-OPTIONAL_KEYS = ("units",)
+OPTIONAL_KEYS = ("units", "dummies")
 NOUNS = {"gates": "gate", "mim": "top plate"}
 NEEDED = {"gates": ("poly", "active"), "mim": ("mim", "metal3", "via3", "metal4")}
 METALS = ("local", "metal1", "metal2", "metal3", "metal4", "metal5")
@@ -33,6 +33,8 @@ class MatchSet:
     kind: str
     groups: dict
     units: dict = None
+    # The dummies that the set's row or ring holds, as { net = "NET", count = N }, read by the dummy check
+    dummies: dict = None
 
     @property
     def label(self):
@@ -101,7 +103,8 @@ def read_intent(path):
         wrong = [key for key in ("cell", "name", "kind") if not word(entry[key])]
         if wrong:
             raise IntentError(f"{where}: {', '.join(wrong)} must be a word in quotes")
-        sets.append(MatchSet(entry["cell"], entry["name"], entry["kind"], entry["groups"], entry.get("units")))
+        sets.append(MatchSet(entry["cell"], entry["name"], entry["kind"], entry["groups"], entry.get("units"),
+                             entry.get("dummies")))
     validate(sets, path)
     return sets
 
@@ -134,6 +137,15 @@ def validate(sets, source):
             if key in seen:
                 raise IntentError(f"{where}: groups {seen[key]} and {name} are on the same nets")
             seen[key] = name
+
+        # Check the dummies
+        if match.dummies is not None:
+            dummies = match.dummies
+            if not isinstance(dummies, dict) or set(dummies) != {"net", "count"} or not word(dummies["net"]):
+                raise IntentError(f'{where}: dummies must be {{ net = "NET", count = N }}')
+            count = dummies["count"]
+            if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+                raise IntentError(f"{where}: the dummy count must be a whole number of at least 0, not {count!r}")
 
         # Check the unit counts
         if match.units is None:

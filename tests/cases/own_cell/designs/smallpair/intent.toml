@@ -7,13 +7,14 @@ kind = "substrate"
 net = "VSS"
 protects = "gates"
 
-# Units count gates, so each side has eight
+# Units count gates, so each side has eight, and the row has one dummy finger at each end
 [[match]]
 cell = "smallpair"
 name = "pair"
 kind = "gates"
 groups = { A = { gate = "INP", drain = "DP" }, B = { gate = "INN", drain = "DN" } }
 units = { A = 8, B = 8 }
+dummies = { net = "VSS", count = 2 }
 
 [[balance]]
 cell = "smallpair"

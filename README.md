@@ -2,7 +2,7 @@
 
 wiscap places and wires analog devices for matching on open PDKs. The kit's own generators draw each transistor, and wiscap arranges the fingers of matched devices in common-centroid order, adds dummies, routes every net on equal terms and closes a guard ring around the block. Every device size comes from the xschem schematic, so the layout follows the schematic and never the other way round.
 
-This release draws on SKY130 (1.8 V devices) and IHP SG13G2 (1.2 V CMOS). On SKY130 the differential pair, the current mirror and the common-centroid MIM array are built, with substrate, n-well and deep n-well isolation rings. On SG13G2 the same primitives draw the pair and the mirror with substrate, n-well and `nBuLay` isolation rings. Four layout checks read the built layout and its extraction on both kits: every ring is closed, every matched set has one centroid, mirror-partner nets see equal coupling, and every device is drawn with the W, L and finger count of its schematic to the nm. The switched-capacitor converter that proves the library is drawn on SKY130 as a transistor-level schematic and meets every row that its benches measure there at the three corners. Its layout, its SG13G2 version and the SG13G2 MIM array are listed as open in `signoff/pending`.
+This release draws on SKY130 (1.8 V devices) and IHP SG13G2 (1.2 V CMOS). On SKY130 the differential pair, the current mirror and the common-centroid MIM array are built, with substrate, n-well and deep n-well isolation rings. On SG13G2 the same primitives draw the pair and the mirror with substrate, n-well and `nBuLay` isolation rings. Six layout checks read the built layout and its extraction on both kits: every ring is closed, every matched set has one centroid, mirror-partner nets see equal coupling, every device is drawn with the W, L and finger count of its schematic to the nm, every extracted net carries a name of the schematic, and every matched set keeps the dummies that its intent gives. The switched-capacitor converter that proves the library is drawn on SKY130 as a transistor-level schematic and meets every row that its benches measure there at the three corners. Its layout, its SG13G2 version and the SG13G2 MIM array are listed as open in `signoff/pending`.
 
 ## Getting started
 
@@ -21,7 +21,7 @@ make test    # pytest
 | --- | --- |
 | `make build` | netlists every schematic with xschem into `build/KIT/netlist/` and draws every cell into `build/KIT/gds/`, for both kits, and netlists the SKY130 converter, which has no layout yet |
 | `make extract` | `signoff extract` on each kit's configuration, into `build/KIT/extracted/` |
-| `make check` | the guard-ring, centroid and wiring-balance checks on every cell that `designs/DESIGN/intent.toml` lists, and the size check on every cell, on both kits (`make check ONLY=guardring KITS=sg13g2` runs one check on one kit) |
+| `make check` | the guard-ring, centroid, wiring-balance and dummy checks on every cell that `designs/DESIGN/intent.toml` lists, and the size and named-net checks on every cell, on both kits (`make check ONLY=guardring KITS=sg13g2` runs one check on one kit) |
 | `make signoff` | `signoff run` whole on each configuration (`primitives_sky130`, `cvc_sky130`, `primitives_sg13g2`), one after another |
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test`, signs off every configuration and prints `signoff/pending`.
@@ -52,7 +52,7 @@ These figures come from `signoff run signoff/primitives_sky130.toml` in `HOME=$(
 | mirror error (`mirror_dc.ratio_error_pct`) | within 0.2 % | 0.055 % | 0.046 % | 0.065 % |
 | capacitor ratio error (`caparray_ac.ratio_error_pct`, worst group, on each group's total capacitance) | within 0.1 % | 0.010 % | 0.009 % | 0.012 % |
 
-The same run found all five cells clean in DRC (KLayout and Magic), LVS and extraction, caught both planted faults (an open guard ring, and a length that the generator rounds), and ended in `SIGNOFF PASS`. The ring cells have no rows of their own in the specification.
+The same run found all five cells clean in DRC (KLayout and Magic), LVS and extraction, caught both planted faults (an open guard ring, and a length that the generator rounds), and ended in `SIGNOFF PASS`. The ring cells have no rows of their own in the specification. Three more planted faults of the capacitor array, which LVS passes (its end dummies left floating, its tracks stopped short of the ties, and a column of its dummy ring left out), are caught by the named-net and dummy checks, and `signoff run signoff/primitives_sky130.toml` on 2026-12-22 caught all five faults and ended in `SIGNOFF PASS`.
 
 | Cell | Area | Extracted wiring capacitance |
 | --- | --- | --- |
@@ -150,7 +150,7 @@ Before the SG13G2 backend the CI run took 103 s and 3.1 core-minutes on eight co
 | `wiscap/xschem.py` | schematics and symbols written from lists of instances, for the generated schematics |
 | `wiscap/netlist.py` | xschem netlisting and the netlist reader |
 | `wiscap/primitives/` | the common-centroid row, the differential pair, the mirror, the MIM array and the guard ring |
-| `wiscap/checks/` | the guard-ring, centroid, wiring-balance and size checks, and the reader of extracted netlists |
+| `wiscap/checks/` | the guard-ring, centroid, wiring-balance, size, named-net and dummy checks, and the reader of extracted netlists |
 | `wiscap/cli.py` | `wiscap build` and `wiscap check` |
 | `designs/` | schematics and layout scripts of the demonstration cells, and the converter's schematics |
 | `benches/` | ngspice testbenches that signoff runs |

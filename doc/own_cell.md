@@ -81,7 +81,7 @@ The row draws the substrate ring itself, on the devices' body net. Further rings
 
 ## Intent
 
-`intent.toml` tells the layout checks what the cell must hold. The centroid check counts one gate as a unit, so each side of the pair has eight.
+`intent.toml` tells the layout checks what the cell must hold. The centroid check counts one gate as a unit, so each side of the pair has eight. The dummy check counts the dummy fingers on the net that holds them off, here `VSS`, against `dummies`.
 
 ```toml
 # Ring, matched set and partner nets of the small pair
@@ -93,13 +93,14 @@ kind = "substrate"
 net = "VSS"
 protects = "gates"
 
-# Units count gates, so each side has eight
+# Units count gates, so each side has eight, and the row has one dummy finger at each end
 [[match]]
 cell = "smallpair"
 name = "pair"
 kind = "gates"
 groups = { A = { gate = "INP", drain = "DP" }, B = { gate = "INN", drain = "DN" } }
 units = { A = 8, B = 8 }
+dummies = { net = "VSS", count = 2 }
 
 [[balance]]
 cell = "smallpair"
@@ -109,6 +110,15 @@ limit_ff = 0.1
 ```
 
 A cell without partner nets, such as a current mirror, needs no `[[balance]]` entry. The wiring-balance check then prints that it had nothing to compare for that cell and passes it. A missing or unreadable `intent.toml` still fails the check.
+
+The named-net check fails every net of the extraction that the schematic does not name, since such a net is metal that joins nothing. If a piece of metal must float, list it with its reason, under the name that the extraction gives it:
+
+```toml
+[[floating]]
+cell = "smallpair"
+net = "net_12_34_5_6_m4"
+reason = "a shield left open at one end"
+```
 
 ## Testbench
 
@@ -208,7 +218,7 @@ wiscap check smallpair --kit sky130
 signoff run signoff/smallpair_sky130.toml
 ```
 
-The first run checks DRC and LVS alone, which takes a few seconds while you work on the layout. `wiscap check` reads the extracted netlist for the wiring-balance and size checks, so it comes after `signoff extract`. Only the last line of the whole run, `SIGNOFF PASS`, means that the cell is signed off.
+The first run checks DRC and LVS alone, which takes a few seconds while you work on the layout. `wiscap check` reads the extracted netlist for the wiring-balance, size, named-net and dummy checks, so it comes after `signoff extract`. Only the last line of the whole run, `SIGNOFF PASS`, means that the cell is signed off.
 
 | Path | Contents |
 | --- | --- |
@@ -221,4 +231,4 @@ The first run checks DRC and LVS alone, which takes a few seconds while you work
 
 signoff empties `build/signoff/smallpair_sky130/` at the start of every run, so copy a report that you want to keep. `signoff sim signoff/smallpair_sky130.toml smallpair_dc --corner tt` runs the bench alone while you design, and leaves its `spec/table.md` and `spec/values.csv` in `build/signoff/smallpair_sky130.sim.smallpair_dc/`.
 
-A whole run of these files in a copy of `tests/cases/own_cell/` on 2026-12-21 ended in `SIGNOFF PASS`. It gave an area of 117.0 um², 26.4 fF of extracted wiring capacitance and an offset of 3.26 uV at tt, 3.28 uV at ss_hot and 3.23 uV at ff_cold. `wiscap check` passed the ring, the centroids (within 0.0 nm), the sizes and the wiring balance (worst 0.072 fF, C(DP, INP) against C(DN, INN)).
+A whole run of these files in a copy of `tests/cases/own_cell/` on 2026-12-21 ended in `SIGNOFF PASS`. It gave an area of 117.0 um², 26.4 fF of extracted wiring capacitance and an offset of 3.26 uV at tt, 3.28 uV at ss_hot and 3.23 uV at ff_cold. `wiscap check` passed the ring, the centroids (within 0.0 nm), the sizes and the wiring balance (worst 0.072 fF, C(DP, INP) against C(DN, INN)). The named-net and dummy checks came later, and `wiscap build`, `signoff extract` and `wiscap check` on a copy on 2026-12-22 passed them too, with 6 nets each named in the schematic and 2 dummy fingers on `VSS`.

@@ -105,7 +105,7 @@ The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads t
 
 ## Layout checks
 
-`wiscap check DESIGN --kit KIT` runs four checks on every cell of the design, three of them reading `designs/DESIGN/intent.toml`, and `make check` runs it for each kit. Each check prints one line for each ring, set or cell it judges and fails on any input that it cannot read. A cell with no `[[balance]]` entry, such as the mirror, whose `IN` and `OUT` differ by design, passes the wiring-balance check with a line saying that there was nothing to compare, and so does a design whose intent has no `[[balance]]` at all.
+`wiscap check DESIGN --kit KIT` runs six checks on every cell of the design, five of them reading `designs/DESIGN/intent.toml`, and `make check` runs it for each kit. Each check prints one line for each ring, set or cell it judges and fails on any input that it cannot read. A cell with no `[[balance]]` entry, such as the mirror, whose `IN` and `OUT` differ by design, passes the wiring-balance check with a line saying that there was nothing to compare, and so does a design whose intent has no `[[balance]]` at all.
 
 | Check | Intent table | Passes when |
 | --- | --- | --- |
@@ -113,6 +113,16 @@ The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads t
 | centroid | `[[match]]`: groups, each named by its gate and drain nets (or its top-plate net for MIM units), and the unit counts | the area-weighted centroids of all groups lie within 5 nm of each other, with no unit missing and none of another size; a MIM unit counts where its top plate lies over metal 3 |
 | wiring balance | `[[balance]]`: partner nets and the design's limit in fF | C(A, X) equals C(B, X') within the limit for every partner pair (A, B) in `build/KIT/extracted/CELL.spice`, where X' is the partner of X or X itself for a shared net |
 | sizes | none | every device of `build/KIT/netlist/CELL.spice` is drawn in `build/KIT/extracted/CELL.spice`: grouped by model, gate, drain and source in either order, and body (or top and bottom plate), each group's fingers (W/nf, nf times, and L) or MIM units (W and L) are the same multiset in whole nm on both sides, with no device on either side that the other lacks |
+| named nets | `[[floating]]`: a net that may float, with its reason | every net of `build/KIT/extracted/CELL.spice` carries a name of the schematic (a net `n` inside the call `x1` is `x1_n`), or is listed with a reason. An entry for a net that the extraction lacks fails, so a listing cannot outlive its cause |
+| dummies | `dummies = { net = "VSS", count = 2 }` in each `[[match]]`: the net that holds the dummies and their number, in fingers of a row or units of an array | the schematic holds that many dummies of the set's model on that net, and the extraction has exactly that many devices on the same nets as the schematic's dummies (drain and source in either order). A set without a dummy count fails, and `count = 0` declares a set drawn without dummies |
+
+LVS merges parallel devices and drops dummies whose terminals are all tied, and it does not report metal that joins nothing, so the last two checks stand where LVS is silent. Three planted bugs of the MIM array show them at work, each in `tests/test_layout_faults.py`:
+
+| Bug | What the layout loses | Caught by |
+| --- | --- | --- |
+| `floating_end_dummies` | the via from each dummy at the ends of the middle row to its strap | named nets (two unnamed nets), dummies (20 of 22 on `DUM`) and sizes (units on unnamed nets) |
+| `short_tracks` | the tracks stop one pitch short of the right-hand tie columns, so the ties float | named nets |
+| `missing_dummy_column` | one outer column of three dummy units | dummies (19 of 22 on `DUM`) |
 
 signoff's LVS accepts sizes within 1 %, so the size check is the one that catches a generator's rounding. The kit refuses such sizes before drawing, and the fault `rounded_length` (`tests/faults/rounded_length.patch`) takes that refusal away and draws the mirror from L = 1.015 um. Its fingers come out 1.02 um long, LVS passes them, and the size check reports `XMR: fingers L 1015 nm in the schematic, 1020 nm drawn (drawn 5 nm longer)`, both in `tests/test_size_check.py` and as a `[[fault]]` of `signoff/primitives_sky130.toml`. The check compares nets by name, so a net that the schematic leaves unnamed fails it.
 
