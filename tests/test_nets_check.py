@@ -201,25 +201,21 @@ def test_design_passes_with_one_line_a_cell(tmp_path, capsys):
     assert "nets: 2 of 2 cells passed" in stderr
 
 
-def test_design_with_listed_net(tmp_path, capsys):
-    print("checking a design whose pair has an unnamed net that the intent lists")
-    write_design(tmp_path, DESIGN, (PAIR_CELL,), floating_intent())
+@pytest.mark.parametrize("intent, passes, words", [
+    (floating_intent(), True, f"nets: PASS cell pair_case: 7 nets, each named in the schematic but {UNNAMED}, "
+                              "which the intent lists"),
+    (match_intent(), False, "nets: FAIL cell pair_case: 1 net that the schematic does not name, which is floating "
+                            f"metal: {UNNAMED}"),
+], ids=["listed", "not_listed"])
+def test_design_with_unnamed_net(tmp_path, capsys, intent, passes, words):
+    print(f"checking a design whose pair has an unnamed net, {'listed' if passes else 'not listed'} in the intent")
+    write_design(tmp_path, DESIGN, (PAIR_CELL,), intent)
     write_cell(tmp_path, "sky130", PAIR_CELL, schematic(PAIR_SCHEMATIC),
                extraction(PAIR_FINGERS, wiring=PAIR_WIRING + (f"Cw9 {UNNAMED} VSS 0.4f",)))
     passed, stderr = design_check(tmp_path, capsys)
-    assert passed, stderr
-    assert "which the intent lists" in stderr
-
-
-def test_design_with_floating_metal_fails(tmp_path, capsys):
-    print("checking a design whose pair has floating metal and whose intent lists none")
-    write_design(tmp_path, DESIGN, (PAIR_CELL,), match_intent())
-    write_cell(tmp_path, "sky130", PAIR_CELL, schematic(PAIR_SCHEMATIC),
-               extraction(PAIR_FINGERS, wiring=PAIR_WIRING + (f"Cw9 {UNNAMED} VSS 0.4f",)))
-    passed, stderr = design_check(tmp_path, capsys)
-    assert not passed
-    assert f"nets: FAIL cell pair_case: 1 net that the schematic does not name, which is floating metal: {UNNAMED}" in stderr
-    assert "nets: 0 of 1 cells passed" in stderr
+    assert passed is passes
+    assert words in stderr
+    assert f"nets: {int(passes)} of 1 cells passed" in stderr
 
 
 @pytest.mark.parametrize("text, words", [
