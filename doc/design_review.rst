@@ -323,7 +323,7 @@ Random sizes within what the library accepted were once drawn as pairs, mirrors,
 Floating metal and missing dummies
 ----------------------------------
 
-A seeded random draw of small bugs planted in the drawing code found three layouts of the SKY130 ``caparray`` that LVS passes, because LVS merges parallel devices, drops dummies whose terminals are all tied and does not report metal that joins nothing. Each is now a patch in ``tests/faults/``, which ``tests/test_layout_faults.py`` applies to a copy, builds, extracts with ``signoff extract`` and runs through the named-net, dummy and size checks. The verdicts and figures in the table come from ``signoff run signoff/primitives_sky130.toml`` in a patched copy of the project at commit 4645ee1 on 2026-12-22, where DRC, LVS and every ``caparray_ac`` row passed in all three cases. The size check already fails the two cases that change the device count, and so signoff's ``faults`` row failed in those two copies, because the ``rounded_length`` fault first runs the size check on the copy as it stands.
+A seeded random draw of small bugs planted in the drawing code found three layouts of the SKY130 ``caparray`` that LVS passes, because LVS merges parallel devices, drops dummies whose terminals are all tied and does not report metal that joins nothing. Each is now a patch in ``tests/faults/``, which ``tests/test_layout_faults.py`` applies to a copy, builds, extracts with ``signoff extract`` and runs through the named-net, dummy and size checks. Each is also a ``[[fault]]`` of ``signoff/primitives_sky130.toml``, and ``signoff run signoff/primitives_sky130.toml`` on 2026-12-22 caught all three with the check named in the last column (the named-net check for the first two) and ended in ``SIGNOFF PASS``. The verdicts and figures in the table come from ``signoff run signoff/primitives_sky130.toml`` in a patched copy of the project at commit 4645ee1 on 2026-12-22, where DRC, LVS and every ``caparray_ac`` row passed in all three cases. The size check already fails the two cases that change the device count, and so signoff's ``faults`` row failed in those two copies, because the ``rounded_length`` fault first runs the size check on the copy as it stands.
 
 .. list-table::
    :header-rows: 1

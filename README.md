@@ -126,7 +126,8 @@ These times were measured on the 8-core development machine, on 2026-12-21 and, 
 
 | Run | Cores | Wall time | Core time (user plus system) |
 | --- | --- | --- | --- |
-| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits, the converter's schematic and its study's tests (2026-12-22) | 8 | 645 s | 20.1 core-minutes |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, both kits, with the named-net and dummy checks and their three planted faults (2026-12-22) | 8 | 636 s | 20.0 core-minutes |
+| the same, before the named-net and dummy checks (2026-12-22) | 8 | 645 s | 20.1 core-minutes |
 | the same, before the study's benches and tests (2026-12-22) | 8 | 425 s | 14.4 core-minutes |
 | `signoff run signoff/cvc_sky130.toml` alone, the converter's schematic at three corners and its two faults, before the study (2026-12-22) | 8 | 58 s | 3.8 core-minutes |
 | the same | 2 | 101 s | 3.3 core-minutes |

@@ -116,7 +116,7 @@ The guard-ring check (`wiscap check DESIGN --kit KIT`, and `make check`) reads t
 | named nets | `[[floating]]`: a net that may float, with its reason | every net of `build/KIT/extracted/CELL.spice` carries a name of the schematic (a net `n` inside the call `x1` is `x1_n`), or is listed with a reason. An entry for a net that the extraction lacks fails, so a listing cannot outlive its cause |
 | dummies | `dummies = { net = "VSS", count = 2 }` in each `[[match]]`: the net that holds the dummies and their number, in fingers of a row or units of an array | the schematic holds that many dummies of the set's model on that net, and the extraction has exactly that many devices on the same nets as the schematic's dummies (drain and source in either order). A set without a dummy count fails, and `count = 0` declares a set drawn without dummies |
 
-LVS merges parallel devices and drops dummies whose terminals are all tied, and it does not report metal that joins nothing, so the last two checks stand where LVS is silent. Three planted bugs of the MIM array show them at work, each in `tests/test_layout_faults.py`:
+LVS merges parallel devices and drops dummies whose terminals are all tied, and it does not report metal that joins nothing, so the last two checks stand where LVS is silent. Three planted bugs of the MIM array show them at work, each in `tests/test_layout_faults.py` and as a `[[fault]]` of `signoff/primitives_sky130.toml`:
 
 | Bug | What the layout loses | Caught by |
 | --- | --- | --- |
